@@ -10,8 +10,10 @@ XM1 d1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58
 XM2 d2 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ l=1 keeps DIBL offset low
 
 * mirror load
-XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long and narrow, low gm and flicker
-XM4 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W/L of 2 holds the gate-source voltage near 0.63 V at fast_low, so XM1 keeps 0.19 V of
+* drain-source voltage there. Long L keeps the mirror's flicker noise low.
+XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM4 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * second stage
 XM5 out d2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm near 250 uS for the output pole

@@ -2,16 +2,52 @@
 .subckt pga_stage1 vdd vss inp vcm ib leg_on0 leg_on1 leg_on2 out fb
 
 * input branch
-XCIN1 cin inp sky130_fd_pr__cap_mim_m3_1 w=72.3 l=72.3 $ 4 x 10.5 pF, bottom plate on the driven side
-XCIN2 cin inp sky130_fd_pr__cap_mim_m3_1 w=72.3 l=72.3
-XCIN3 cin inp sky130_fd_pr__cap_mim_m3_1 w=72.3 l=72.3
-XCIN4 cin inp sky130_fd_pr__cap_mim_m3_1 w=72.3 l=72.3
+* 24 units of 1.75 pF, bottom plates on the driven side
+XCIN1 cin inp sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCIN2 cin inp sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCIN3 cin inp sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCIN4 cin inp sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCIN5 cin inp sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCIN6 cin inp sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCIN7 cin inp sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCIN8 cin inp sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCIN9 cin inp sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCIN10 cin inp sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCIN11 cin inp sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCIN12 cin inp sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCIN13 cin inp sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCIN14 cin inp sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCIN15 cin inp sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCIN16 cin inp sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCIN17 cin inp sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCIN18 cin inp sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCIN19 cin inp sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCIN20 cin inp sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCIN21 cin inp sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCIN22 cin inp sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCIN23 cin inp sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCIN24 cin inp sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
 XRIN cin sum vss sky130_fd_pr__res_high_po_0p35 l=200 $ 200 kohm
 
 * common-mode filter
-XRCM vcm pos vss sky130_fd_pr__res_high_po_0p35 l=1004 $ 1 Mohm
-XCCM1 pos vss sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 2 x 10 pF
-XCCM2 pos vss sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
+* 1 Mohm in five units, 21 pF in twelve units
+XRCM1 vcm cm1 vss sky130_fd_pr__res_high_po_0p35 l=200.8
+XRCM2 cm1 cm2 vss sky130_fd_pr__res_high_po_0p35 l=200.8
+XRCM3 cm2 cm3 vss sky130_fd_pr__res_high_po_0p35 l=200.8
+XRCM4 cm3 cm4 vss sky130_fd_pr__res_high_po_0p35 l=200.8
+XRCM5 cm4 pos vss sky130_fd_pr__res_high_po_0p35 l=200.8
+XCCM1 pos vss sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCCM2 pos vss sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCCM3 pos vss sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCCM4 pos vss sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCCM5 pos vss sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCCM6 pos vss sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCCM7 pos vss sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCCM8 pos vss sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCCM9 pos vss sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCCM10 pos vss sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCCM11 pos vss sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+XCCM12 pos vss sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
 
 * amplifier
 XAMP vdd vss pos sum out ib opamp_s1
@@ -58,9 +94,5 @@ XCF31 leg3 fb sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
 XCF32 leg3 fb sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
 XCF33 leg3 fb sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
 XCF34 leg3 fb sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
-
-* wire loads
-Cw_sum sum vss 20f
-Cw_out out vss 20f
 
 .ends pga_stage1
