@@ -2,13 +2,26 @@
 
 PDK_ROOT ?= /opt/pdk
 CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-PYTHON ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export TMPDIR := /tmp
 export TERM ?= xterm
 
-.PHONY: all rtl test signoff plots codes clean
+# Python packages live in a virtual environment under build/, first on PATH, so the
+# bench post scripts that signoff starts find them too.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-all: rtl
+.PHONY: all venv rtl layout test signoff plots codes clean
+
+all: rtl layout
+
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 rtl: build/rtl/gain_ctrl.spice
 
@@ -16,16 +29,26 @@ build/rtl/gain_ctrl.json: rtl/gain_ctrl.sv rtl/synth.tcl
 	mkdir -p $(@D)
 	PDK_ROOT=$(PDK_ROOT) yosys -q -c rtl/synth.tcl -l build/rtl/synth.log
 
-build/rtl/gain_ctrl.spice: build/rtl/gain_ctrl.json scripts/netlist_spice.py
+build/rtl/gain_ctrl.spice: build/rtl/gain_ctrl.json scripts/netlist_spice.py $(VENV)/ready
 	$(PYTHON) scripts/netlist_spice.py $< $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice gain_ctrl $@
 
-test: rtl
+# Draw opamp_s1, then pga_stage1 around it, in Magic's batch mode.
+layout: build/layout/pga_stage1.gds
+
+build/layout/pga_stage1.gds: layout/opamp_s1.tcl layout/pga_stage1.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/opamp_s1.tcl > opamp_s1.log 2>&1 || { cat opamp_s1.log; exit 1; }
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pga_stage1.tcl > pga_stage1.log 2>&1 || { cat pga_stage1.log; exit 1; }
+	test -s $@
+
+test: rtl $(VENV)/ready
 	$(PYTHON) -m pytest -v tests
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Run every configuration and print the open items; fail on any FAIL or ERROR.
-signoff: rtl
+signoff: rtl layout $(VENV)/ready
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "make: signoff run $$config"; \
@@ -40,14 +63,16 @@ signoff: rtl
 plots: doc/response.png
 
 # Record the upper corner at each gain code, at each corner.
-codes: rtl
-	@for corner in tt slow_cold fast_hot; do \
+codes: rtl layout $(VENV)/ready
+	@for corner in tt slow_cold fast_hot fast_low; do \
 		signoff sim signoff/knitpga.toml codes --corner $$corner --out build/codes/$$corner > build/codes.$$corner.log 2>&1 || { cat build/codes.$$corner.log; exit 1; }; \
 		grep -h "upper corner with" build/codes/$$corner/spec/codes/$$corner/run.log | sed "s/^/$$corner: /"; \
 	done
 
-doc/response.png: scripts/plot_response.py
+doc/response.png: scripts/plot_response.py $(VENV)/ready
 	$(PYTHON) scripts/plot_response.py build/signoff/knitpga/spec/ac $@ --label "signoff run signoff/knitpga.toml"
 
 clean:
 	rm -rf build
+
+# Corner records

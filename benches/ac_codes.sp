@@ -1,5 +1,4 @@
 knitpga upper corner at each gain code
-.include cells/pga_stage1.spice
 .include cells/pga_sk.spice
 .include cells/pga_vcm.spice
 

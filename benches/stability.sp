@@ -1,5 +1,4 @@
 knitpga loop stability of the three amplifiers
-.include cells/pga_stage1.spice
 .include cells/pga_sk.spice
 .include cells/pga_vcm.spice
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Phase margins from the stability deck."""
+"""Phase margins from the stability decks."""
 import os
 import pathlib
 import sys
@@ -8,17 +8,20 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from measure.loopgain import lowest_margin, phase_margin, probe_loop_gain  # noqa: E402
 from measure.table import MeasureError  # noqa: E402
 
-LOOPS = {
-    "pm_stage1_deg": ["s1_legs0", "s1_legs1", "s1_legs2", "s1_legs3"],
-    "pm_sk_deg": ["sk"],
-    "pm_vcm_deg": ["vcm"],
+STAGE1_LOOPS = ["s1_legs0", "s1_legs1", "s1_legs2", "s1_legs3"]
+FIGURES = {
+    "stability": {"pm_stage1_deg": STAGE1_LOOPS, "pm_sk_deg": ["sk"], "pm_vcm_deg": ["vcm"]},
+    "stage1_loop": {"pm_deg": STAGE1_LOOPS},
 }
 
 
 def main():
     run = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    bench = sys.argv[1] if len(sys.argv) > 1 else "stability"
+    if bench not in FIGURES:
+        sys.exit(f"stability_post: no bench {bench}; benches are {', '.join(FIGURES)}")
     try:
-        for figure, loops in LOOPS.items():
+        for figure, loops in FIGURES[bench].items():
             margins = {}
             for loop in loops:
                 frequency, gain = probe_loop_gain(run / f"loop_{loop}_v.txt", run / f"loop_{loop}_i.txt")

@@ -1,0 +1,69 @@
+knitpga stage 1 loop stability, drawn block at its real load
+.include cells/pga_bias.spice
+.include cells/ota_vcm.spice
+.include cells/pga_vcm.spice
+.include cells/opamp_sk.spice
+.include cells/pga_sk.spice
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd ibias dc 1u
+
+* source
+vsrc src 0 dc {0.361*vdd}
+rsrc src inp 10k
+
+* leg pins driven directly, 18 dB first
+vleg0 leg_on0 0 dc 0
+vleg1 leg_on1 0 dc 0
+vleg2 leg_on2 0 dc 0
+
+* stage 1 between its bias, common mode and the Sallen-Key stage
+xbias vdd 0 ibias ib_s1 ib_sk ib_vcm pga_bias
+xvcm vdd 0 ib_vcm vcm vcm pga_vcm
+xstage1 vdd 0 inp vcm ib_s1 leg_on0 leg_on1 leg_on2 s1_drive s1_return pga_stage1
+xsk vdd 0 s1_drive ib_sk out out pga_sk
+cload out 0 2p
+
+* probe: a series source toward the feedback, a current into the output
+vprobe_s1 s1_return s1_drive dc 0 ac 0
+iprobe_s1 0 s1_drive dc 0 ac 0
+
+.control
+set num_threads=1
+op
+
+* check the operating point
+let vcm_error = v(vcm) - 0.361 * v(vdd)
+let supply_ua = -i(vdd) * 1e6
+let s1_error = v(s1_drive) - v(vcm)
+let sk_error = v(out) - v(vcm)
+echo "op: supply $&supply_ua uA, vcm $&v(vcm) V, stage 1 $&v(s1_drive) V, out $&v(out) V"
+if supply_ua < 25 | supply_ua > 80 | abs(vcm_error) > 0.03 | abs(s1_error) > 0.05 | abs(sk_error) > 0.05
+  echo "operating point wrong, run void"
+  quit 1
+end
+set supply = "$&v(vdd)"
+
+* codes 3, 2, 1, 0
+foreach legs 0 1 2 3
+  if $legs > 0
+    alter vleg0 dc = $supply
+  end
+  if $legs > 1
+    alter vleg1 dc = $supply
+  end
+  if $legs > 2
+    alter vleg2 dc = $supply
+  end
+  alter @vprobe_s1[acmag] = 1
+  ac dec 20 10 1g
+  wrdata loop_s1_legs{$legs}_v.txt v(s1_drive) v(s1_return)
+  alter @vprobe_s1[acmag] = 0
+  alter @iprobe_s1[acmag] = 1
+  ac dec 20 10 1g
+  wrdata loop_s1_legs{$legs}_i.txt i(vprobe_s1)
+  alter @iprobe_s1[acmag] = 0
+end
+.endc
+.end
