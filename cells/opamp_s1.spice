@@ -3,7 +3,7 @@
 
 * bias mirror
 XMB ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 uA, fingers as wide as the diode
+XMT tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA, ten copies of the diode
 
 * input pair
 XM1 d1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ weak inversion, gm/Id near 17, area for flicker
@@ -17,7 +17,7 @@ XM4 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=2
 
 * second stage
 XM5 out d2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm near 250 uS for the output pole
-XM6 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=12 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 12 uA
+XM6 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12 uA
 
 * compensation
 * Rz (about 21 kohm) is several times 1/gm of XM5 on purpose. The zero it

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, against the specification and the plan alone. Each finding below was worked as a concrete case, fixed in the design, and is covered by a bench or test of the project. Where the covering run is not built yet, the table says so.
+The plan was reviewed before any circuit was designed, against the specification and the plan alone. Each finding below was worked as a concrete case, fixed in the design, and is covered by a bench or test of the project. Where the covering run is not built yet, the table says so. DR8 and DR9 come from a second review, of the first circuit as built, with its netlists, benches and waveforms.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ The plan was reviewed before any circuit was designed, against the specification
    * - DR3
      - At slow_cold and 18 dB, 400 mVpp of wanted output plus a 2 MHz interferer 17 dB above it makes stage 1 swing 0.52 V below vcm = 0.585 V, so it clips. A linear model hides this.
      - Breaks the adjacent-channel case.
-     - Full scale is stated with the interferer (about 330 mVpp), and the model is to clip stage 1 at the level of the transistors.
-     - Not built yet: the `make interferer` run on transistors at slow_cold and the model's interferer record belong to later work.
+     - Full scale is stated with the interferer, from the transistors, and the model is to clip stage 1 at the level of the transistors.
+     - `make interferer`, on transistors at every corner and at the fast, cold, low-supply pairing (doc/interferer_record.md, quoted in the README). The model's interferer record belongs to later work.
    * - DR4
      - The gain pins change from 01 to 10 with a few ns of skew across a clk edge. The synchroniser captures 11 or 00, and leg_on holds 18 dB or 0 dB for one cycle.
      - Breaks a gain change under signal.
@@ -41,9 +41,19 @@ The plan was reviewed before any circuit was designed, against the specification
      - The MIM edge term moves small units a further 1 to 2 %, so RC spans 1.254 at slow_cold and 0.768 at fast_hot, and a fixed nominal leaves 2 to 4 % of margin.
      - Erodes the upper-corner margin.
      - The measured corners are centred in log instead of a fixed nominal, and the rest of the margin comes from the op-amps' drift with temperature.
-     - ac bench at slow_cold and fast_hot. The make target for the two cross corners is not built yet.
+     - ac bench at slow_cold and fast_hot, and `make cross`, which runs the ac bench at the two cross pairings (doc/cross_record.md, quoted in the README).
    * - DR7
      - At slow_cold, a regular pfet_01v8 input pair in stage 1 has a threshold near 1.1 V against 1.035 V between vdd and vcm.
      - Blocks every row at slow_cold.
      - Both op-amp input pairs are pfet_01v8_lvt.
      - Operating point of the ac bench at slow_cold.
+   * - DR8
+     - At fast process, 1.62 V and 85 C (res and cap low), inside the specified range, the input pair of opamp_s1 has 25 mV of drain-source voltage against the 110 mV it needs, because the load mirror's gate-source voltage is 0.797 V. Stage 1's output sits 84 mV under vcm and every bench voids its run.
+     - Blocks every row in part of the specified range.
+     - The load mirror went from w=4 l=8 to w=12 l=6, which lowers its gate-source voltage to 0.63 V and leaves the pair 0.19 V of drain-source voltage there. Noise and phase margin were run again at every corner, and the offset over the mismatch run at tt.
+     - The locked corner fast_low, at which every row runs, and the stage1_loop bench of signoff/pga_stage1.toml.
+   * - DR9
+     - At fast process, 1.62 V, -40 C (res and cap low) and 18 dB, 400 mVpp of wanted output plus a 2 MHz tone 17 dB larger brings stage 1 within 11 mV of vss, and the wanted tone's THD rises from -62 to -50 dB.
+     - No margin in the adjacent-channel case.
+     - Full scale with the interferer is stated from the transistors at every corner and at this pairing.
+     - `make interferer` (doc/interferer_record.md, quoted in the README).

@@ -4,13 +4,17 @@ Each entry is a failure met while designing knitpga, with its cause and the fix.
 
 ## opamp_s1
 
-**Tail current short of its mirror ratio.** The first tail gave 4.65 uA instead of 6 uA. The threshold of pfet_01v8 depends on device width, and a single wide output device sat next to a narrow diode. The mirror outputs are now built of fingers as wide as the diode (nf).
+**Tail current short of its mirror ratio.** The first tail gave 4.65 uA instead of 6 uA. The threshold of pfet_01v8 depends on device width, and a single wide output device sat next to a narrow diode. The mirror outputs are now built of fingers as wide as the diode.
+
+**Schematic and layout currents apart.** Once drawn, the extracted op-amp ran its tail at 9.93 uA and its second stage at 12.0 uA, against 9.07 and 10.95 uA in the schematic. The schematic wrote the mirror outputs as one device with nf=10 and nf=12, which ngspice models with less current than ten separate w=4 devices, while the layout extracts as separate fingers. The schematic now writes them as m=10 and m=12 copies of the w=4 diode, which LVS matches with the drawn fingers. The chain's upper corner moved by under 0.1 % on the schematic.
 
 **Offset and low gain.** The first cut had 19 mV of offset and a first-stage gain of only 15, because of DIBL in an l=0.5 lvt pair (gds of 5.7 uS). At l=1 the pair's gds fell to 1.8 uS, the offset to 3 to 9 mV and the DC gain rose to 73 dB.
 
 **Transconductance efficiency.** The lvt PMOS reaches a gm/Id of only 17 to 19 however wide it is made, not the 25 assumed in the plan. The tail was raised to 10 uA to reach a gm near 85 uS, so stage 1 draws 23 uA instead of 18 uA.
 
 **Flicker noise from the load mirror.** The load mirror, not the input pair, set most of the flicker noise. Going from w=4 l=4 to w=4 l=8 cut the 10 kHz input noise from 83 to 51 nV/rtHz. The mirror pole then fell near the crossover and the 0 dB margin dropped to 61 deg. A nulling resistor of 21 kohm, several times 1/gm of the second stage, places a left-half-plane zero below the crossover and restored the margin.
+
+**Input pair out of saturation at fast_low.** At fast process, 1.62 V and 85 C the load mirror (w=4 l=8, W/L of 0.5) needed 0.797 V of gate-source voltage for its 5 uA. The input pair's drain then sat within 25 mV of its source, under the 110 mV it needs, stage 1's output rested 84 mV under vcm, and every bench voided its run. The mirror is now w=12 l=6. With a W/L of 2 its gate-source voltage is 0.63 V, and XM1 keeps 0.19 V of drain-source voltage at fast_low (0.41 V at tt). The mirror's flicker noise rises with the shorter L, but the chain's input noise moved only from 54.9 to 56.4 uV at fast_hot. The stage-1 margin fell by about 2 deg at every corner, and the mirror's better balance took the systematic offset out of the output (mismatch run at tt, 3 sigma from -9.8 to +9.0 mV, against -11.7 to +3.2 mV before). These figures come from the schematic, with the project's noise, stability, ac and offset benches and a scratch operating-point deck run through `signoff sim`, which is not kept.
 
 ## pga_stage1
 
@@ -36,6 +40,8 @@ Each entry is a failure met while designing knitpga, with its cause and the fix.
 
 ## Benches
 
+**Standard cells read twice.** Every deck run printed ten "redefinition of .subckt sky130_fd_sc_hd__..." warnings. signoff already supplies the kit's cells under the logic netlist, and the configuration included the kit's standard-cell SPICE a second time. The include was dropped.
+
 **Gain codes not applied in the stability bench.** The first run gave the same margin at all four codes. An `alter` whose value was written as `$&v(vdd)` after an ac run read the vector from the ac plot and set nothing. The supply value is now taken into a `set` variable right after the operating point.
 
 **Operating-point check too loose.** With ibias left open, vcm sat at 0.630 V (20 mV low) and the output 15 mV from vcm, both inside the first tolerances, so the check passed and the run went on to a meaningless ac analysis. Every bench now also checks the supply current (25 to 80 uA). Run again with ibias open, the ac bench at tt prints `op: supply 0.986413 uA, vcm 0.630449 V` and `operating point wrong, run void`, ngspice exits with code 1, and every row of the bench reads "not measured".
@@ -43,3 +49,7 @@ Each entry is a failure met while designing knitpga, with its cause and the fix.
 **Operating-point check too tight for mismatch.** Holding vcm to 10 mV of 0.361 vdd voided sample 21 of the mismatch run at tt (vcm 10.5 mV low), because the offset of ota_vcm and the divider's mismatch give vcm a sigma of 4.3 mV. The vcm tolerance is back at 30 mV, and the supply-current check catches a missing bias.
 
 **Vectors lost between analyses.** A vector made with `let` after the operating point is gone from the current plot once an ac run starts, so the THD bench lost its source level. Values that later analyses need are kept in `set` variables.
+
+## Set-up
+
+**Python packages refused on a fresh machine.** `python3 -m pip install -r requirements.txt` stops with "externally-managed-environment" where the system Python is first on PATH. The Makefile now makes a virtual environment in build/venv from requirements.txt and puts it first on PATH, so the bench post scripts that signoff starts use it too. `make test` ran from a fresh copy with /usr/bin/python3 first on PATH and an empty HOME, and passed.
