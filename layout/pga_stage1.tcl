@@ -1,0 +1,534 @@
+# pga_stage1 layout
+
+snap internal
+load pga_stage1
+puts "pga_stage1: drawing devices"
+
+# The kit's generators always draw at the origin, whatever the box. Each device is
+# moved out by this offset right after it is drawn, so the origin stays empty, and
+# the block is shifted home before the wiring. A move erases what it passes over,
+# so a device goes north near the origin first and east into the offset last.
+set stage 2000.0
+
+# Paint in um
+proc um {value} {
+    return [format "%.3fum" $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc hline {layer x1 x2 y width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vline {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# Size contacts
+# side of the contact as Magic draws it, then each metal with its margin
+set contact(mcon) {0.17 locali 0.10 metal1 0.10}
+set contact(via1) {0.26 metal1 0.07 metal2 0.07}
+set contact(via2) {0.28 metal2 0.06 metal3 0.11}
+set contact(via3) {0.32 metal3 0.09 metal4 0.09}
+set contact(via4) {1.18 metal4 0.11 metal5 0.21}
+
+proc via {type x y} {
+    lassign $::contact($type) side lower lower_margin upper upper_margin
+    set half [expr {$side / 2.0}]
+    foreach {layer margin} [list $lower $lower_margin $upper $upper_margin] {
+        set reach [expr {$half + $margin}]
+        rect $layer [expr {$x - $reach}] [expr {$y - $reach}] [expr {$x + $reach}] [expr {$y + $reach}]
+    }
+    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc stack {x y types} {
+    foreach type $types {
+        via $type $x $y
+    }
+}
+
+# Place generator output
+proc stage_move {x y reach {rotate 0}} {
+    box [um -$reach] [um -$reach] [um $reach] [um $reach]
+    select area
+    if {$rotate} {
+        clockwise 270 -origin
+    }
+    move n [um $y]
+    move e [um [expr {$x + $::stage}]]
+    select clear
+}
+
+proc mim {size x y} {
+    box 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge \
+        [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $size l $size]]
+    stage_move $x $y 20
+}
+
+proc nfet {width x y} {
+    box 0 0 0 0
+    sky130::sky130_fd_pr__nfet_01v8_draw [dict merge \
+        [sky130::sky130_fd_pr__nfet_01v8_defaults] [list w $width l 0.15]]
+    stage_move $x $y 6
+}
+
+# A resistor row lies along x, a dict of its centre, bar half length and bar
+# count. The generator draws each bar 0.08 um short at either end.
+proc resistor_row {length count x y} {
+    box 0 0 0 0
+    sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge \
+        [sky130::sky130_fd_pr__res_high_po_0p35_defaults] [list l $length nx $count]]
+    stage_move $x $y 130 1
+    return [dict create x $x y $y half [expr {$length / 2.0 - 0.08}] count $count]
+}
+
+# Find bar ends
+proc bar_y {row index} {
+    return [expr {[dict get $row y] + ($index - ([dict get $row count] - 1) / 2.0) * 0.83}]
+}
+
+proc bar_x {row side offset} {
+    return [expr {[dict get $row x] + $side * ([dict get $row half] + $offset)}]
+}
+
+proc track_x {row side index} {
+    return [bar_x $row $side [expr {3.73 + $index}]]
+}
+
+# Run metal1 from a bar end to a via on an m2 track
+proc bar_to_track {row index side track} {
+    set y [bar_y $row $index]
+    set inner [bar_x $row $side 1.0]
+    set outer [expr {$track + $side * 0.2}]
+    hline metal1 [expr {min($inner, $outer)}] [expr {max($inner, $outer)}] $y 0.3
+    via via1 $track $y
+}
+
+# Tie a dummy bar end to its guard ring
+proc bar_to_guard {row index side} {
+    set y [bar_y $row $index]
+    set inner [bar_x $row $side 1.0]
+    set outer [bar_x $row $side 3.0]
+    hline metal1 [expr {min($inner, $outer)}] [expr {max($inner, $outer)}] $y 0.3
+    set edge [bar_x $row $side 2.5]
+    hline locali [expr {min($edge, $outer)}] [expr {max($edge, $outer)}] $y 0.5
+    set cut [bar_x $row $side 2.725]
+    rect mcon [expr {$cut - 0.085}] [expr {$y - 0.085}] [expr {$cut + 0.085}] [expr {$y + 0.085}]
+}
+
+# Give each span the lowest free track
+proc assign_tracks {spans} {
+    set last {}
+    set result {}
+    foreach span [lsort -integer -index 0 $spans] {
+        lassign $span first final
+        set chosen -1
+        for {set index 0} {$index < [llength $last]} {incr index} {
+            if {[lindex $last $index] < $first} {
+                set chosen $index
+                break
+            }
+        }
+        if {$chosen < 0} {
+            set chosen [llength $last]
+            lappend last $final
+        } else {
+            lset last $chosen $final
+        }
+        lappend result [list $first $final $chosen]
+    }
+    return $result
+}
+
+# List the jumpers of a series string entered from the right
+# returns the jumpers as {from to side} and the far end as {index side}
+proc series_jumpers {bars} {
+    set jumpers {}
+    set side 1
+    for {set index 0} {$index < [llength $bars] - 1} {incr index} {
+        set side [expr {-$side}]
+        lappend jumpers [list [lindex $bars $index] [lindex $bars [expr {$index + 1}]] $side]
+    }
+    return [list $jumpers [list [lindex $bars end] [expr {-$side}]]]
+}
+
+proc draw_jumpers {row jumpers side first_track} {
+    set spans {}
+    foreach jumper $jumpers {
+        if {[lindex $jumper 2] == $side} {
+            lappend spans [lrange $jumper 0 1]
+        }
+    }
+    foreach span [assign_tracks $spans] {
+        lassign $span first final index
+        set x [track_x $row $side [expr {$first_track + $index}]]
+        bar_to_track $row $first $side $x
+        bar_to_track $row $final $side $x
+        vline metal2 $x [expr {[bar_y $row $first] - 0.2}] [expr {[bar_y $row $final] + 0.2}] 0.46
+    }
+}
+
+# Set the floorplan
+# opamp_s1 sits at the lower right with its pins on its top edge. The vcm filter
+# capacitors take the lower left, the Cf array and the leg switches sit above the
+# op-amp, then come Rin, Rf and the vcm filter resistors, and Cin on top.
+set amp_x 140.0
+set pin_top 100.0
+foreach {name offset} {vdd 10 vss 25 ib 40 pos 60 sum 80 out 100} {
+    set pin($name) [expr {$amp_x + $offset}]
+}
+set right_edge 260.0
+
+# A MIM unit's bottom plate reaches 0.2 um past the cap, and 0.93 um on the side
+# of its contact strip; the top plate is centred 0.73 um left of the unit.
+set big_unit 29.4
+set big_half_x [expr {$big_unit / 2.0 + 0.93}]
+set big_half_y [expr {$big_unit / 2.0 + 0.2}]
+set big_pitch_x [expr {2 * $big_half_x + 1.24}]
+set big_pitch_y [expr {2 * $big_half_y + 1.4}]
+set cf_unit 9.7
+set cf_half_x [expr {$cf_unit / 2.0 + 0.93}]
+set cf_half_y [expr {$cf_unit / 2.0 + 0.2}]
+set cf_pitch_x [expr {2 * $cf_half_x + 1.24}]
+set cf_pitch_y [expr {2 * $cf_half_y + 1.3}]
+
+set ccm_columns 4
+set ccm_rows 3
+set cin_columns 8
+set cin_rows 3
+set cin_bottom 181.0
+set cf_columns 10
+set cf_rows 3
+set cf_left 66.0
+set cf_bottom 108.5
+
+# Draw the resistor rows
+set rin_row [resistor_row 200 3 143.05 145.5]
+set rf_row [resistor_row 210.1 24 138.0 158.7]
+set rcm_row [resistor_row 200.8 7 143.05 173.9]
+
+# Draw the vcm filter and input capacitors
+for {set column 0} {$column < $ccm_columns} {incr column} {
+    for {set line 0} {$line < $ccm_rows} {incr line} {
+        mim $big_unit [expr {$big_half_x + $column * $big_pitch_x}] \
+            [expr {$big_half_y + $line * $big_pitch_y}]
+    }
+}
+for {set column 0} {$column < $cin_columns} {incr column} {
+    for {set line 0} {$line < $cin_rows} {incr line} {
+        mim $big_unit [expr {$big_half_x + $column * $big_pitch_x}] \
+            [expr {$cin_bottom + $big_half_y + $line * $big_pitch_y}]
+    }
+}
+
+# Draw the Cf array
+for {set column 0} {$column < $cf_columns} {incr column} {
+    for {set line 0} {$line < $cf_rows} {incr line} {
+        mim $cf_unit [expr {$cf_left + $cf_half_x + $column * $cf_pitch_x}] \
+            [expr {$cf_bottom + $cf_half_y + $line * $cf_pitch_y}]
+    }
+}
+
+# Draw the leg switches
+set switch_x 221.5
+set switches {
+    leg1 leg_on0 1 127.0
+    leg2 leg_on1 2 121.5
+    leg3 leg_on2 4 114.0
+}
+foreach {leg gate width y} $switches {
+    nfet $width $switch_x $y
+}
+
+puts "pga_stage1: moving devices into place"
+box [um [expr {$stage - 20}]] -20um [um [expr {$stage + 300}]] 300um
+select area
+move w [um $stage]
+select clear
+
+puts "pga_stage1: wiring"
+
+# Wire the Rf legs
+# One row of 22 units with a dummy at each end, interleaved so that every leg has
+# its centroid in the middle. Each leg starts and ends on the right.
+set pattern [split "ABCABDABCABBACBADBACBA" ""]
+set rf_jumpers {}
+set rf_ends {}
+foreach {key net} {A sum B leg1 C leg2 D leg3} {
+    set bars {}
+    for {set index 0} {$index < [llength $pattern]} {incr index} {
+        if {[lindex $pattern $index] eq $key} {
+            lappend bars [expr {$index + 1}]
+        }
+    }
+    lassign [series_jumpers $bars] jumpers far_end
+    set rf_jumpers [concat $rf_jumpers $jumpers]
+    set rf_start($net) [lindex $bars 0]
+    lappend rf_ends [lindex $far_end 0]
+}
+set rf_last [expr {[dict get $rf_row count] - 1}]
+foreach side {1 -1} {
+    bar_to_guard $rf_row 0 $side
+    bar_to_guard $rf_row $rf_last $side
+}
+draw_jumpers $rf_row $rf_jumpers -1 0
+draw_jumpers $rf_row $rf_jumpers 1 6
+
+# Bring the leg ends to the hub tracks
+# sum takes track 0 and the next one stays free, to keep sum off leg1
+set hub_nets {sum leg1 leg2 leg3 fb}
+foreach net $hub_nets index {0 2 3 4 5} {
+    set hub_x($net) [track_x $rf_row 1 $index]
+}
+foreach net {sum leg1 leg2 leg3} {
+    bar_to_track $rf_row $rf_start($net) 1 $hub_x($net)
+}
+set fb_top 0.0
+foreach index $rf_ends {
+    bar_to_track $rf_row $index 1 $hub_x(fb)
+    set fb_top [expr {max($fb_top, [bar_y $rf_row $index] + 0.2)}]
+}
+
+# Wire Rin, cin on the left and sum on the right
+foreach side {1 -1} {
+    bar_to_guard $rin_row 0 $side
+    bar_to_guard $rin_row 2 $side
+}
+bar_to_track $rin_row 1 1 $hub_x(sum)
+set cin_x [bar_x $rin_row -1 1.08]
+set cin_y [bar_y $rin_row 1]
+stack $cin_x $cin_y {via1 via2 via3}
+
+# Wire the vcm filter resistors, vcm on the right and pos on the left
+foreach side {1 -1} {
+    bar_to_guard $rcm_row 0 $side
+    bar_to_guard $rcm_row 6 $side
+}
+lassign [series_jumpers {1 2 3 4 5}] rcm_jumpers rcm_end
+draw_jumpers $rcm_row $rcm_jumpers 1 0
+draw_jumpers $rcm_row $rcm_jumpers -1 0
+set vcm_x [track_x $rcm_row 1 1]
+set vcm_y [bar_y $rcm_row 1]
+bar_to_track $rcm_row 1 1 $vcm_x
+hline metal2 [expr {$vcm_x - 0.2}] $right_edge $vcm_y 0.4
+set pos_x [track_x $rcm_row -1 1]
+set pos_y [bar_y $rcm_row 5]
+bar_to_track $rcm_row 5 -1 $pos_x
+set pos_riser 14.6
+hline metal2 [expr {$pos_riser - 0.4}] [expr {$pos_x + 0.2}] $pos_y 0.4
+stack $pos_riser $pos_y {via2 via3}
+
+# Tap the resistor guard rings
+set guard_tap_x 60.0
+foreach row [list $rin_row $rf_row $rcm_row] {
+    set guard_y [expr {[bar_y $row 0] - 0.925}]
+    via mcon $guard_tap_x $guard_y
+    via via1 $guard_tap_x $guard_y
+    set guard_top [expr {$guard_y + 0.3}]
+}
+
+# Join the vcm filter capacitor plates
+# bottom plates in one sheet on vss, top plates up to a bus on pos
+set ccm_right [expr {($ccm_columns - 1) * $big_pitch_x + 2 * $big_half_x}]
+set ccm_top [expr {($ccm_rows - 1) * $big_pitch_y + 2 * $big_half_y}]
+rect metal3 0 0 $ccm_right $ccm_top
+set ccm_bus_y 94.5
+set pos_line_y 106.5
+for {set column 0} {$column < $ccm_columns} {incr column} {
+    set x [expr {$big_half_x + $column * $big_pitch_x - 0.73}]
+    vline metal4 $x $big_half_y [expr {$ccm_bus_y + 1.0}] 4.0
+}
+set ccm_riser [expr {$ccm_right - 7.76}]
+hline metal4 [expr {$pos_riser - 1.0}] [expr {$ccm_riser + 1.0}] $ccm_bus_y 2.0
+vline metal4 $pos_riser [expr {$ccm_bus_y - 1.0}] [expr {$pos_y + 0.25}] 2.0
+vline metal4 $ccm_riser [expr {$ccm_bus_y - 1.0}] [expr {$pos_line_y + 0.5}] 2.0
+
+# Join the input capacitor plates
+# bottom plates in one sheet on inp, top plates down to a bus on cin
+set cin_right [expr {($cin_columns - 1) * $big_pitch_x + 2 * $big_half_x}]
+set cin_top [expr {$cin_bottom + ($cin_rows - 1) * $big_pitch_y + 2 * $big_half_y}]
+rect metal3 0 $cin_bottom $cin_right $cin_top
+set cin_bus_y 178.8
+for {set column 0} {$column < $cin_columns} {incr column} {
+    set x [expr {$big_half_x + $column * $big_pitch_x - 0.73}]
+    vline metal4 $x [expr {$cin_bus_y - 1.0}] \
+        [expr {$cin_bottom + $big_half_y + ($cin_rows - 1) * $big_pitch_y}] 4.0
+}
+hline metal4 [expr {$big_half_x - 2.73}] \
+    [expr {$big_half_x + ($cin_columns - 1) * $big_pitch_x + 1.27}] $cin_bus_y 2.0
+vline metal4 $cin_x [expr {$cin_y - 0.25}] [expr {$cin_bus_y + 1.0}] 1.2
+
+# Join the Cf array plates
+# The eight units sit in the middle row with dummies all round. The units share
+# a bottom plate on fb, and their top plates leave on metal5 over the dummies to
+# a metal4 track for each net. Each dummy has its top plate strapped to its
+# bottom plate contact, and the dummy bottom plates form a ring on vss.
+set cf_nets {leg3 leg2 leg3 leg1 sum leg3 leg2 leg3}
+set cf_x0 [expr {$cf_left + $cf_half_x}]
+set cf_y0 [expr {$cf_bottom + $cf_half_y}]
+set cf_right [expr {$cf_left + ($cf_columns - 1) * $cf_pitch_x + 2 * $cf_half_x}]
+set cf_top [expr {$cf_bottom + ($cf_rows - 1) * $cf_pitch_y + 2 * $cf_half_y}]
+set core_y [expr {$cf_y0 + $cf_pitch_y}]
+set first_x [expr {$cf_x0 + $cf_pitch_x}]
+set last_x [expr {$cf_x0 + ($cf_columns - 2) * $cf_pitch_x}]
+rect metal3 $cf_left $cf_bottom $cf_right [expr {$cf_bottom + 2 * $cf_half_y}]
+rect metal3 $cf_left [expr {$cf_top - 2 * $cf_half_y}] $cf_right $cf_top
+rect metal3 $cf_left $cf_bottom [expr {$cf_left + 2 * $cf_half_x}] $cf_top
+rect metal3 [expr {$cf_right - 2 * $cf_half_x}] $cf_bottom $cf_right $cf_top
+rect metal3 [expr {$first_x - $cf_half_x}] [expr {$core_y - $cf_half_y}] \
+    [expr {$last_x + $cf_half_x}] [expr {$core_y + $cf_half_y}]
+set plate_edge [expr {$cf_unit / 2.0}]
+for {set column 0} {$column < $cf_columns} {incr column} {
+    for {set line 0} {$line < $cf_rows} {incr line} {
+        if {$line == 1 && $column > 0 && $column < $cf_columns - 1} {
+            continue
+        }
+        set x [expr {$cf_x0 + $column * $cf_pitch_x}]
+        set y [expr {$cf_y0 + $line * $cf_pitch_y}]
+        rect metal4 [expr {$x + $plate_edge - 1.15}] [expr {$y - $plate_edge + 0.85}] \
+            [expr {$x + $plate_edge + 0.65}] [expr {$y + $plate_edge - 0.85}]
+    }
+}
+
+# Lay the metal4 tracks
+# The sum track keeps 2.9 um from the leg1 track, against coupling across an open switch.
+set track_y(sum) 142.8
+set track_y(leg1) 146.3
+set track_y(leg2) 148.3
+set track_y(leg3) 150.3
+set track_y(fb) 152.3
+set fb_edge_y 150.8
+foreach net $hub_nets {
+    set track_start($net) 1e9
+}
+foreach net $cf_nets column {1 2 3 4 5 6 7 8} {
+    set x [expr {$cf_x0 + $column * $cf_pitch_x - 0.73}]
+    via via4 $x $core_y
+    via via4 $x $track_y($net)
+    vline metal5 $x [expr {$core_y - 0.8}] [expr {$track_y($net) + 0.8}] 1.6
+    set track_start($net) [expr {min($track_start($net), $x - 0.7)}]
+}
+set fb_strap [expr {$last_x + $plate_edge + 0.35}]
+via via4 $fb_strap $core_y
+via via4 $fb_strap $track_y(fb)
+vline metal5 $fb_strap [expr {$core_y - 0.8}] [expr {$track_y(fb) + 0.8}] 1.6
+set track_start(fb) [expr {$fb_strap - 0.7}]
+foreach net $hub_nets {
+    hline metal4 $track_start($net) [expr {$hub_x($net) + 0.3}] $track_y($net) 0.6
+    stack $hub_x($net) $track_y($net) {via2 via3}
+}
+
+# Wire the leg switches
+# sources to the sum trunk on the left, drains to the leg tracks on the right,
+# gates out to the right edge
+set sum_trunk $pin(sum)
+foreach {leg gate width y} $switches {
+    hline metal1 [expr {$sum_trunk - 0.3}] [expr {$switch_x - 0.2}] $y 0.4
+    via via1 $sum_trunk $y
+    hline metal1 [expr {$switch_x + 0.2}] [expr {$hub_x($leg) + 0.2}] $y 0.4
+    via via1 $hub_x($leg) $y
+    set gate_y [expr {$y + $width / 2.0 + 1.1}]
+    vline metal1 $switch_x [expr {$y + $width / 2.0 + 0.2}] [expr {$gate_y + 0.15}] 0.3
+    hline metal1 [expr {$switch_x - 0.15}] $right_edge $gate_y 0.3
+    set gate_line($gate) $gate_y
+    set drain_y($leg) $y
+    # Widen the unused lower gate pad, which alone is under the metal1 minimum area.
+    set pad_y [expr {$y - $width / 2.0 - 0.16}]
+    rect metal1 [expr {$switch_x - 0.145}] [expr {$pad_y - 0.4}] [expr {$switch_x + 0.145}] $pad_y
+}
+
+# Run the hub tracks
+set sum_bend 130.9
+vline metal2 $sum_trunk [expr {$pin_top - 2.0}] [expr {$sum_bend + 0.4}] 0.8
+hline metal2 [expr {$sum_trunk - 0.4}] [expr {$hub_x(sum) + 0.23}] $sum_bend 0.8
+vline metal2 $hub_x(sum) [expr {$sum_bend - 0.4}] [expr {[bar_y $rf_row $rf_start(sum)] + 0.2}] 0.46
+foreach leg {leg1 leg2 leg3} {
+    vline metal2 $hub_x($leg) [expr {$drain_y($leg) - 0.2}] \
+        [expr {[bar_y $rf_row $rf_start($leg)] + 0.2}] 0.46
+}
+vline metal2 $hub_x(fb) [expr {$fb_edge_y - 0.3}] $fb_top 0.46
+hline metal2 [expr {$hub_x(fb) - 0.23}] $right_edge $fb_edge_y 0.6
+
+# Connect the op-amp pins
+# vdd, vss and ib leave for the left edge, out for the right edge
+set vdd_y 102.1
+set vss_y 103.6
+set ib_y 105.0
+set out_y 102.1
+vline metal2 $pin(vdd) [expr {$pin_top - 2.0}] [expr {$vdd_y + 0.5}] 0.8
+via via2 $pin(vdd) $vdd_y
+hline metal3 0 [expr {$pin(vdd) + 0.4}] $vdd_y 1.0
+vline metal2 $pin(vss) [expr {$pin_top - 2.0}] [expr {$vss_y + 0.4}] 0.8
+hline metal2 0 [expr {$pin(vss) + 0.4}] $vss_y 0.8
+vline metal2 $pin(ib) [expr {$pin_top - 2.0}] [expr {$ib_y + 0.5}] 0.8
+via via2 $pin(ib) $ib_y
+hline metal3 0 [expr {$pin(ib) + 0.4}] $ib_y 1.0
+vline metal2 $pin(pos) [expr {$pin_top - 2.0}] [expr {$pos_line_y + 0.3}] 0.8
+stack $pin(pos) $pos_line_y {via2 via3}
+hline metal4 [expr {$ccm_riser - 1.0}] [expr {$pin(pos) + 0.4}] $pos_line_y 1.0
+vline metal2 $pin(out) [expr {$pin_top - 2.0}] [expr {$out_y + 0.5}] 0.8
+hline metal2 [expr {$pin(out) - 0.4}] $right_edge $out_y 1.0
+
+# Tie plates and taps to vss
+# The vias to the bottom plate sheets sit in the gaps between units, clear of the caps.
+set ccm_tap_x [expr {2 * $big_half_x + 0.54}]
+vline metal2 $ccm_tap_x [expr {$ccm_top - 7.6}] [expr {$vss_y + 0.4}] 0.8
+via via2 $ccm_tap_x [expr {$ccm_top - 7.2}]
+set cf_tap_x [expr {$cf_left + 2 * $cf_half_x + 0.64}]
+vline metal2 $cf_tap_x [expr {$vss_y - 0.4}] [expr {$cf_y0 + 0.4}] 0.8
+via via2 $cf_tap_x $cf_y0
+vline metal2 $guard_tap_x [expr {$vss_y - 0.4}] $guard_top 0.8
+set switch_tap_x [expr {$switch_x + 0.6}]
+set guard_low [expr {$drain_y(leg3) - 2.0 - 0.87}]
+via via1 $pin(vss) $vss_y
+hline metal1 [expr {$pin(vss) - 0.2}] [expr {$switch_tap_x + 0.15}] $vss_y 0.6
+vline metal1 $switch_tap_x [expr {$vss_y - 0.3}] [expr {$guard_low + 0.12}] 0.3
+rect locali [expr {$switch_tap_x - 0.2}] [expr {$guard_low - 0.35}] [expr {$switch_x + 0.875}] \
+    [expr {$guard_low + 0.17}]
+rect mcon [expr {$switch_tap_x - 0.085}] [expr {$guard_low - 0.165}] [expr {$switch_tap_x + 0.085}] \
+    [expr {$guard_low + 0.005}]
+
+# Place the op-amp
+box [um $amp_x] 0um [um $amp_x] 0um
+getcell opamp_s1 child 0 0
+
+# Label the ports
+proc port_label {name index layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make $index
+}
+port_label vdd 1 metal3 0 [expr {$vdd_y - 0.5}] 1 [expr {$vdd_y + 0.5}]
+port_label vss 2 metal2 0 [expr {$vss_y - 0.4}] 1 [expr {$vss_y + 0.4}]
+port_label inp 3 metal3 0 [expr {$cin_top - 2}] 2 $cin_top
+port_label vcm 4 metal2 [expr {$right_edge - 1}] [expr {$vcm_y - 0.2}] $right_edge [expr {$vcm_y + 0.2}]
+port_label ib 5 metal3 0 [expr {$ib_y - 0.5}] 1 [expr {$ib_y + 0.5}]
+set index 6
+foreach gate {leg_on0 leg_on1 leg_on2} {
+    port_label $gate $index metal1 [expr {$right_edge - 1}] [expr {$gate_line($gate) - 0.15}] \
+        $right_edge [expr {$gate_line($gate) + 0.15}]
+    incr index
+}
+port_label out 9 metal2 [expr {$right_edge - 1}] [expr {$out_y - 0.5}] $right_edge [expr {$out_y + 0.5}]
+port_label fb 10 metal2 [expr {$right_edge - 1}] [expr {$fb_edge_y - 0.3}] \
+    $right_edge [expr {$fb_edge_y + 0.3}]
+
+# Write the cell
+# Each generator leaves its own outline in the cell's FIXED_BBOX, which Magic
+# writes out as the cell boundary, so it is set to the block's extent here.
+select top cell
+lassign [box values] x1 y1 x2 y2
+property FIXED_BBOX "$x1 $y1 $x2 $y2"
+puts [format "pga_stage1: extent %.2f x %.2f um" [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
+save pga_stage1
+gds write pga_stage1.gds
+puts "pga_stage1: wrote pga_stage1.gds"
+quit -noprompt
