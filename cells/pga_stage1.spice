@@ -61,9 +61,11 @@ XRF05 f04 f05 vss sky130_fd_pr__res_high_po_0p35 l=210.1
 XRF06 f05 f06 vss sky130_fd_pr__res_high_po_0p35 l=210.1
 XRF07 f06 f07 vss sky130_fd_pr__res_high_po_0p35 l=210.1
 XRF08 f07 fb vss sky130_fd_pr__res_high_po_0p35 l=210.1
-* The Cf unit (0.195 pF) is trimmed so that the pole reads 470 kHz at tt
-* and 18 dB. It carries the op-amp's NG/wt and the Rf units' own capacitance.
-XCF0 sum fb sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
+* The Cf unit (0.179 pF) is trimmed on the extracted block, so that the chain's
+* slow_cold and fast_hot corners sit in log about 466 kHz. It carries the
+* op-amp's NG/wt, the Rf units' own capacitance, about 7 fF of metal4 that
+* each drawn unit has over its bottom plate, and the wiring at sum and fb.
+XCF0 sum fb sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
 
 * leg 1, Rf with Cf
 XSW1 leg1 leg_on0 sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -75,7 +77,7 @@ XRF15 f14 f15 vss sky130_fd_pr__res_high_po_0p35 l=210.1
 XRF16 f15 f16 vss sky130_fd_pr__res_high_po_0p35 l=210.1
 XRF17 f16 f17 vss sky130_fd_pr__res_high_po_0p35 l=210.1
 XRF18 f17 fb vss sky130_fd_pr__res_high_po_0p35 l=210.1
-XCF1 leg1 fb sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
+XCF1 leg1 fb sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
 
 * leg 2, Rf/2 with 2 Cf
 XSW2 leg2 leg_on1 sum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -83,16 +85,16 @@ XRF21 leg2 f21 vss sky130_fd_pr__res_high_po_0p35 l=210.1
 XRF22 f21 f22 vss sky130_fd_pr__res_high_po_0p35 l=210.1
 XRF23 f22 f23 vss sky130_fd_pr__res_high_po_0p35 l=210.1
 XRF24 f23 fb vss sky130_fd_pr__res_high_po_0p35 l=210.1
-XCF21 leg2 fb sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
-XCF22 leg2 fb sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
+XCF21 leg2 fb sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
+XCF22 leg2 fb sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
 
 * leg 3, Rf/4 with 4 Cf
 XSW3 leg3 leg_on2 sum vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 1 kohm, against 11 kohm of 4 Cf at 20 MHz
 XRF31 leg3 f31 vss sky130_fd_pr__res_high_po_0p35 l=210.1
 XRF32 f31 fb vss sky130_fd_pr__res_high_po_0p35 l=210.1
-XCF31 leg3 fb sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
-XCF32 leg3 fb sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
-XCF33 leg3 fb sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
-XCF34 leg3 fb sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
+XCF31 leg3 fb sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
+XCF32 leg3 fb sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
+XCF33 leg3 fb sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
+XCF34 leg3 fb sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
 
 .ends pga_stage1

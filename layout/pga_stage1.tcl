@@ -194,7 +194,7 @@ set big_half_x [expr {$big_unit / 2.0 + 0.93}]
 set big_half_y [expr {$big_unit / 2.0 + 0.2}]
 set big_pitch_x [expr {2 * $big_half_x + 1.24}]
 set big_pitch_y [expr {2 * $big_half_y + 1.4}]
-set cf_unit 9.7
+set cf_unit 9.3
 set cf_half_x [expr {$cf_unit / 2.0 + 0.93}]
 set cf_half_y [expr {$cf_unit / 2.0 + 0.2}]
 set cf_pitch_x [expr {2 * $cf_half_x + 1.24}]
