@@ -12,7 +12,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout test signoff plots codes clean
+.PHONY: all venv rtl layout layout-plot test signoff plots codes clean
 
 all: rtl layout
 
@@ -42,6 +42,11 @@ build/layout/pga_stage1.gds: layout/opamp_s1.tcl layout/pga_stage1.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pga_stage1.tcl > pga_stage1.log 2>&1 || { cat pga_stage1.log; exit 1; }
 	test -s $@
 
+# Draw the layout picture for the README.
+layout-plot: layout
+	klayout -zz -r scripts/plot_layout.py -rd gds=build/layout/pga_stage1.gds -rd cell=pga_stage1 \
+		-rd png=doc/layout.png -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
 test: rtl $(VENV)/ready
 	$(PYTHON) -m pytest -v tests
 
@@ -70,9 +75,48 @@ codes: rtl layout $(VENV)/ready
 	done
 
 doc/response.png: scripts/plot_response.py $(VENV)/ready
-	$(PYTHON) scripts/plot_response.py build/signoff/knitpga/spec/ac $@ --label "signoff run signoff/knitpga.toml"
+	$(PYTHON) scripts/plot_response.py build/signoff/knitpga/spec/ac $@ --label "stage 1 extracted, signoff run signoff/knitpga.toml"
 
 clean:
 	rm -rf build
 
 # Corner records
+# The pairings that are no corner of the specification live in records/records.toml, which CI does
+# not run. Set SIGNOFF_SIM_FLAGS=--schematic to run the records before stage 1 is drawn.
+SIGNOFF_SIM_FLAGS ?=
+RECORDS := records/records.toml
+INTERFERER_CORNERS := tt,slow_cold,fast_hot,fast_low,fast_cold
+INTERFERER_LEVELS := 200,300,400,500,600,700,800,900,1000
+CROSS_CORNERS := cross_slow,cross_fast
+comma := ,
+RECORD_COMMAND = make $@$(if $(SIGNOFF_SIM_FLAGS), SIGNOFF_SIM_FLAGS=$(SIGNOFF_SIM_FLAGS))
+RECORD_NETLIST = $(if $(findstring --schematic,$(SIGNOFF_SIM_FLAGS)),--schematic)
+
+.PHONY: interferer cross
+
+RECORD_JOBS ?= 3
+
+# Sweep the wanted level under the 2 MHz interferer, RECORD_JOBS runs at a time.
+interferer: rtl layout venv
+	@start=$$(date +%s); \
+	signoff sim $(RECORDS) interferer --corner $(INTERFERER_CORNERS) --at level=$(INTERFERER_LEVELS) -j $(RECORD_JOBS) \
+		$(SIGNOFF_SIM_FLAGS) --out build/interferer || exit 1; \
+	$(PYTHON) scripts/record_interferer.py build/interferer/spec/interferer doc/interferer_record.md \
+		--config $(RECORDS) --corners $(INTERFERER_CORNERS) --command "$(RECORD_COMMAND)" $(RECORD_NETLIST) || exit 1; \
+	echo "make: interferer took $$(( $$(date +%s) - start )) s"
+
+# Run the ac bench at each cross pairing on its own, so that every row line names one pairing.
+# signoff sim exits with 1 on a missed row, which this record expects, so the record script
+# checks instead that every row printed its verdict. A status of 2 or more stops here.
+cross: rtl layout venv
+	@rm -rf build/cross; mkdir -p build/cross; \
+	start=$$(date +%s); \
+	for corner in $(subst $(comma), ,$(CROSS_CORNERS)); do \
+		signoff sim $(RECORDS) ac --corner $$corner $(SIGNOFF_SIM_FLAGS) --out build/cross/$$corner > build/cross/$$corner.log 2>&1; \
+		status=$$?; \
+		cat build/cross/$$corner.log; \
+		[ $$status -le 1 ] || exit $$status; \
+	done; \
+	$(PYTHON) scripts/record_cross.py doc/cross_record.md $(patsubst %,build/cross/%.log,$(subst $(comma), ,$(CROSS_CORNERS))) \
+		--config $(RECORDS) --corners $(CROSS_CORNERS) --command "$(RECORD_COMMAND)" $(RECORD_NETLIST) || exit 1; \
+	echo "make: cross took $$(( $$(date +%s) - start )) s"

@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from measure.table import MeasureError, read_columns  # noqa: E402
 
-CORNERS = ["slow_cold", "tt", "fast_hot"]
+CORNERS = ["slow_cold", "tt", "fast_hot", "fast_low"]
 
 
 def main():
@@ -41,7 +41,7 @@ def main():
     axes.set_ylim(-40, 25)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("gain from source EMF (dB)")
-    axes.set_title(f"knitpga at 18 dB, schematic ({args.label})", fontsize=9)
+    axes.set_title(f"knitpga at 18 dB ({args.label})", fontsize=9)
     axes.grid(True, which="both", color="0.85", linewidth=0.5)
     axes.legend(fontsize=8)
     figure.tight_layout()

@@ -1,0 +1,197 @@
+#!/usr/bin/env python3
+"""Interferer record from the runs of make interferer."""
+import argparse
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from measure.interferer import compression_limit  # noqa: E402
+from measure.records import corner_settings, describe_corner, read_figures  # noqa: E402
+from measure.table import MeasureError  # noqa: E402
+
+FIGURES = ["out_mvpp", "gain_change_db", "stage1_low_mv", "stage1_high_mv", "rail_time_pct", "thd_db", "thd_clean_db"]
+SPECIFICATION = "signoff/knitpga.limits.toml"
+FULL_SCALE_MVPP = 400
+LIMIT_DB = 1.0
+RAIL_MARGIN_MV = 50
+
+
+def collect(runs, corners):
+    """Figures of every run, by corner and wanted level."""
+    found = {corner: {} for corner in corners}
+    for folder in sorted(path for path in runs.iterdir() if path.is_dir()):
+        corner, _, level = folder.name.rpartition("_level_")
+        if corner not in found:
+            raise MeasureError(f"{folder} belongs to no corner of {', '.join(corners)}")
+        try:
+            found[corner][float(level)] = read_figures(folder / "post.log", FIGURES)
+        except ValueError as error:
+            raise MeasureError(f"{folder} names no level") from error
+
+    levels = sorted(found[corners[0]])
+    for corner in corners:
+        if sorted(found[corner]) != levels or not levels:
+            raise MeasureError(f"corner {corner} ran levels {sorted(found[corner])}, not {levels}")
+    if FULL_SCALE_MVPP not in levels:
+        raise MeasureError(f"no run at {FULL_SCALE_MVPP} mVpp")
+    return found, levels
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + " --- |" * len(header)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def full_scale_words(limit):
+    if limit.within is None:
+        return f"under {limit.beyond:.0f}", "below the sweep"
+    if limit.beyond is None:
+        return f"{limit.within:.0f} or more", "above the sweep"
+    return f"{limit.within:.0f}", f"{limit.crossing:.0f}"
+
+
+def rail_distance(run):
+    return min(run["stage1_low_mv"], run["stage1_high_mv"])
+
+
+def clipping_sentences(found, settings, corners):
+    clipping = [corner for corner in corners if rail_distance(found[corner][FULL_SCALE_MVPP]) < RAIL_MARGIN_MV]
+    sentences = []
+    for corner in clipping:
+        run = found[corner][FULL_SCALE_MVPP]
+        sentences.append(
+            f"At {corner} ({describe_corner(settings[corner])}) stage 1 clips at {FULL_SCALE_MVPP} mVpp. "
+            f"Its output comes to {run['stage1_low_mv']:.1f} mV above vss and "
+            f"{run['stage1_high_mv']:.1f} mV under vdd, "
+            f"and it spends {run['rail_time_pct']:.1f} % of the time within {RAIL_MARGIN_MV} mV of a rail. "
+            f"The wanted gain moves by {run['gain_change_db']:+.2f} dB, and the THD of the wanted tone is "
+            f"{run['thd_db']:.1f} dB with the interferer against {run['thd_clean_db']:.1f} dB without it.")
+    others = [corner for corner in corners if corner not in clipping]
+    if others:
+        closest = min(rail_distance(found[corner][FULL_SCALE_MVPP]) for corner in others)
+        names = ", ".join(others[:-1]) + " and " + others[-1] if len(others) > 1 else others[0]
+        sentences.append(f"Stage 1 does not clip at {FULL_SCALE_MVPP} mVpp at {names}. "
+                         f"There its output stays {closest:.0f} mV or more from either rail.")
+    return sentences
+
+
+def lowest_words(limits, corners):
+    bounded = [corner for corner in corners if limits[corner].beyond is not None]
+    if not bounded:
+        return "The gain change stays within the limit over the whole sweep at every corner."
+    if any(limits[corner].within is None for corner in bounded):
+        names = ", ".join(corner for corner in bounded if limits[corner].within is None)
+        return f"The gain change exceeds the limit already at the lowest level at {names}."
+    lowest = min(limits[corner].within for corner in bounded)
+    names = " and ".join(corner for corner in bounded if limits[corner].within == lowest)
+    return f"The lowest full scale is {lowest:.0f} mVpp, at {names}."
+
+
+def step_words(levels):
+    steps = {round(high - low, 6) for low, high in zip(levels, levels[1:])}
+    if len(steps) == 1:
+        return f"in steps of {steps.pop():g} mVpp"
+    return "at the swept levels"
+
+
+def write_record(found, levels, settings, specified, corners, command, netlist):
+    limits = {corner: compression_limit(levels, [found[corner][level]["gain_change_db"] for level in levels], LIMIT_DB)
+              for corner in corners}
+    deviation = max(abs(found[corner][level]["out_mvpp"] / level - 1) for corner in corners for level in levels)
+    extra = [name for name in corners if name not in specified]
+
+    text = [
+        "# knitpga with a 2 MHz interferer",
+        "",
+        f"This page was generated by `{command}` ({netlist}).",
+        "",
+        "The whole chain runs on transistors at the 18 dB code, driven from the 10 kohm source and loaded with 2 pF. "
+        "The source carries a 100 kHz wanted tone and a 2 MHz interferer 17 dB larger. The wanted level at out is set "
+        "from the measured 100 kHz gain, and without the interferer every run came within "
+        f"{deviation * 100:.2f} % of it. The gain change compares the wanted tone at out with the same run without "
+        "the interferer. Each run is measured over 120 to 160 us and voided if that window differs from the one "
+        "before it by more than 0.05 dB or 5 mV.",
+        "",
+    ]
+    if extra:
+        named = " and ".join(f"{name} ({describe_corner(settings[name])})" for name in extra)
+        text += [f"{named} {'is not a corner' if len(extra) == 1 else 'are not corners'} of the specification.", ""]
+
+    text += ["## Full scale with the interferer", "",
+             f"The full scale is the largest wanted level up to which the gain change stays within {LIMIT_DB:g} dB, "
+             f"swept {step_words(levels)}. The 1 dB point is interpolated between the steps.", ""]
+    rows = []
+    for corner in corners:
+        level, crossing = full_scale_words(limits[corner])
+        rows.append([corner, describe_corner(settings[corner]), level, crossing])
+    text += [table(["corner", "process, supply, temperature", "full scale (mVpp)", "1 dB point (mVpp)"], rows), ""]
+    text += [lowest_words(limits, corners), ""]
+
+    text += [f"## Stage 1 at {FULL_SCALE_MVPP} mVpp", "",
+             f"Stage 1 is counted as clipping where its output (stage1_out) comes within {RAIL_MARGIN_MV} mV "
+             "of a rail.", ""]
+    rows = []
+    for corner in corners:
+        run = found[corner][FULL_SCALE_MVPP]
+        rows.append([corner, f"{run['stage1_low_mv']:.1f}", f"{run['stage1_high_mv']:.1f}",
+                     f"{run['rail_time_pct']:.1f}", f"{run['gain_change_db']:+.3f}", f"{run['thd_db']:.1f}",
+                     f"{run['thd_clean_db']:.1f}"])
+    text += [table(["corner", "lowest, above vss (mV)", "highest, under vdd (mV)",
+                    f"time within {RAIL_MARGIN_MV} mV of a rail (%)", "gain change (dB)",
+                    "THD with interferer (dB)", "THD without (dB)"], rows), ""]
+    for sentence in clipping_sentences(found, settings, corners):
+        text += [sentence, ""]
+
+    text += ["## Sweep", "", "Gain change of the wanted tone (dB):", ""]
+    text += [table(["level (mVpp)"] + corners,
+                   [[f"{level:.0f}"] + [f"{found[corner][level]['gain_change_db']:+.3f}" for corner in corners]
+                    for level in levels]), ""]
+    caption = "Lowest voltage of stage 1 above vss, and highest under vdd (mV)"
+    if any(found[corner][level]["stage1_high_mv"] < 0 for corner in corners for level in levels):
+        caption += ". A negative figure under vdd means that the output rose above vdd."
+    else:
+        caption += ":"
+    text += [caption, ""]
+    text += [table(["level (mVpp)"] + corners,
+                   [[f"{level:.0f}"] + [f"{found[corner][level]['stage1_low_mv']:.0f} / "
+                                        f"{found[corner][level]['stage1_high_mv']:.0f}" for corner in corners]
+                    for level in levels]), ""]
+    return "\n".join(text), limits
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("runs", help="the interferer bench folder of the run, such as build/interferer/spec/interferer")
+    parser.add_argument("output")
+    parser.add_argument("--config", required=True, help="the configuration that holds the corners")
+    parser.add_argument("--corners", required=True, help="corner names, with commas between them")
+    parser.add_argument("--command", required=True, help="the command named at the top of the record")
+    parser.add_argument("--schematic", action="store_true", help="the runs used the schematics")
+    args = parser.parse_args()
+    corners = args.corners.split(",")
+    netlist = "every block from its schematic" if args.schematic else "stage 1 extracted from its layout"
+
+    try:
+        settings = corner_settings(args.config)
+        specified = corner_settings(SPECIFICATION)
+        missing = [corner for corner in corners if corner not in settings]
+        if missing:
+            raise MeasureError(f"{args.config} has no corner {', '.join(missing)}")
+        found, levels = collect(pathlib.Path(args.runs), corners)
+        text, limits = write_record(found, levels, settings, specified, corners, args.command, netlist)
+    except MeasureError as error:
+        sys.exit(f"record_interferer: {error}")
+
+    for corner in corners:
+        run = found[corner][FULL_SCALE_MVPP]
+        level, crossing = full_scale_words(limits[corner])
+        print(f"record_interferer: {corner}: full scale {level} mVpp (1 dB at {crossing}), at {FULL_SCALE_MVPP} mVpp "
+              f"stage 1 {run['stage1_low_mv']:.1f} mV over vss and {run['stage1_high_mv']:.1f} mV under vdd, "
+              f"gain change {run['gain_change_db']:+.3f} dB")
+    pathlib.Path(args.output).write_text(text)
+    print(f"record_interferer: wrote {args.output}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,7 @@
+include = "limits.toml"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 25

@@ -53,3 +53,19 @@ Each entry is a failure met while designing knitpga, with its cause and the fix.
 ## Set-up
 
 **Python packages refused on a fresh machine.** `python3 -m pip install -r requirements.txt` stops with "externally-managed-environment" where the system Python is first on PATH. The Makefile now makes a virtual environment in build/venv from requirements.txt and puts it first on PATH, so the bench post scripts that signoff starts use it too. `make test` ran from a fresh copy with /usr/bin/python3 first on PATH and an empty HOME, and passed.
+
+## Layout of pga_stage1
+
+**Devices drawn at the origin.** The kit's generators paint their device at the cell origin whatever the box says. Each device is now drawn at the origin and moved into place, in opamp_s1 through a scratch cell that is placed and flattened, in pga_stage1 by a move.
+
+**Half the vcm-filter capacitors erased.** Moving a device east and then north passed it over a device already placed, and Magic's move erased the overlap (288 capm.4 and 16 m4.1 errors). Devices now move north first, while still near the empty origin, and then east.
+
+**Via enclosure.** The first opamp_s1 had 104 via.5a errors in Magic's rules. A 0.26 x 0.6 um via1 on a 0.23 um guard-ring side made two cuts with 0.065 um of metal1 round them, and a via1 on a 0.23 um gate bar stuck out of the bar. Ring vias are now 0.26 x 0.4 um (one cut), and gate vias get a 0.32 x 0.26 um metal1 patch.
+
+**Small metal1 and local-interconnect notches.** The leg switches' unused gate pad was under the metal1 minimum area (m1.6), and their guard tap left a 0.02 um notch in local interconnect (li.3). The script widens the pad and overlaps the tap with the ring.
+
+**Cell boundary taken from the last device.** Every generator call wrote its own outline into the cell's FIXED_BBOX property, so the GDS boundary was a 1.6 x 5.6 um box at the origin. The script sets FIXED_BBOX to the block's extent before saving.
+
+**Filter corner pulled low by the drawn capacitors.** With the schematic's Cf unit of 9.7 um, the extracted chain's upper corner fell 4 % (tt 442 kHz, slow_cold 372 kHz, fast_hot 542 kHz, from `signoff sim signoff/knitpga.toml ac` with stage 1 extracted). Magic adds the metal4 that covers each MIM unit's bottom plate, about 0.084 fF/um2, so a 9.7 um unit extracts 4.6 % larger than the device, and the sum and fb wiring adds its own capacitance. The Cf unit is now 9.3 um, trimmed on the extracted block, which puts slow_cold and fast_hot at 384 and 559 kHz, centred in log about 463 kHz. The same overlap makes Cin 4.4 % larger, which moves the lower corner down by about 5 % (13.9 kHz at slow_cold). That stays inside the 12 to 26 kHz window, so Cin was left as it is.
+
+**Stage-1 margin lower once drawn.** With stage 1 extracted, the stage-1 loop's phase margin is 8 to 11 deg lower than on the schematic at every corner (fast_hot 81.7 against 89.3 deg, `signoff run signoff/knitpga.toml` against `signoff sim ... --schematic`). The drawn op-amp carries 360 fF of wiring on its own nets, 71 fF of it on the output, which lowers the output pole. It still leaves more than 30 deg over the 50 deg limit, so nothing was changed.
