@@ -4,26 +4,16 @@ from collections import namedtuple
 
 import numpy as np
 
-from .spectrum import tone_amplitude
-from .table import MeasureError, rising_pair
+from .spectrum import last_periods, tone_amplitude
+from .table import MeasureError
 
 CompressionLimit = namedtuple("CompressionLimit", "within beyond crossing")
 
 
-def _last_periods(time, value, frequency, periods):
-    time, value = rising_pair(time, value, 4, "waveform")
-    if frequency <= 0 or periods < 1:
-        raise MeasureError("tone frequency and period count must be positive")
-    span = periods / frequency
-    if time[-1] - time[0] < span * (1 - 1e-9):
-        raise MeasureError(f"waveform lasts {time[-1] - time[0]:.3g} s, shorter than {periods} periods")
-    return time, value, time[-1] - span, span
-
-
 def swing(time, value, frequency, periods):
     """Lowest and highest sample over the last `periods` periods."""
-    time, value, start, span = _last_periods(time, value, frequency, periods)
-    inside = value[time >= start - 1e-9 * span]
+    time, value, start = last_periods(time, value, frequency, periods)
+    inside = value[time >= start - 1e-9 * periods / frequency]
     return float(inside.min()), float(inside.max())
 
 
@@ -31,7 +21,8 @@ def time_near_rails(time, value, frequency, periods, low, high, samples_per_peri
     """Share of the last `periods` periods spent at or below `low` or at or above `high`."""
     if low >= high:
         raise MeasureError("the low threshold must lie under the high one")
-    time, value, start, span = _last_periods(time, value, frequency, periods)
+    time, value, start = last_periods(time, value, frequency, periods)
+    span = periods / frequency
     grid = start + (np.arange(samples_per_period * periods) + 0.5) / (samples_per_period * periods) * span
     wave = np.interp(grid, time, value)
     return float(np.mean((wave <= low) | (wave >= high)))
@@ -39,7 +30,7 @@ def time_near_rails(time, value, frequency, periods, low, high, samples_per_peri
 
 def settling(time, value, frequency, periods, samples_per_period=1024):
     """Change of the tone's amplitude (dB) and of the mean between the last window and the one before."""
-    time, value, start, _ = _last_periods(time, value, frequency, 2 * periods)
+    time, value, start = last_periods(time, value, frequency, 2 * periods)
     grid = np.linspace(start, time[-1], 2 * samples_per_period * periods + 1)
     wave = np.interp(grid, time, value)
     middle = samples_per_period * periods

@@ -98,3 +98,17 @@ def describe_corner(corner):
     if res or cap:
         return f"{words}, res {res or 'typical'}, cap {cap or 'typical'}"
     return words
+
+
+def record_arguments(parser):
+    """Read the options that every record script takes after its own arguments.
+
+    Returns the parsed arguments, the corner names and the words for the netlist used.
+    """
+    parser.add_argument("--config", required=True, help="the configuration that holds the corners")
+    parser.add_argument("--corners", required=True, help="corner names, with commas between them")
+    parser.add_argument("--command", required=True, help="the command named at the top of the record")
+    parser.add_argument("--schematic", action="store_true", help="the runs used the schematics")
+    args = parser.parse_args()
+    netlist = "every block from its schematic" if args.schematic else "stage 1 extracted from its layout"
+    return args, args.corners.split(","), netlist

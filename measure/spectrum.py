@@ -4,7 +4,8 @@ import numpy as np
 from .table import MeasureError, rising_pair
 
 
-def _window(time, value, frequency, periods):
+def last_periods(time, value, frequency, periods):
+    """The waveform and the start of its last `periods` periods."""
     time, value = rising_pair(time, value, 4, "waveform")
     if frequency <= 0 or periods < 1:
         raise MeasureError("tone frequency and period count must be positive")
@@ -16,7 +17,7 @@ def _window(time, value, frequency, periods):
 
 def tone_amplitude(time, value, frequency, periods):
     """Peak amplitude of the tone at `frequency` over the last `periods` periods."""
-    time, value, start = _window(time, value, frequency, periods)
+    time, value, start = last_periods(time, value, frequency, periods)
     samples = 64 * periods
     grid = start + np.arange(samples) / samples * periods / frequency
     wave = np.interp(grid, time, value)
@@ -28,7 +29,7 @@ def tone_amplitude(time, value, frequency, periods):
 
 def thd_db(time, value, frequency, periods, harmonics=9, samples_per_period=512):
     """Total harmonic distortion of harmonics 2 to `harmonics`, in dB of the fundamental."""
-    time, value, start = _window(time, value, frequency, periods)
+    time, value, start = last_periods(time, value, frequency, periods)
     samples = samples_per_period * periods
     if harmonics * periods >= samples // 2:
         raise MeasureError("too few samples for the harmonics asked")

@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from measure.interferer import compression_limit  # noqa: E402
-from measure.records import corner_settings, describe_corner, read_figures  # noqa: E402
+from measure.records import corner_settings, describe_corner, record_arguments, read_figures  # noqa: E402
 from measure.table import MeasureError  # noqa: E402
 
 FIGURES = ["out_mvpp", "gain_change_db", "stage1_low_mv", "stage1_high_mv", "rail_time_pct", "thd_db", "thd_clean_db"]
@@ -164,13 +164,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", help="the interferer bench folder of the run, such as build/interferer/spec/interferer")
     parser.add_argument("output")
-    parser.add_argument("--config", required=True, help="the configuration that holds the corners")
-    parser.add_argument("--corners", required=True, help="corner names, with commas between them")
-    parser.add_argument("--command", required=True, help="the command named at the top of the record")
-    parser.add_argument("--schematic", action="store_true", help="the runs used the schematics")
-    args = parser.parse_args()
-    corners = args.corners.split(",")
-    netlist = "every block from its schematic" if args.schematic else "stage 1 extracted from its layout"
+    args, corners, netlist = record_arguments(parser)
 
     try:
         settings = corner_settings(args.config)
