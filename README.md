@@ -16,52 +16,95 @@ The chain has two op-amp stages. The first is an inverting amplifier whose input
 
 ## Results
 
-Every figure below comes from the schematic (transistors, junction areas and estimated wire loads, with gain_ctrl as the kit's standard-cell transistors), made by `signoff run signoff/knitpga.toml` in CI. Nothing is drawn or extracted yet. Gain is measured from the source EMF at the 18 dB code.
+Every figure below comes from `signoff run signoff/knitpga.toml`, with stage 1 (pga_stage1, with opamp_s1 inside it) drawn and extracted with capacitance only. The other blocks are simulated from their schematics (transistors, junction areas and estimated wire loads), and gain_ctrl as the kit's standard-cell transistors. The figure in parentheses comes from the same benches with every block from its schematic (`signoff sim signoff/knitpga.toml ac noise thd power stability offset function --schematic`), so the shift that the layout causes is visible. Gain is measured from the source EMF at the 18 dB code.
 
-| row | limit | tt | slow_cold | fast_hot | status |
-| --- | --- | --- | --- | --- | --- |
-| gain at 100 kHz (dB) | 17 to 19 | 17.87 | 17.89 | 17.79 | met |
-| lower -3 dB corner (kHz) | 12 to 26 | 17.3 | 14.5 | 21.2 | met |
-| upper -3 dB corner (kHz) | 350 to 620 | 460 | 386 | 563 | met |
-| attenuation at 2 MHz (dB) | 25 or more | 37.0 | 41.8 | 31.5 | met |
-| input noise, 18 to 470 kHz, from .noise (uV rms) | 100 or less | 51.1 | 46.7 | 54.9 | met |
-| THD, 50 kHz at 400 mVpp out (dB) | -40 or less | -68.4 | -65.0 | -71.2 | met |
-| power (uW) | 180 or less (100 stretch) | 78.3 | | | met |
-| gain error over the four codes, whole circuit in transient (dB) | 1 or less | 0.19 | 0.14 | 0.28 | met |
-| stage 1 phase margin, lowest of four codes (deg) | 50 or more | 99.1 | 109.2 | 89.9 | met |
-| Sallen-Key phase margin (deg) | 50 or more | 63.5 | 60.1 | 59.9 | met |
-| vcm buffer phase margin (deg) | 50 or more | 96.0 | 95.2 | 97.0 | met |
-| stage 1 phase margin, lowest of 30 mismatch samples (deg) | 50 or more | 97.1 | | | met |
-| Sallen-Key phase margin, lowest of 30 mismatch samples (deg) | 50 or more | 58.7 | | | met |
-| vcm buffer phase margin, lowest of 30 mismatch samples (deg) | 50 or more | 95.5 | | | met |
-| output offset against vcm, mean and 3 sigma of 30 samples (mV) | 15 or less (stretch) | -11.7 to +3.2 | | | met |
-| model gain at 100 kHz against the transistors (dB) | 0.5 or less | | | | open, no model yet |
-| logic bench failures, reset test unknowns | 0 | | | | open, no bench yet |
-| flow setup and hold slack, route violations | 0 or more, 0 | | | | open, no flow yet |
+| row | limit | tt | slow_cold | fast_hot | fast_low | status |
+| --- | --- | --- | --- | --- | --- | --- |
+| gain at 100 kHz (dB) | 17 to 19 | 17.86 (17.89) | 17.88 (17.93) | 17.78 (17.81) | 17.77 (17.80) | met |
+| lower -3 dB corner (kHz) | 12 to 26 | 16.5 (17.5) | 13.9 (14.6) | 20.3 (21.6) | 20.2 (21.5) | met |
+| upper -3 dB corner (kHz) | 350 to 620 | 456 (474) | 384 (397) | 559 (584) | 554 (579) | met |
+| attenuation at 2 MHz (dB) | 25 or more | 37.1 (36.4) | 41.8 (41.2) | 31.6 (30.8) | 31.7 (30.9) | met |
+| input noise, 18 to 470 kHz, from .noise (uV rms) | 100 or less | 52.9 (52.9) | 48.1 (47.9) | 56.1 (56.1) | 56.5 (56.4) | met |
+| THD, 50 kHz at 400 mVpp out (dB) | -40 or less | -68.3 (-68.4) | -64.9 (-65.0) | -71.1 (-71.2) | -68.5 (-69.0) | met |
+| power (uW) | 180 or less (100 stretch) | 78.3 (78.3) |  |  |  | met |
+| gain error over the four codes, whole circuit in transient (dB) | 1 or less | 0.17 (0.16) | 0.13 (0.10) | 0.26 (0.26) | 0.27 (0.26) | met |
+| stage 1 phase margin, lowest of four codes (deg) | 50 or more | 91.8 (100.4) | 99.8 (110.8) | 81.7 (89.3) | 82.4 (89.2) | met |
+| Sallen-Key phase margin (deg) | 50 or more | 63.5 (63.5) | 60.1 (60.1) | 59.9 (59.9) | 60.2 (60.2) | met |
+| vcm buffer phase margin (deg) | 50 or more | 96.0 (96.0) | 95.2 (95.2) | 97.0 (96.9) | 97.1 (97.1) | met |
+| stage 1 phase margin, lowest of 30 mismatch samples (deg) | 50 or more | 90.0 (98.6) | | | | met |
+| Sallen-Key phase margin, lowest of 30 mismatch samples (deg) | 50 or more | 61.2 (61.4) | | | | met |
+| vcm buffer phase margin, lowest of 30 mismatch samples (deg) | 50 or more | 95.5 (95.5) | | | | met |
+| output offset against vcm, mean and 3 sigma of 30 samples (mV) | 15 or less (stretch) | -10.3 to +8.5 (-9.8 to +9.0) | | | | met |
+| model gain at 100 kHz against the transistors (dB) | 0.5 or less | | | | | open, no model yet |
+| logic bench failures, reset test unknowns | 0 | | | | | open, no bench yet |
+| flow setup and hold slack, route violations | 0 or more, 0 | | | | | open, no flow yet |
 
-The mismatch rows run at tt only. The whole sign-off run took 93 to 114 s on 8 cores in three CI runs, and all of `.ci/run` under 2 minutes. Open items are listed in `signoff/pending`, which CI prints. The rows are specified at the 18 dB code. At the lower codes the upper corner rises a few percent, because the long Rf legs carry more of the resistors' body capacitance than the short ones (doc/design_notes.md). `make codes` records it from the schematic:
+The mismatch rows run at tt only. Open items are listed in `signoff/pending`, which CI prints. Drawing stage 1 moved three rows by more than a few percent. The lower corner fell about 5 %, because Magic counts the metal4 over each MIM unit's bottom plate, which makes Cin 4.4 % larger. The stage-1 margin fell 8 to 11 deg, from the drawn op-amp's own wiring. The upper corner reads 4 % higher on the schematic than extracted, because the Cf unit was trimmed on the extracted block to keep slow_cold and fast_hot centred in log about 466 kHz (doc/design_notes.md).
 
-| gain code | tt (kHz) | slow_cold (kHz) | fast_hot (kHz) |
-| --- | --- | --- | --- |
-| 3 (18 dB) | 460 | 386 | 563 |
-| 2 (12 dB) | 475 | 396 | 585 |
-| 1 (6 dB) | 478 | 398 | 593 |
-| 0 (0 dB) | 479 | 398 | 595 |
+The rows are specified at the 18 dB code. At the lower codes the upper corner rises, because the long Rf legs carry more of the resistors' body capacitance than the short ones. `make codes` records it with stage 1 extracted:
+
+| gain code | tt (kHz) | slow_cold (kHz) | fast_hot (kHz) | fast_low (kHz) |
+| --- | --- | --- | --- | --- |
+| 3 (18 dB) | 456 | 384 | 559 | 554 |
+| 2 (12 dB) | 474 | 396 | 584 | 580 |
+| 1 (6 dB) | 481 | 401 | 595 | 591 |
+| 0 (0 dB) | 484 | 402 | 601 | 597 |
 
 ![Frequency response at 18 dB](doc/response.png)
 
+## Drawn first stage
+
+pga_stage1 is drawn in Magic from the kit's device generators by two Tcl scripts, layout/opamp_s1.tcl and layout/pga_stage1.tcl, which `make layout` runs into build/layout. The block is 260 by 273 um. The Cin and vcm-filter capacitors are arrays of 29.4 um MIM units, the 22 Rf units of the four legs lie in one interleaved row with dummies at both ends, and the eight Cf units sit in the middle row of an array of dummies. The op-amp's input pair is drawn common-centroid in two rows with dummies, in an n-well of its own tied to the tail.
+
+`signoff run signoff/pga_stage1.toml` checks the block alone. It ends SIGNOFF PASS, with no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match in netgen, and the stage-1 loop margin of the extracted block at its real load (pga_sk, pga_bias, pga_vcm and the 10 kohm source), lowest of the four gain codes:
+
+| corner | tt | slow_cold | fast_hot | fast_low |
+| --- | --- | --- | --- | --- |
+| stage 1 phase margin, extracted (deg) | 91.9 | 99.8 | 81.7 | 82.4 |
+
+Its planted layout fault, a Cf unit of leg 3 left without its via, is caught by LVS. `make layout-plot` draws doc/layout.png with KLayout.
+
+![pga_stage1 layout](doc/layout.png)
+
+## Corner records
+
+Two make targets record cases that are not rows of the specification. They run the whole chain with stage 1 extracted and write the tables quoted here, failures included.
+
+`make interferer` (doc/interferer_record.md, 1474 s on 8 cores) drives the 18 dB code from the 10 kohm source with a 100 kHz wanted tone and a 2 MHz tone 17 dB larger, and sweeps the wanted level. The full scale with an adjacent-channel interferer is the largest wanted output at which the wanted tone's gain moves by 1 dB or less against the same run without the interferer:
+
+| corner | full scale with the interferer (mVpp) | stage 1 at 400 mVpp, lowest above vss and highest under vdd (mV) | gain change at 400 mVpp (dB) |
+| --- | --- | --- | --- |
+| tt | 700 | 152 and 654 | -0.003 |
+| slow_cold | 700 | 132 and 584 | -0.003 |
+| fast_hot | 600 | 155 and 708 | -0.004 |
+| fast_low | 500 | 44 and 482 | -0.021 |
+| fast_cold (ff, 1.62 V, -40 C, res and cap low, not a corner of the specification) | 500 | 17 and 447 | -0.017 |
+
+Stage 1 clips at the specification's 400 mVpp with the interferer at fast_low and at fast_cold. There its output comes within 44 and 17 mV of vss and spends 0.8 and 3.1 % of the time within 50 mV of a rail, and the wanted tone's THD rises from -63.8 to -52.1 dB and from -61.9 to -52.7 dB. The wanted gain still moves by less than 0.03 dB. At tt, slow_cold and fast_hot stage 1 stays 132 mV or more from either rail.
+
+`make cross` (doc/cross_record.md, 49 s) runs the ac bench at the two cross pairings, which pair the resistor and capacitor spread against process and temperature the other way round from the corners. They are not corners of the specification. The verdicts are those that `signoff sim` prints against the specification's rows:
+
+| row | limit | ss, 1.62 V, -40 C, res and cap low | ff, 1.98 V, 85 C, res and cap high |
+| --- | --- | --- | --- |
+| upper -3 dB corner (kHz) | 350 to 620 | 628.0, missed | 340.5, missed |
+| lower -3 dB corner (kHz) | 12 to 26 | 22.90, met | 12.26, met |
+| gain at 100 kHz (dB) | 17 to 19 | 17.69, met | 17.90, met |
+| attenuation at 2 MHz (dB) | 25 or more | 28.23, met | 45.30, met |
+
+Both pairings miss the upper corner. Worked from the kit's corner values (not simulated), the RC product is 0.735 and 1.31 times nominal at these pairings, more than the 350 to 620 kHz window allows for any fixed RC, so holding the corner there needs a trim of the filter corner, which knitpga does not have yet.
+
 ## Running it
 
-You need the SKY130 PDK under `PDK_ROOT`, ngspice, Yosys with read_slang, Icarus Verilog, Python 3 with pip, and `signoff`, the sign-off command that judges the design against `signoff/knitpga.limits.toml`. The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need the SKY130 PDK under `PDK_ROOT`, ngspice, Magic, netgen, KLayout, Yosys with read_slang, Icarus Verilog, Python 3 with its venv module, and `signoff`, the sign-off command that judges the design against `signoff/knitpga.limits.toml` and `signoff/pga_stage1.limits.toml`. The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-On a fresh machine, these two commands set up the Python packages and then build the logic, run the tests and run the sign-off:
+On a fresh machine, these two commands do all the set-up, the first running the tests and the second the sign-off:
 
 ```
-python3 -m pip install -r requirements.txt
-make test signoff
+make test
+make signoff
 ```
 
-`.ci/run` runs the same two steps. While you design, run one bench at one corner with `signoff sim signoff/knitpga.toml BENCH --corner tt` (benches: ac, noise, thd, power, stability, offset, function). `make plots` redraws `doc/response.png` from the ac runs of the last sign-off run, and `make codes` prints the upper corner at each gain code and corner.
+Both make a virtual environment in build/venv from requirements.txt and put it first on PATH, so the bench scripts that `signoff` starts use it too. `make signoff` draws the layout and builds the logic first, then runs every configuration in signoff/. `.ci/run` runs the same two commands. While you design, run one bench at one corner with `signoff sim signoff/knitpga.toml BENCH --corner tt` (benches: ac, noise, thd, power, stability, offset, function), or add `--schematic` to leave the layout out. `make plots` redraws `doc/response.png` from the ac runs of the last sign-off run, and `make codes` prints the upper corner at each gain code and corner.
 
 ## Pins
 
@@ -92,8 +135,8 @@ A new code reaches the legs on the fourth rising clock edge after the pins chang
 | pga_bias | cells/pga_bias.spice | NMOS mirror from the 1 uA reference, one output per amplifier |
 | ota_vcm | cells/ota_vcm.spice | folded-cascode OTA, lvt PMOS input |
 | pga_vcm | cells/pga_vcm.spice | 2 Mohm divider, 3 Mohm and 32 pF filter, ota_vcm as follower, 20 pF decoupling |
-| opamp_s1 | cells/opamp_s1.spice | two-stage Miller, lvt PMOS pair in weak inversion, nulling resistor |
-| pga_stage1 | cells/pga_stage1.spice | Cin 42 pF, Rin 200 kohm, four Rf and Cf legs of 210 kohm and 0.195 pF units, leg switches, 1 Mohm and 20 pF vcm filter |
+| opamp_s1 | cells/opamp_s1.spice, layout/opamp_s1.tcl | two-stage Miller, lvt PMOS pair in weak inversion, nulling resistor |
+| pga_stage1 | cells/pga_stage1.spice, layout/pga_stage1.tcl | Cin of 24 MIM units (42 pF), Rin 200 kohm, four Rf and Cf legs of 210 kohm and 0.179 pF units, leg switches, vcm filter of 1 Mohm in five units and 21 pF in twelve |
 | opamp_sk | cells/opamp_sk.spice | two-stage Miller, lvt PMOS pair, nulling resistor |
 | pga_sk | cells/pga_sk.spice | R1 = R2 = 400 kohm, C1 = 4 C2 of 0.32 pF units |
 | gain_ctrl | rtl/gain_ctrl.sv | synchroniser, agreement check, thermometer decode, registered leg enables |
@@ -101,7 +144,7 @@ A new code reaches the legs on the fourth rising clock edge after the pins chang
 
 Every resistor is res_high_po and every capacitor is cap_mim_m3_1. res_high_po gives 200 kohm to 3 Mohm in a small area with a temperature coefficient of only +0.5e-3/K, and cap_mim_m3_1 is linear and matches well, so the filter's shape depends on unit ratios. The op-amps run their input pairs in weak inversion, where gm per unit current is highest, which holds the power near 78 uW.
 
-The real pole of stage 1 and the natural frequency of the Sallen-Key stage are both placed at 470 kHz, which gives the third-order Butterworth response. The op-amps' finite bandwidth adds to the pole, so Cf and the Sallen-Key capacitor unit are pre-distorted, and their values were chosen so that the slow_cold and fast_hot upper corners sit in log about 466 kHz, the middle of the 350 to 620 kHz window.
+The real pole of stage 1 and the natural frequency of the Sallen-Key stage are both placed at 470 kHz, which gives the third-order Butterworth response. The op-amps' finite bandwidth adds to the pole, so Cf and the Sallen-Key capacitor unit are pre-distorted, and their values were chosen so that, with stage 1 extracted, the slow_cold and fast_hot upper corners sit in log about 466 kHz, the middle of the 350 to 620 kHz window.
 
 The benches feed the input from a 10 kohm source, load the output with 2 pF and take the 1 uA reference from vdd. Each bench checks its own operating point (supply current, vcm against 0.361 vdd, the output against vcm, the leg enables at a rail) and voids its run when one is wrong.
 
@@ -110,13 +153,15 @@ The benches feed the input from a 10 kohm source, load the output with 2 pF and 
 | folder | contents |
 | --- | --- |
 | cells/ | one SPICE subcircuit per block |
+| layout/ | Magic Tcl scripts that draw opamp_s1 and pga_stage1 |
 | rtl/ | gain_ctrl and its Yosys script |
 | tb/ | Icarus testbench for gain_ctrl |
 | benches/ | ngspice decks and their post scripts |
 | measure/ | Python measurements (numpy), tested in tests/ |
-| scripts/ | standard-cell SPICE writer for the mapped logic, response plot |
-| signoff/ | configuration, the locked limits, pending items |
-| doc/ | design review table, design notes, plots |
-| tests/ | pytest cases for the measurements and Icarus runs of gain_ctrl |
+| scripts/ | standard-cell SPICE writer for the mapped logic, record tables, response and layout plots |
+| signoff/ | configurations, the locked limits, pending items |
+| records/ | configuration of the corner records, with the pairings that are not corners of the specification |
+| doc/ | design review table, design notes, record tables, plots |
+| tests/ | pytest cases for the measurements and Icarus runs of gain_ctrl, own inputs in tests/cases/, planted faults in tests/faults/ |
 
 The design review of the plan is in doc/design_review.rst, and the failures met while designing are in doc/design_notes.md.
