@@ -39,7 +39,7 @@ Every figure below comes from `signoff run signoff/knitpga.toml`, with stage 1 (
 | logic bench failures, reset test unknowns | 0 | | | | | open, no bench yet |
 | flow setup and hold slack, route violations | 0 or more, 0 | | | | | open, no flow yet |
 
-The mismatch rows run at tt only. Open items are listed in `signoff/pending`, which CI prints. In one run of `.ci/run` from a fresh clone on 8 cores, the knitpga sign-off took 331 s, pga_stage1's 69 s, and the whole job 7 min 18 s. Drawing stage 1 moved three rows by more than a few percent. The lower corner fell about 5 %, because Magic counts the metal4 over each MIM unit's bottom plate, which makes Cin 4.4 % larger. The stage-1 margin fell 8 to 11 deg, from the drawn op-amp's own wiring. The upper corner reads 4 % higher on the schematic than extracted, because the Cf unit was trimmed on the extracted block to keep slow_cold and fast_hot centred in log about 466 kHz (doc/design_notes.md).
+The mismatch rows run at tt only. Open items are listed in `signoff/pending`, which CI prints. In one run of `.ci/run` from a fresh clone on 8 cores, the knitpga sign-off took 331 s, pga_stage1's 69 s, and the whole job 7 min 18 s. Drawing stage 1 moved three rows by more than a few percent. The lower corner fell 5 to 6 %, because Magic counts the metal4 over each MIM unit's bottom plate, which makes Cin 4.4 % larger. The stage-1 margin fell 7 to 11 deg, from the drawn op-amp's own wiring. The upper corner reads 4 % higher on the schematic than extracted, because the Cf unit was trimmed on the extracted block to keep slow_cold and fast_hot centred in log about 466 kHz (doc/design_notes.md).
 
 The rows are specified at the 18 dB code. At the lower codes the upper corner rises, because the long Rf legs carry more of the resistors' body capacitance than the short ones. `make codes` records it with stage 1 extracted:
 

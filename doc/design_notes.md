@@ -66,6 +66,6 @@ Each entry is a failure met while designing knitpga, with its cause and the fix.
 
 **Cell boundary taken from the last device.** Every generator call wrote its own outline into the cell's FIXED_BBOX property, so the GDS boundary was a 1.6 x 5.6 um box at the origin. The script sets FIXED_BBOX to the block's extent before saving.
 
-**Filter corner pulled low by the drawn capacitors.** With the schematic's Cf unit of 9.7 um, the extracted chain's upper corner fell 4 % (tt 442 kHz, slow_cold 372 kHz, fast_hot 542 kHz, from `signoff sim signoff/knitpga.toml ac` with stage 1 extracted). Magic adds the metal4 that covers each MIM unit's bottom plate, about 0.084 fF/um2, so a 9.7 um unit extracts 4.6 % larger than the device, and the sum and fb wiring adds its own capacitance. The Cf unit is now 9.3 um, trimmed on the extracted block, which puts slow_cold and fast_hot at 384 and 559 kHz, centred in log about 463 kHz. The same overlap makes Cin 4.4 % larger, which moves the lower corner down by about 5 % (13.9 kHz at slow_cold). That stays inside the 12 to 26 kHz window, so Cin was left as it is.
+**Filter corner pulled low by the drawn capacitors.** With the schematic's Cf unit of 9.7 um, the extracted chain's upper corner fell 4 % (tt 442 kHz, slow_cold 372 kHz, fast_hot 542 kHz, from `signoff sim signoff/knitpga.toml ac` with stage 1 extracted). Magic adds the metal4 that covers each MIM unit's bottom plate, about 0.084 fF/um2, so a 9.7 um unit extracts 4.6 % larger than the device, and the sum and fb wiring adds its own capacitance. The Cf unit is now 9.3 um, trimmed on the extracted block, which puts slow_cold and fast_hot at 384 and 559 kHz, centred in log about 463 kHz. The same overlap makes Cin 4.4 % larger, which moves the lower corner down by 5 to 6 % (13.9 kHz at slow_cold, against 14.6 kHz on the schematic). That stays inside the 12 to 26 kHz window, so Cin was left as it is.
 
-**Stage-1 margin lower once drawn.** With stage 1 extracted, the stage-1 loop's phase margin is 8 to 11 deg lower than on the schematic at every corner (fast_hot 81.7 against 89.3 deg, `signoff run signoff/knitpga.toml` against `signoff sim ... --schematic`). The drawn op-amp carries 360 fF of wiring on its own nets, 71 fF of it on the output, which lowers the output pole. It still leaves more than 30 deg over the 50 deg limit, so nothing was changed.
+**Stage-1 margin lower once drawn.** With stage 1 extracted, the stage-1 loop's phase margin is 7 to 11 deg lower than on the schematic at every corner (fast_hot 81.7 against 89.3 deg, `signoff run signoff/knitpga.toml` against `signoff sim ... --schematic`). The drawn op-amp carries 360 fF of wiring on its own nets, 71 fF of it on the output, which lowers the output pole. It still leaves more than 30 deg over the 50 deg limit, so nothing was changed.
