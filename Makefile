@@ -52,20 +52,33 @@ test: rtl $(VENV)/ready
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The faults check reruns every row on a clean copy beside the planted faults. With -j 8 the
+# clean copy ran two simulations at a time and took 20 minutes, so twice the cores are asked for.
+SIGNOFF_JOBS ?= 16
+
 # Run every configuration and print the open items; fail on any FAIL or ERROR.
 signoff: rtl layout $(VENV)/ready
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "make: signoff run $$config"; \
 		start=$$(date +%s); \
-		signoff run $$config || status=$$?; \
+		signoff run -j $(SIGNOFF_JOBS) $$config || status=$$?; \
 		echo "make: $$config took $$(( $$(date +%s) - start )) s"; \
 	done; \
 	echo "make: open items (signoff/pending)"; \
 	cat signoff/pending; \
 	exit $$status
 
-plots: doc/response.png
+PLOTS_RUN := build/plots
+PLOTS_LABEL := tt, stage 1 extracted, signoff sim signoff/knitpga.toml codes noise thd function --corner tt
+
+# Run the datasheet's benches at tt, then draw each plot from that run.
+plots: doc/response.png rtl layout $(VENV)/ready
+	signoff sim signoff/knitpga.toml codes noise thd function --corner tt -j 2 --out $(PLOTS_RUN)
+	$(PYTHON) scripts/plot_codes.py $(PLOTS_RUN)/spec/codes/tt doc/response_codes.png --label "$(PLOTS_LABEL)"
+	$(PYTHON) scripts/plot_noise.py $(PLOTS_RUN)/spec/noise/tt doc/noise.png --label "$(PLOTS_LABEL)"
+	$(PYTHON) scripts/plot_thd.py $(PLOTS_RUN)/spec/thd/tt doc/thd_spectrum.png --label "$(PLOTS_LABEL)"
+	$(PYTHON) scripts/plot_function.py $(PLOTS_RUN)/spec/function/tt doc/gain_steps.png --label "$(PLOTS_LABEL)"
 
 # Record the upper corner at each gain code, at each corner.
 codes: rtl layout $(VENV)/ready
@@ -74,7 +87,8 @@ codes: rtl layout $(VENV)/ready
 		grep -h "upper corner with" build/codes/$$corner/spec/codes/$$corner/run.log | sed "s/^/$$corner: /"; \
 	done
 
-doc/response.png: scripts/plot_response.py $(VENV)/ready
+# The venv is order-only because a rebuilt venv must not ask for a sign-off run that is not there.
+doc/response.png: scripts/plot_response.py | $(VENV)/ready
 	$(PYTHON) scripts/plot_response.py build/signoff/knitpga/spec/ac $@ --label "stage 1 extracted, signoff run signoff/knitpga.toml"
 
 clean:
@@ -120,3 +134,28 @@ cross: rtl layout venv
 	$(PYTHON) scripts/record_cross.py doc/cross_record.md $(patsubst %,build/cross/%.log,$(subst $(comma), ,$(CROSS_CORNERS))) \
 		--config $(RECORDS) --corners $(CROSS_CORNERS) --command "$(RECORD_COMMAND)" $(RECORD_NETLIST) || exit 1; \
 	echo "make: cross took $$(( $$(date +%s) - start )) s"
+
+.PHONY: flow
+
+# Take gain_ctrl through the OpenROAD flow alone, into build/flow.
+flow:
+	@start=$$(date +%s); \
+	scripts/flow.sh build/flow || exit 1; \
+	echo "make: flow took $$(( $$(date +%s) - start )) s"
+
+MODEL_CORNERS := tt,slow_cold,fast_hot,fast_low
+
+.PHONY: model-record
+
+# Fit the model at each corner through its bench, one corner at a time, then run the baseband record.
+model-record: rtl layout venv
+	@rm -rf build/model_record; mkdir -p build/model_record; \
+	start=$$(date +%s); \
+	for corner in $(subst $(comma), ,$(MODEL_CORNERS)); do \
+		signoff sim signoff/knitpga.toml model --corner $$corner --out build/model_record/$$corner \
+			> build/model_record/$$corner.log 2>&1 || { cat build/model_record/$$corner.log; exit 1; }; \
+		grep -h "^row model_gain" build/model_record/$$corner.log; \
+	done; \
+	$(PYTHON) scripts/record_model.py build/model_record doc/model_record.md doc/model_record.png \
+		--config signoff/knitpga.toml --corners $(MODEL_CORNERS) --command "make model-record" || exit 1; \
+	echo "make: model-record took $$(( $$(date +%s) - start )) s"

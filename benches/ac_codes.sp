@@ -49,6 +49,8 @@ foreach legs 0 1 2 3
     alter vleg2 dc = $supply
   end
   ac dec 50 1k 10meg
+  * The braces keep ngspice from reading $legs.txt as one variable name.
+  wrdata ac_{$legs}.txt v(out)
   meas ac gain_peak max vdb(out) from=5k to=1meg
   let relative = vdb(out) - gain_peak
   meas ac f_high when relative=-3 fall=last

@@ -27,15 +27,21 @@ def tone_amplitude(time, value, frequency, periods):
     return float(np.hypot(cosine, sine))
 
 
-def thd_db(time, value, frequency, periods, harmonics=9, samples_per_period=512):
-    """Total harmonic distortion of harmonics 2 to `harmonics`, in dB of the fundamental."""
+def tone_spectrum(time, value, frequency, periods, samples_per_period=512):
+    """Bin frequencies and peak amplitudes over the last `periods` periods, mean removed."""
     time, value, start = last_periods(time, value, frequency, periods)
     samples = samples_per_period * periods
-    if harmonics * periods >= samples // 2:
-        raise MeasureError("too few samples for the harmonics asked")
     grid = start + np.arange(samples) / samples * periods / frequency
     wave = np.interp(grid, time, value)
-    spectrum = np.abs(np.fft.rfft(wave - wave.mean()))
+    amplitude = 2 * np.abs(np.fft.rfft(wave - wave.mean())) / samples
+    return np.arange(amplitude.size) * frequency / periods, amplitude
+
+
+def thd_db(time, value, frequency, periods, harmonics=9, samples_per_period=512):
+    """Total harmonic distortion of harmonics 2 to `harmonics`, in dB of the fundamental."""
+    _, spectrum = tone_spectrum(time, value, frequency, periods, samples_per_period)
+    if harmonics * periods >= samples_per_period * periods // 2:
+        raise MeasureError("too few samples for the harmonics asked")
     fundamental = spectrum[periods]
     if fundamental == 0:
         raise MeasureError("the waveform has no fundamental")

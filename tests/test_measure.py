@@ -6,7 +6,7 @@ import pytest
 
 from measure.loopgain import loop_gain, lowest_margin, phase_margin, probe_loop_gain
 from measure.noise import integrated_rms
-from measure.spectrum import thd_db, tone_amplitude, worst_gain_error
+from measure.spectrum import thd_db, tone_amplitude, tone_spectrum, worst_gain_error
 from measure.table import MeasureError, read_columns
 
 
@@ -135,6 +135,15 @@ def test_thd_third_harmonic():
 def test_thd_pure_tone_is_low():
     time, value = sampled(50e3, 12, lambda phase: 0.2 * np.sin(phase))
     assert thd_db(time, value, 50e3, 10) < -80
+
+
+def test_tone_spectrum_peak_amplitudes():
+    time, value = sampled(50e3, 12, lambda phase: 0.65 + 0.2 * np.sin(phase) - 0.004 * np.cos(3 * phase))
+    frequency, amplitude = tone_spectrum(time, value, 50e3, 10)
+    assert frequency[10] == pytest.approx(50e3) and frequency[30] == pytest.approx(150e3)
+    assert amplitude[10] == pytest.approx(0.2, rel=1e-3)
+    assert amplitude[30] == pytest.approx(0.004, rel=1e-2)
+    assert amplitude[0] < 1e-9 and amplitude[20] < 1e-5
 
 
 def test_short_waveform_fails():

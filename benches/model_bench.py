@@ -1,0 +1,235 @@
+#!/usr/bin/env python3
+"""Real-number model fitted at the corner, against the transistors."""
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+# Keep Python's bytecode out of the project, so the run writes only to its own folder.
+sys.dont_write_bytecode = True
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from measure import model_fit  # noqa: E402
+from measure.spectrum import worst_gain_error  # noqa: E402
+from measure.table import MeasureError, read_columns  # noqa: E402
+
+LEVELS = ["cells/pga_sk.spice", "cells/pga_vcm.spice", "cells/pga_top.spice"]
+MODEL_SOURCES = ["model/pga_model.sv", "rtl/gain_ctrl.sv", "model/wave_tb.sv"]
+SPICE_INIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
+
+# codes deck: legs on in each pass, and the code that selects them
+LEGS_CODE = {0: 3, 1: 2, 2: 1, 3: 0}
+
+# stage 1 asked for 2 V peak at 18 dB, past both of its limits at every corner
+CLIP_SOURCE_V = 0.25
+CLIP_HZ = 50e3
+
+# model run: codes 3, 2, 1, 0, each measured over 20 periods once settled
+TONE_HZ = 100e3
+TONE_V = 0.02
+STEP_NS = 10
+PERIODS = 20
+WINDOWS_US = {3: (0, 300), 2: (300, 520), 1: (520, 740), 0: (740, 960)}
+RUN_END_US = 960
+
+
+class BenchError(Exception):
+    """A simulation that failed or left no result."""
+
+
+def say(text):
+    print(f"model: {text}", flush=True)
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)}")
+    settings = {name: os.environ[name] for name in names}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not pathlib.Path(settings[name]).is_file():
+            raise BenchError(f"{name} names no file: {settings[name]}")
+    seed = os.environ.get("SIGNOFF_SEED") or "1"
+    if not seed.isdigit():
+        raise BenchError(f"SIGNOFF_SEED is not a whole number: {seed}")
+    settings["seed"] = int(seed)
+    return settings
+
+
+def wrap_deck(body_path, title, settings, replace=None, before_end=()):
+    """A deck of the run: the body of `body_path` under our own title and includes.
+
+    The body's includes of the levels above the cells are dropped, because the new deck
+    includes them by absolute path. `replace` maps whole lines to their new text, and
+    `before_end` goes in ahead of .endc. Each must match exactly once.
+    """
+    lines = (ROOT / body_path).read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        if line.lower().startswith(".include"):
+            if line.split()[1:] not in ([level] for level in LEVELS):
+                raise BenchError(f"{body_path} has '{line}', which this bench does not expect")
+            continue
+        body.append(line)
+
+    for old, new in (replace or {}).items():
+        if body.count(old) != 1:
+            raise BenchError(f"{body_path} does not hold the line '{old}' exactly once")
+        body[body.index(old)] = new
+    if before_end:
+        if body.count(".endc") != 1:
+            raise BenchError(f"{body_path} has no single .endc")
+        at = body.index(".endc")
+        body[at:at] = list(before_end)
+
+    includes = [settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]] + [str(ROOT / level) for level in LEVELS]
+    return "\n".join([title] + [f".include {path}" for path in includes] + body) + "\n"
+
+
+def run_ngspice(run, name, text, outputs):
+    deck = run / f"{name}.sp"
+    deck.write_text(text)
+    log = run / f"{name}.log"
+    start = time.monotonic()
+    with open(log, "w") as target:
+        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, stdout=target,
+                                stderr=subprocess.STDOUT).returncode
+    say(f"{name}.sp ran in {time.monotonic() - start:.0f} s, exit status {status}")
+    text = log.read_text()
+    if status != 0 or re.search(r"^\s*error\b", text, re.IGNORECASE | re.MULTILINE):
+        raise BenchError(f"ngspice failed on {deck}, see {log}")
+    for output in outputs:
+        if not (run / output).is_file() or (run / output).stat().st_size == 0:
+            raise BenchError(f"{deck} wrote no {output}, see {log}")
+    return text
+
+
+def simulate_transistors(run, settings):
+    corner = settings["SIGNOFF_CORNER"]
+    (run / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+
+    # response at each code
+    codes = wrap_deck("benches/ac_codes.sp", f"knitpga model fit, response at each gain code, {corner}", settings)
+    if "wrdata ac_{$legs}.txt v(out)" not in codes:
+        raise BenchError("benches/ac_codes.sp writes no response of each code")
+    run_ngspice(run, "fit_codes", codes, [f"ac_{legs}.txt" for legs in LEGS_CODE])
+
+    # input-referred noise
+    noise = wrap_deck("benches/noise.sp", f"knitpga model fit, input-referred noise, {corner}", settings)
+    run_ngspice(run, "fit_noise", noise, ["input_noise.txt"])
+
+    # offset and vcm from the operating point, then stage 1 driven into its limits
+    large = wrap_deck(
+        "benches/offset.sp", f"knitpga model fit, offset and stage 1 limits, {corner}", settings,
+        replace={"vsrc src 0 dc {0.361*vdd} ac 1":
+                 f"vsrc src 0 dc {{0.361*vdd}} sin({{0.361*vdd}} {CLIP_SOURCE_V} {CLIP_HZ:.0f})"},
+        before_end=["", "* stage 1 driven into both limits at 18 dB",
+                    "save xdut.stage1_out",
+                    f"tran 20n {2 / CLIP_HZ * 1e6:.0f}u",
+                    "wrdata clip_wave.txt v(xdut.stage1_out)"])
+    log = run_ngspice(run, "fit_large", large, ["clip_wave.txt"])
+    offset = re.search(r"^offset_mv = (\S+)\s*$", log, re.MULTILINE)
+    vcm = re.search(r"^op: supply \S+ uA, vcm (\S+) V, out \S+ V", log, re.MULTILINE)
+    if not offset or not vcm:
+        raise BenchError("fit_large.log gives no offset or no vcm")
+    return float(offset.group(1)) * 1e-3, float(vcm.group(1))
+
+
+def fit(run, settings, offset_v, vcm_v):
+    responses = {}
+    for legs, code in LEGS_CODE.items():
+        frequency, real, imaginary = read_columns(run / f"ac_{legs}.txt", 3)
+        responses[code] = real + 1j * imaginary
+    parameters, residual = model_fit.fit_response(frequency, responses)
+    transistors_db = {code: model_fit.gain_db_at(frequency, responses[code], TONE_HZ) for code in model_fit.CODES}
+    say(f"fit of the four codes, rms log residual {residual:.4f}")
+
+    noise_frequency, density = read_columns(run / "input_noise.txt", 2)
+    parameters["noise_v_per_rthz"] = model_fit.white_density(noise_frequency, density)
+
+    clip_time, stage1 = read_columns(run / "clip_wave.txt", 2)
+    parameters["clip_low_v"], parameters["clip_high_v"] = model_fit.clip_levels(clip_time, stage1, CLIP_HZ)
+    parameters["offset_v"] = offset_v
+    parameters["vcm_v"] = vcm_v
+
+    for name in model_fit.PARAMETERS:
+        say(f"fitted {name} {parameters[name]:.6g}")
+    path = run / "pga_params.txt"
+    corner = settings["SIGNOFF_CORNER"]
+    model_fit.write_parameters(path, parameters, f"knitpga model parameters fitted to the transistors at {corner}")
+    return parameters, transistors_db, path
+
+
+def write_stimulus(path, source_dc):
+    with open(path, "w") as target:
+        for index in range(RUN_END_US * 1000 // STEP_NS):
+            # half a step off the model's own updates
+            moment_ns = STEP_NS * index + STEP_NS / 2
+            code = next(code for code, (start, end) in WINDOWS_US.items() if start * 1e3 <= moment_ns < end * 1e3)
+            level = source_dc + TONE_V * math.sin(2 * math.pi * TONE_HZ * moment_ns * 1e-9)
+            target.write(f"{moment_ns:.1f} {code} {level:.9e}\n")
+
+
+def build_model(run):
+    run = pathlib.Path(run).resolve()
+    folder = run / "verilator"
+    command = ["verilator", "--binary", "--timing", "--timescale", "1ns/1ps", "--no-sched-zero-delay", "-Wall",
+               "-j", "2", "--top-module", "wave_tb", "-Mdir", str(folder)]
+    command += [str(ROOT / source) for source in MODEL_SOURCES]
+    start = time.monotonic()
+    with open(run / "verilator.log", "w") as target:
+        status = subprocess.run(command, cwd=run, stdout=target, stderr=subprocess.STDOUT).returncode
+    say(f"verilator built the model in {time.monotonic() - start:.0f} s, exit status {status}")
+    binary = folder / "Vwave_tb"
+    if status != 0 or not binary.is_file():
+        raise BenchError(f"verilator failed, see {run / 'verilator.log'}")
+    return binary
+
+
+def run_model(run, binary, parameters_path, seed, source_dc):
+    stimulus = run / "model_stimulus.txt"
+    response = run / "model_response.txt"
+    write_stimulus(stimulus, source_dc)
+    command = [str(binary), f"+stimulus={stimulus}", f"+response={response}",
+               f"+pga_params={parameters_path}", f"+pga_seed={seed}"]
+    with open(run / "model_run.log", "w") as target:
+        status = subprocess.run(command, cwd=run, stdout=target, stderr=subprocess.STDOUT).returncode
+    if status != 0 or "wave_tb: " not in (run / "model_run.log").read_text():
+        raise BenchError(f"the model run failed, see {run / 'model_run.log'}")
+
+    moment, inp, out = read_columns(response, 3)
+    return {code: model_fit.window_gain_db(moment * 1e-9, inp, out, end * 1e-6, TONE_HZ, PERIODS)
+            for code, (_, end) in WINDOWS_US.items()}
+
+
+def main():
+    start = time.monotonic()
+    try:
+        settings = environment()
+        run = pathlib.Path(settings["SIGNOFF_DIR"])
+        offset_v, vcm_v = simulate_transistors(run, settings)
+        parameters, transistors_db, parameters_path = fit(run, settings, offset_v, vcm_v)
+        binary = build_model(run)
+        source_dc = 0.361 * float(settings["SIGNOFF_VDD"])
+        model_db = run_model(run, binary, parameters_path, settings["seed"], source_dc)
+
+        # compare with the transistors and the fitted chain
+        for code in sorted(model_db, reverse=True):
+            chain = model_fit.chain_response([TONE_HZ], parameters[f"gain_code{code}"],
+                                             **model_fit.code_shape(parameters, code))[0]
+            say(f"code {code}: transistors {transistors_db[code]:.3f} dB, "
+                f"fitted chain {20 * math.log10(abs(chain)):.3f} dB, model run {model_db[code]:.3f} dB, "
+                f"difference {model_db[code] - transistors_db[code]:+.3f} dB")
+        code, error = worst_gain_error(model_db, transistors_db)
+    except (BenchError, MeasureError) as error:
+        sys.exit(f"model: {error}")
+    say(f"worst at code {code}, {time.monotonic() - start:.0f} s in all")
+    print(f"gain_error_db = {error:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,51 @@
+// gain_ctrl reset test
+`timescale 1ns / 1ps
+
+module reset_tb;
+
+    localparam real PERIOD_NS = 1000.0;
+    localparam int  HELD_EDGES = 6;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'bx;
+    logic [1:0] gain = 2'bxx;
+    logic [2:0] leg_on;
+
+    int unknown_outputs = 0;
+
+    gain_ctrl dut (.clk(clk), .rst_n(rst_n), .gain(gain), .leg_on(leg_on));
+
+    // count unknown output bits
+    task automatic check_outputs(input string when);
+        int unknown = 0;
+        for (int bit_index = 0; bit_index < $bits(leg_on); bit_index++)
+            if ($isunknown(leg_on[bit_index]))
+                unknown++;
+        unknown_outputs += unknown;
+        $display("reset_tb: %s, leg_on reads %b, %0d unknown bits", when, leg_on, unknown);
+    endtask
+
+    initial begin
+        $display("reset_tb: gain pins unknown, rst_n asserted at 1 ns");
+
+        // Assert reset by an edge, as at power-up, because a variable that starts at 0 gives
+        // the RTL's negedge rst_n no event.
+        #1 rst_n = 1'b0;
+
+        // The reset is asynchronous, so leg_on must be known before clk ever rises.
+        #(PERIOD_NS / 10);
+        check_outputs("before the first clock edge");
+
+        // run the clock with reset held
+        repeat (HELD_EDGES) begin
+            #(PERIOD_NS / 2) clk = 1'b1;
+            #(PERIOD_NS / 10);
+            check_outputs("after a rising edge in reset");
+            #(PERIOD_NS / 2 - PERIOD_NS / 10) clk = 1'b0;
+        end
+
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+endmodule

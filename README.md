@@ -2,6 +2,8 @@
 
 knitpga is the baseband channel filter and programmable-gain amplifier of one I or Q path of a Bluetooth Low Energy back-channel (wake-up) receiver on SKY130. It is a third-order Butterworth low-pass at 470 kHz with an 18 kHz high-pass, and its gain is 0, 6, 12 or 18 dB. It runs from 1.62 to 1.98 V over -40 to 85 C and draws 78 uW at typical (43.4 uA with the 1 uA reference, in the power bench of the sign-off run below).
 
+The user guide, with the pins, gain codes, results, plots and the reasons for each design choice, is [doc/datasheet.md](doc/datasheet.md).
+
 The chain has two op-amp stages. The first is an inverting amplifier whose input branch (Rin in series with Cin) sets the high-pass and whose feedback (Rf in parallel with Cf) sets both the gain and the third pole. A unity-gain Sallen-Key stage with a Q of 1 adds the complex pole pair at the same frequency. The gain legs switch matched Rf and Cf units together at the summing node, so the real pole stays put at every gain code and the response keeps its shape.
 
 ```
@@ -35,11 +37,11 @@ Every figure below comes from `signoff run signoff/knitpga.toml`, with stage 1 (
 | Sallen-Key phase margin, lowest of 30 mismatch samples (deg) | 50 or more | 61.2 (61.4) | | | | met |
 | vcm buffer phase margin, lowest of 30 mismatch samples (deg) | 50 or more | 95.5 (95.5) | | | | met |
 | output offset against vcm, mean and 3 sigma of 30 samples (mV) | 15 or less (stretch) | -10.3 to +8.5 (-9.8 to +9.0) | | | | met |
-| model gain at 100 kHz against the transistors (dB) | 0.5 or less | | | | | open, no model yet |
-| logic bench failures, reset test unknowns | 0 | | | | | open, no bench yet |
-| flow setup and hold slack, route violations | 0 or more, 0 | | | | | open, no flow yet |
+| model gain at 100 kHz against the transistors, worst of four codes (dB) | 0.5 or less | 0.046 | 0.032 | 0.051 | 0.051 | met |
+| logic bench failures, reset test unknowns | 0 | 0, 0 | | | | met |
+| flow setup and hold slack (ns), route violations | 0 or more, 0 | 977.35 and 0.099, 0 | | | | met |
 
-The mismatch rows run at tt only. Open items are listed in `signoff/pending`, which CI prints. In one run of `.ci/run` from a fresh clone on 8 cores, the knitpga sign-off took 331 s, pga_stage1's 69 s, and the whole job 7 min 18 s. Drawing stage 1 moved three rows by more than a few percent. The lower corner fell 5 to 6 %, because Magic counts the metal4 over each MIM unit's bottom plate, which makes Cin 4.4 % larger. The stage-1 margin fell 7 to 11 deg, from the drawn op-amp's own wiring. The upper corner reads 4 % higher on the schematic than extracted, because the Cf unit was trimmed on the extracted block to keep slow_cold and fast_hot centred in log about 466 kHz (doc/design_notes.md).
+The mismatch rows run at tt only, and so do the logic and flow rows, which have no transistor corner. The model row compares the real-number model, with its parameters fitted to the transistors at that corner by the same bench, against the transistors' own 100 kHz gain. Open items are listed in `signoff/pending`, which CI prints. In one run of `.ci/run` from a fresh clone on 8 cores, the knitpga sign-off took 331 s, pga_stage1's 69 s, and the whole job 7 min 18 s. Drawing stage 1 moved three rows by more than a few percent. The lower corner fell 5 to 6 %, because Magic counts the metal4 over each MIM unit's bottom plate, which makes Cin 4.4 % larger. The stage-1 margin fell 7 to 11 deg, from the drawn op-amp's own wiring. The upper corner reads 4 % higher on the schematic than extracted, because the Cf unit was trimmed on the extracted block to keep slow_cold and fast_hot centred in log about 466 kHz (doc/design_notes.md).
 
 The rows are specified at the 18 dB code. At the lower codes the upper corner rises, because the long Rf legs carry more of the resistors' body capacitance than the short ones. `make codes` records it with stage 1 extracted:
 
@@ -93,9 +95,26 @@ Stage 1 clips at the specification's 400 mVpp with the interferer at fast_low an
 
 Both pairings miss the upper corner. Worked from the kit's corner values (not simulated), the RC product is 0.735 and 1.31 times nominal at these pairings, more than the 350 to 620 kHz window allows for any fixed RC, so holding the corner there needs a trim of the filter corner, which knitpga does not have yet.
 
+## Model and logic
+
+model/pga_model.sv is a real-number SystemVerilog model of the chain for the chip's top-level simulations under Verilator. It has the pins of pga_top (real inp, out and vcm) and runs the real gain_ctrl RTL, whose leg enables select the gain. The high-pass, the real pole of each gain code and the Sallen-Key pair run as bilinear sections at a 10 ns step, with a seeded input-referred noise source, the output offset and stage 1's clip levels. With no parameter file it is the ideal design. The `model` bench simulates the blocks at the corner (ac at each code, .noise, a transient for offset and clip levels), fits the parameters with scipy, runs the model with a 100 kHz tone and prints its gain error against the transistors. `make model-record` runs a GFSK-like baseband with a 2 MHz interferer 17 dB above it through the fitted model at each corner (doc/model_record.md).
+
+The `logic` bench runs tb/logic_tb.sv under Verilator around the model. It makes 48 skewed gain-pin changes on a running 1 MHz clock and checks that each code reaches the legs on the fourth clock edge, never passes through a third code, and sets the model's output gain within 0.5 dB. Its reset test, tb/reset_tb.sv in Icarus, counts the outputs of gain_ctrl that stay unknown with the gain pins unknown and rst_n asserted, on the RTL and on the mapped cells. The `flow` bench runs scripts/flow.sh, which takes gain_ctrl through the OpenROAD flow for sky130hd with a 1 MHz clock, timed at the kit's ss (1.60 V, -40 C) and ff (1.95 V, 100 C) Liberty corners with a 5 % derate. The kit has no Liberty at 1.98 V, so the fast corner is 30 mV short of the supply range.
+
+## Planted faults
+
+Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project. It must turn a passing row into a failing one.
+
+| fault | configuration | what it does | caught by |
+| --- | --- | --- | --- |
+| cf_via_missing | pga_stage1 | leaves out the via of one leg-3 Cf unit in the layout | LVS |
+| cf0_on_leg1 | knitpga | wires the Cf unit of the always-on leg into leg 1, in the schematic and the layout alike | upper -3 dB corner, as the real pole at 18 dB moves far up |
+| sk_miller_missing | knitpga | leaves out the Miller capacitor of opamp_sk | Sallen-Key phase margin |
+| leg_on_no_reset | knitpga | leaves the leg_on register of gain_ctrl without its reset | reset test |
+
 ## Running it
 
-You need the SKY130 PDK under `PDK_ROOT`, ngspice, Magic, netgen, KLayout, Yosys with read_slang, Icarus Verilog, Python 3 with its venv module, and `signoff`, the sign-off command that judges the design against `signoff/knitpga.limits.toml` and `signoff/pga_stage1.limits.toml`. The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need the SKY130 PDK under `PDK_ROOT`, ngspice, Magic, netgen, KLayout, Yosys with read_slang, Icarus Verilog 12 or later, Verilator 5.046 or later with a C++ compiler, OpenROAD with its flow scripts under `FLOW_HOME` (default /opt/orfs/flow), Python 3 with its venv module, and `signoff`, the sign-off command that judges the design against `signoff/knitpga.limits.toml` and `signoff/pga_stage1.limits.toml`. The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 On a fresh machine, these two commands do all the set-up, the first running the tests and the second the sign-off:
 
@@ -104,7 +123,7 @@ make test
 make signoff
 ```
 
-Both make a virtual environment in build/venv from requirements.txt and put it first on PATH, so the bench scripts that `signoff` starts use it too. `make signoff` draws the layout and builds the logic first, then runs every configuration in signoff/. `.ci/run` runs the same two commands. While you design, run one bench at one corner with `signoff sim signoff/knitpga.toml BENCH --corner tt` (benches: ac, noise, thd, power, stability, offset, function), or add `--schematic` to leave the layout out. `make plots` redraws `doc/response.png` from the ac runs of the last sign-off run, and `make codes` prints the upper corner at each gain code and corner.
+Both make a virtual environment in build/venv from requirements.txt and put it first on PATH, so the bench scripts that `signoff` starts use it too. `make signoff` draws the layout and builds the logic first, then runs every configuration in signoff/. `.ci/run` runs the same two commands. While you design, run one bench at one corner with `signoff sim signoff/knitpga.toml BENCH --corner tt` (benches: ac, noise, thd, power, stability, offset, function, model, logic, flow), or add `--schematic` to leave the layout out. `make plots` runs the codes, noise, thd and function benches at tt and redraws the datasheet's plots, and `make codes` prints the upper corner at each gain code and corner. `make flow` takes gain_ctrl through the OpenROAD flow alone into build/flow (119 s in one run), and `make model-record` fits the model at each corner and records a GFSK-like baseband with a 2 MHz interferer through it (286 s in one run, doc/model_record.md).
 
 ## Pins
 
@@ -155,13 +174,15 @@ The benches feed the input from a 10 kohm source, load the output with 2 pF and 
 | cells/ | one SPICE subcircuit per block |
 | layout/ | Magic Tcl scripts that draw opamp_s1 and pga_stage1 |
 | rtl/ | gain_ctrl and its Yosys script |
-| tb/ | Icarus testbench for gain_ctrl |
+| model/ | real-number SystemVerilog model of the chain, and its file-driven testbench |
+| tb/ | Icarus testbenches for gain_ctrl (skew, reset) and the Verilator bench around the model |
+| flow/ | OpenROAD flow configuration and constraints for gain_ctrl |
 | benches/ | ngspice decks and their post scripts |
-| measure/ | Python measurements (numpy), tested in tests/ |
-| scripts/ | standard-cell SPICE writer for the mapped logic, record tables, response and layout plots |
+| measure/ | Python measurements and the model's fit (numpy, scipy), tested in tests/ |
+| scripts/ | standard-cell SPICE writer for the mapped logic, the flow script, record tables, the datasheet's plots |
 | signoff/ | configurations, the locked limits, pending items |
 | records/ | configuration of the corner records, with the pairings that are not corners of the specification |
 | doc/ | design review table, design notes, record tables, plots |
-| tests/ | pytest cases for the measurements and Icarus runs of gain_ctrl, own inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | pytest cases for the measurements, the model's fit and Icarus runs of gain_ctrl, own inputs in tests/cases/, planted faults in tests/faults/ |
 
 The design review of the plan is in doc/design_review.rst, and the failures met while designing are in doc/design_notes.md.

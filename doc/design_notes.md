@@ -69,3 +69,15 @@ Each entry is a failure met while designing knitpga, with its cause and the fix.
 **Filter corner pulled low by the drawn capacitors.** With the schematic's Cf unit of 9.7 um, the extracted chain's upper corner fell 4 % (tt 442 kHz, slow_cold 372 kHz, fast_hot 542 kHz, from `signoff sim signoff/knitpga.toml ac` with stage 1 extracted). Magic adds the metal4 that covers each MIM unit's bottom plate, about 0.084 fF/um2, so a 9.7 um unit extracts 4.6 % larger than the device, and the sum and fb wiring adds its own capacitance. The Cf unit is now 9.3 um, trimmed on the extracted block, which puts slow_cold and fast_hot at 384 and 559 kHz, centred in log about 463 kHz. The same overlap makes Cin 4.4 % larger, which moves the lower corner down by 5 to 6 % (13.9 kHz at slow_cold, against 14.6 kHz on the schematic). That stays inside the 12 to 26 kHz window, so Cin was left as it is.
 
 **Stage-1 margin lower once drawn.** With stage 1 extracted, the stage-1 loop's phase margin is 7 to 11 deg lower than on the schematic at every corner (fast_hot 81.7 against 89.3 deg, `signoff run signoff/knitpga.toml` against `signoff sim ... --schematic`). The drawn op-amp carries 360 fF of wiring on its own nets, 71 fF of it on the output, which lowers the output pole. It still leaves more than 30 deg over the 50 deg limit, so nothing was changed.
+
+## Model, logic and flow
+
+**One real pole for every code.** With a single stage-1 pole fitted to all four codes, the model's 100 kHz gain was up to 0.22 dB off the transistors'. Stage 1's own bandwidth lowers the pole as the noise gain rises, so the fitted pole at tt runs from 445 kHz at 0 dB to 381 kHz at 18 dB (`make model-record`). The model now takes one pole for each code, and the error is about 0.05 dB at every corner.
+
+**Phase past the band.** Above a few hundred kHz the op-amps add a delay that a third-order chain cannot follow. The fit therefore weights the phase only up to 300 kHz, and the magnitude up to 3 MHz, which keeps the 2 MHz attenuation that the interferer record depends on.
+
+**Reset edge at time zero.** A reset test whose rst_n simply starts low never triggers gain_ctrl's `negedge rst_n`, so leg_on read unknown until the first clock edge even on the correct RTL. tb/reset_tb.sv asserts rst_n with an edge at 1 ns.
+
+**Hold slack on the reset release.** The flow's tightest path is the removal check of rst_n at the fast corner, 0.099 ns after the flow added hold buffers on rst_n and the gain pins (`make flow`). gain_ctrl has no reset synchroniser, so the release of rst_n must come from the clk domain.
+
+**Faults check time.** The faults check reruns every row on a clean copy beside the planted faults. With `-j 8` that copy ran two simulations at a time and took 1201 s, so `make signoff` asks signoff for 16.
