@@ -101,7 +101,8 @@ SIGNOFF_SIM_FLAGS ?=
 RECORDS := records/records.toml
 INTERFERER_CORNERS := tt,slow_cold,fast_hot,fast_low,fast_cold
 INTERFERER_LEVELS := 200,300,400,500,600,700,800,900,1000
-CROSS_CORNERS := cross_slow,cross_fast
+CROSS_CORNERS := cross_slow,cross_fast,cross_fast_low,fast_cold,slow_hot
+CROSS_BENCHES := ac stability function
 comma := ,
 RECORD_COMMAND = make $@$(if $(SIGNOFF_SIM_FLAGS), SIGNOFF_SIM_FLAGS=$(SIGNOFF_SIM_FLAGS))
 RECORD_NETLIST = $(if $(findstring --schematic,$(SIGNOFF_SIM_FLAGS)),--schematic)
@@ -119,17 +120,21 @@ interferer: rtl layout venv
 		--config $(RECORDS) --corners $(INTERFERER_CORNERS) --command "$(RECORD_COMMAND)" $(RECORD_NETLIST) || exit 1; \
 	echo "make: interferer took $$(( $$(date +%s) - start )) s"
 
-# Run the ac bench at each cross pairing on its own, so that every row line names one pairing.
-# signoff sim exits with 1 on a missed row, which this record expects, so the record script
-# checks instead that every row printed its verdict. A status of 2 or more stops here.
+# Run each block's shortest bench at every crossing, each crossing in its own run (RECORD_JOBS
+# cores each), so that every row line names one crossing. signoff sim exits with 1 on a missed
+# row, which this record expects, so the record script checks instead that every row printed its
+# verdict. A status of 2 or more stops here.
 cross: rtl layout venv
 	@rm -rf build/cross; mkdir -p build/cross; \
 	start=$$(date +%s); \
 	for corner in $(subst $(comma), ,$(CROSS_CORNERS)); do \
-		signoff sim $(RECORDS) ac --corner $$corner $(SIGNOFF_SIM_FLAGS) --out build/cross/$$corner > build/cross/$$corner.log 2>&1; \
-		status=$$?; \
+		{ signoff sim $(RECORDS) $(CROSS_BENCHES) --corner $$corner --samples 0 -j $(RECORD_JOBS) $(SIGNOFF_SIM_FLAGS) \
+			--out build/cross/$$corner > build/cross/$$corner.log 2>&1; echo $$? > build/cross/$$corner.status; } & \
+	done; \
+	wait; \
+	for corner in $(subst $(comma), ,$(CROSS_CORNERS)); do \
 		cat build/cross/$$corner.log; \
-		[ $$status -le 1 ] || exit $$status; \
+		[ "$$(cat build/cross/$$corner.status)" -le 1 ] || exit 2; \
 	done; \
 	$(PYTHON) scripts/record_cross.py doc/cross_record.md $(patsubst %,build/cross/%.log,$(subst $(comma), ,$(CROSS_CORNERS))) \
 		--config $(RECORDS) --corners $(CROSS_CORNERS) --command "$(RECORD_COMMAND)" $(RECORD_NETLIST) || exit 1; \

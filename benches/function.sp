@@ -41,6 +41,9 @@ if supply_ua < 25 | supply_ua > 80 | abs(vcm_error) > 0.03 | abs(out_error) > 0.
   quit 1
 end
 
+* Integrate with gear, because trapezoidal steps of 50 ns let a dfrtp of gain_ctrl toggle with
+* its input held at ff, 1.62 V and -40 C, where gear at the same steps holds it.
+option method=gear
 tran 10n 240u 0 50n
 wrdata function_wave.txt v(src) v(out)
 .endc

@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was designed, against the specification
      - The MIM edge term moves small units a further 1 to 2 %, so RC spans 1.254 at slow_cold and 0.768 at fast_hot, and a fixed nominal leaves 2 to 4 % of margin.
      - Erodes the upper-corner margin.
      - The measured corners are centred in log instead of a fixed nominal, and the rest of the margin comes from the op-amps' drift with temperature.
-     - ac bench at slow_cold and fast_hot, and `make cross`, which runs the ac bench at the two cross pairings (doc/cross_record.md, quoted in the README).
+     - ac bench at slow_cold and fast_hot, and `make cross`, which runs the ac, stability and function benches at five crossings (doc/cross_record.md, quoted in the README). The upper corner misses at the three crossings of RC against process and temperature, listed in signoff/pending.
    * - DR7
      - At slow_cold, a regular pfet_01v8 input pair in stage 1 has a threshold near 1.1 V against 1.035 V between vdd and vcm.
      - Blocks every row at slow_cold.

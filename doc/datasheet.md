@@ -80,7 +80,7 @@ Every figure comes from one of the runs below. Stage 1 (pga_stage1, with opamp_s
 | `signoff sim signoff/knitpga.toml ac noise thd power stability offset function --schematic` | the same rows with every block from its schematic |
 | `make codes` | upper corner at each gain code and corner, stage 1 extracted |
 | `make plots`, which runs `signoff sim signoff/knitpga.toml codes noise thd function --corner tt` | the plots at tt, stage 1 extracted |
-| `make interferer`, `make cross` | full scale with an interferer and the cross pairings, stage 1 extracted |
+| `make interferer`, `make cross` | full scale with an interferer and the crossings, stage 1 extracted |
 
 ### Rows at every corner
 
@@ -187,18 +187,22 @@ The full scale with an adjacent-channel interferer is the largest wanted output 
 
 The lowest full scale is 500 mVpp, at fast_low and fast_cold. At those two, stage 1 clips at 400 mVpp. Its output comes within 44 and 17 mV of vss and spends 0.8 and 3.1 % of the time within 50 mV of a rail, and the wanted tone's THD rises to -52.1 and -52.7 dB. The wanted gain still moves by less than 0.03 dB. At tt, slow_cold and fast_hot stage 1 stays 132 mV or more from either rail.
 
-### Cross pairings
+### Crossings
 
-`make cross` runs the ac bench at two pairings that are not corners of the specification. Each pairs one end of the resistor and capacitor spread with the opposite end of process and temperature (doc/cross_record.md, stage 1 extracted).
+`make cross` runs the ac, stability and function benches, with no mismatch samples, at five crossings of the specification's ranges that are not its corners (doc/cross_record.md, stage 1 extracted). RC is the resistor and capacitor corner.
 
-| row | limit | ss, 1.62 V, -40 C, res and cap low | ff, 1.98 V, 85 C, res and cap high |
-| --- | --- | --- | --- |
-| upper -3 dB corner (kHz) | 350 to 620 | 628.0, missed | 340.5, missed |
-| lower -3 dB corner (kHz) | 12 to 26 | 22.90, met | 12.26, met |
-| gain at 100 kHz (dB) | 17 to 19 | 17.69, met | 17.90, met |
-| attenuation at 2 MHz (dB) | 25 or more | 28.23, met | 45.30, met |
+| row | limit | cross_slow (ss, 1.62 V, -40 C, RC low) | cross_fast (ff, 1.98 V, 85 C, RC high) | cross_fast_low (ff, 1.62 V, 85 C, RC high) | fast_cold (ff, 1.62 V, -40 C, RC low) | slow_hot (ss, 1.62 V, 85 C, RC high) |
+| --- | --- | --- | --- | --- | --- | --- |
+| upper -3 dB corner (kHz) | 350 to 620 | 628.0, missed | 340.5, missed | 338.0, missed | 591.6 | 360.6 |
+| lower -3 dB corner (kHz) | 12 to 26 | 22.90 | 12.26 | 12.24 | 21.49 | 13.08 |
+| gain at 100 kHz (dB) | 17 to 19 | 17.69 | 17.90 | 17.88 | 17.74 | 17.89 |
+| attenuation at 2 MHz (dB) | 25 or more | 28.23 | 45.30 | 45.46 | 29.85 | 43.67 |
+| stage 1 phase margin, lowest of four codes (deg) | 50 or more | 86.1 | 96.6 | 97.5 | 88.8 | 94.1 |
+| Sallen-Key phase margin (deg) | 50 or more | 60.8 | 61.8 | 62.6 | 60.1 | 63.8 |
+| vcm buffer phase margin (deg) | 50 or more | 96.9 | 95.2 | 95.4 | 96.3 | 95.8 |
+| gain error over the four codes, whole circuit in transient (dB) | 1 or less | 0.36 | 0.11 | 0.13 | 0.31 | 0.12 |
 
-Both pairings miss the upper corner. Worked from the kit's corner values (not simulated), the RC product is 0.735 and 1.31 times nominal there, more than the 350 to 620 kHz window allows for any fixed RC. Holding the corner at these pairings needs a trim of the filter corner, which knitpga does not have.
+Every row but the upper corner is met at every crossing. The upper corner misses at the three crossings that pair the resistor and capacitor spread against process and temperature. Worked from the kit's corner values (not simulated), the RC product is 0.735 and 1.31 times nominal there, more than the 350 to 620 kHz window allows for any fixed RC, so holding the corner there needs a trim of the filter corner, which knitpga does not have. signoff/pending lists this miss. The first run of this record found the function bench at fast_cold 4.02 dB off, from a numerical toggle of gain_ctrl's leg_on0 flop under trapezoidal integration. The function deck now integrates with gear, and the figure above comes from the rerun (doc/design_notes.md).
 
 ## Behavioural model
 
