@@ -52,17 +52,13 @@ test: rtl $(VENV)/ready
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# The faults check reruns every row on a clean copy beside the planted faults. With -j 8 the
-# clean copy ran two simulations at a time and took 20 minutes, so twice the cores are asked for.
-SIGNOFF_JOBS ?= 16
-
 # Run every configuration and print the open items; fail on any FAIL or ERROR.
 signoff: rtl layout $(VENV)/ready
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "make: signoff run $$config"; \
 		start=$$(date +%s); \
-		signoff run -j $(SIGNOFF_JOBS) $$config || status=$$?; \
+		signoff run $$config || status=$$?; \
 		echo "make: $$config took $$(( $$(date +%s) - start )) s"; \
 	done; \
 	echo "make: open items (signoff/pending)"; \

@@ -80,8 +80,6 @@ Each entry is a failure met while designing knitpga, with its cause and the fix.
 
 **Hold slack on the reset release.** The flow's tightest path is the removal check of rst_n at the fast corner, 0.099 ns after the flow added hold buffers on rst_n and the gain pins (`make flow`). gain_ctrl has no reset synchroniser, so the release of rst_n must come from the clk domain.
 
-**Faults check time.** The faults check reruns every row on a clean copy beside the planted faults. With `-j 8` that copy ran two simulations at a time and took 1201 s, so `make signoff` asks signoff for 16.
-
 ## Crossings
 
 **gain_ctrl toggling at fast_cold.** The function bench at ff, 1.62 V, -40 C (`make cross`) measured 4.02 dB of gain error, because leg_on0 toggled on clock edges with gain_ctrl's inputs held at code 3. The standalone gain_ctrl deck at that corner showed the same toggling with trapezoidal steps of up to 50 ns, and none with steps of up to 20 ns, with reltol of 1e-4, or with gear integration at 50 ns. The function deck now integrates with gear, which keeps its run time (213 s at tt, unchanged) and gives 0.31 dB at fast_cold. tt and fast_hot moved by under 0.01 dB.
