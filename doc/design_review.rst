@@ -26,17 +26,17 @@ The plan was reviewed before any circuit was designed, against the specification
      - At slow_cold and 18 dB, 400 mVpp of wanted output plus a 2 MHz interferer 17 dB above it makes stage 1 swing 0.52 V below vcm = 0.585 V, so it clips. A linear model hides this.
      - Breaks the adjacent-channel case.
      - Full scale is stated with the interferer, from the transistors, and the model is to clip stage 1 at the level of the transistors.
-     - `make interferer`, on transistors at every corner and at the fast, cold, low-supply pairing (doc/interferer_record.md, quoted in the README). The model's interferer record belongs to later work.
+     - `make interferer`, on transistors at every corner and at the fast, cold, low-supply pairing (doc/interferer_record.md, quoted in the README), and `make model-record` through the model, whose stage-1 clip levels the model bench fits from the transistors at each corner (doc/model_record.md).
    * - DR4
      - The gain pins change from 01 to 10 with a few ns of skew across a clk edge. The synchroniser captures 11 or 00, and leg_on holds 18 dB or 0 dB for one cycle.
      - Breaks a gain change under signal.
      - gain_ctrl loads leg_on only when two successive synchronised samples agree.
-     - Icarus test tests/test_gain_ctrl.py (480 changes between every pair of codes with up to 5 ns of skew around clk edges).
+     - Icarus test tests/test_gain_ctrl.py (480 changes between every pair of codes with up to 5 ns of skew around clk edges), and the logic bench's 48 skewed changes around the model (row logic_bench).
    * - DR5
      - A failed operating point silently becomes a 10 us transient, which leaves the vcm filters unsettled, so ac, noise and stability figures come from a wrong bias. An unreset flop can sit metastable and draw crowbar current in the power bench.
      - Benches measure the wrong thing.
      - Every bench checks vcm against 0.361 vdd, the output against vcm and the leg enables at a rail, and voids its run when one is wrong. rst_n is low through the operating point, every flop has a reset, and the clock runs in the power bench.
-     - The operating-point check in each bench, shown failing once with ibias left open (doc/design_notes.md).
+     - The operating-point check in each bench, shown failing once with ibias left open (doc/design_notes.md). The reset test (row logic_reset), shown failing with the planted fault leg_on_no_reset.
    * - DR6
      - The MIM edge term moves small units a further 1 to 2 %, so RC spans 1.254 at slow_cold and 0.768 at fast_hot, and a fixed nominal leaves 2 to 4 % of margin.
      - Erodes the upper-corner margin.
