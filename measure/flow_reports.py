@@ -2,21 +2,13 @@
 import re
 import sys
 
-from .table import MeasureError
+from .table import MeasureError, read_text
 
 CORNERS = ("slow", "fast")
 CORNER = re.compile(r"^corner (\S+)$")
 SLACK = re.compile(r"^worst slack (max|min) (\S+)$")
 ROUTE_COUNT = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\S+)\.$")
 ROUTE_DONE = "[INFO DRT-0198] Complete detail routing."
-
-
-def read_text(path):
-    try:
-        with open(path) as source:
-            return source.read()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from error
 
 
 def number(text, path, line):

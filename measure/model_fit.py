@@ -6,7 +6,7 @@ from scipy import optimize, signal
 
 from .noise import integrated_rms
 from .spectrum import last_periods, tone_amplitude
-from .table import MeasureError, rising_pair
+from .table import MeasureError, read_text, rising_pair
 
 CODES = (0, 1, 2, 3)
 SHARED = ("f_highpass_hz", "f_pair_hz", "q_pair")
@@ -170,11 +170,7 @@ def write_parameters(path, values, title):
 
 def read_parameters(path):
     """Parameters from a file of 'name value' lines, as the model reads them."""
-    try:
-        with open(path) as source:
-            lines = source.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from error
+    lines = read_text(path).splitlines()
     values = {}
     for number, line in enumerate(lines, start=1):
         fields = line.split()

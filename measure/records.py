@@ -4,7 +4,7 @@ import pathlib
 import re
 import tomllib
 
-from .table import MeasureError
+from .table import MeasureError, read_text
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 ROW = re.compile(r"^row (?P<row>\w+), (?P<status>met|missed)(?P<netlist>[^:]*): (?P<value>\S+)(?: (?P<unit>[^\s(]+))? "
@@ -13,11 +13,7 @@ ROW = re.compile(r"^row (?P<row>\w+), (?P<status>met|missed)(?P<netlist>[^:]*): 
 
 def read_figures(path, names):
     """The last value printed as 'name = number' for each of `names`."""
-    try:
-        with open(path) as source:
-            lines = source.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from error
+    lines = read_text(path).splitlines()
     figures = {}
     for line in lines:
         match = FIGURE.match(line.strip())

@@ -6,13 +6,19 @@ class MeasureError(Exception):
     """A measurement whose input is missing, garbled or out of range."""
 
 
-def read_columns(path, count):
-    """Read a whitespace table of exactly `count` numeric columns."""
+def read_text(path):
+    """The whole text of a file, or a MeasureError naming it."""
     try:
         with open(path) as source:
-            rows = [line.split() for line in source if line.strip() and not line.lstrip().startswith(("*", "#"))]
+            return source.read()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}") from error
+
+
+def read_columns(path, count):
+    """Read a whitespace table of exactly `count` numeric columns."""
+    rows = [line.split() for line in read_text(path).splitlines()
+            if line.strip() and not line.lstrip().startswith(("*", "#"))]
     if not rows:
         raise MeasureError(f"{path} holds no data")
     for number, row in enumerate(rows, start=1):
