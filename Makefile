@@ -1,6 +1,6 @@
 # knitpga build and checks
 
-PDK_ROOT ?= /opt/pdk
+export PDK_ROOT ?= /opt/pdk
 CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export TMPDIR := /tmp
@@ -12,7 +12,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout layout-plot test signoff plots codes clean
+.PHONY: all venv tools rtl layout layout-plot test signoff sim plots codes clean
 
 all: rtl layout
 
@@ -22,6 +22,18 @@ $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
+
+# Stop early on a simulator older than the testbenches need: Icarus 12.0 or later, and Verilator
+# 5.046 or later, the first with --no-sched-zero-delay.
+tools:
+	@check() { found=$$($$1 $$2 2>&1 | sed -n "s/^$$3 \([0-9][0-9.]*\).*/\1/p" | head -n 1); \
+		if [ -z "$$found" ] || [ "$$(printf '%s\n' $$4 $$found | sort -V | head -n 1)" != "$$4" ]; then \
+			echo "make: $$1 $$4 or later is needed, but $$(command -v $$1 || echo $$1) is $${found:-missing or unreadable}; put a newer one first on PATH" >&2; \
+			exit 1; \
+		fi; }; \
+	check iverilog -V "Icarus Verilog version" 12.0; \
+	check vvp -V "Icarus Verilog runtime version" 12.0; \
+	check verilator --version "Verilator" 5.046
 
 rtl: build/rtl/gain_ctrl.spice
 
@@ -47,13 +59,13 @@ layout-plot: layout
 	klayout -zz -r scripts/plot_layout.py -rd gds=build/layout/pga_stage1.gds -rd cell=pga_stage1 \
 		-rd png=doc/layout.png -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-test: rtl $(VENV)/ready
+test: tools rtl $(VENV)/ready
 	$(PYTHON) -m pytest -v tests
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Run every configuration and print the open items; fail on any FAIL or ERROR.
-signoff: rtl layout $(VENV)/ready
+signoff: tools rtl layout $(VENV)/ready
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "make: signoff run $$config"; \
@@ -64,6 +76,15 @@ signoff: rtl layout $(VENV)/ready
 	echo "make: open items (signoff/pending)"; \
 	cat signoff/pending; \
 	exit $$status
+
+# Run one bench at one corner while you design, for example
+# make sim BENCH=ac CORNER=tt SIM_FLAGS="--schematic --out /tmp/ac".
+BENCH ?= ac
+CORNER ?= tt
+SIM_FLAGS ?=
+
+sim: tools rtl layout $(VENV)/ready
+	signoff sim signoff/knitpga.toml $(BENCH) --corner $(CORNER) $(SIM_FLAGS)
 
 PLOTS_RUN := build/plots
 PLOTS_LABEL := tt, stage 1 extracted, signoff sim signoff/knitpga.toml codes noise thd function --corner tt
@@ -97,13 +118,15 @@ SIGNOFF_SIM_FLAGS ?=
 RECORDS := records/records.toml
 INTERFERER_CORNERS := tt,slow_cold,fast_hot,fast_low,fast_cold
 INTERFERER_LEVELS := 200,300,400,500,600,700,800,900,1000
+THD_TRIM_CORNERS := slow_cold,cross_slow
+THD_TRIM_CODES := 3,7
 CROSS_CORNERS := cross_slow,cross_fast,cross_fast_low,fast_cold,slow_hot
-CROSS_BENCHES := ac stability function
+CROSS_BENCHES := ac stability function trim
 comma := ,
 RECORD_COMMAND = make $@$(if $(SIGNOFF_SIM_FLAGS), SIGNOFF_SIM_FLAGS=$(SIGNOFF_SIM_FLAGS))
 RECORD_NETLIST = $(if $(findstring --schematic,$(SIGNOFF_SIM_FLAGS)),--schematic)
 
-.PHONY: interferer cross
+.PHONY: interferer cross thd-trim
 
 RECORD_JOBS ?= 3
 
@@ -116,10 +139,19 @@ interferer: rtl layout venv
 		--config $(RECORDS) --corners $(INTERFERER_CORNERS) --command "$(RECORD_COMMAND)" $(RECORD_NETLIST) || exit 1; \
 	echo "make: interferer took $$(( $$(date +%s) - start )) s"
 
-# Run each block's shortest bench at every crossing, each crossing in its own run (RECORD_JOBS
-# cores each), so that every row line names one crossing. signoff sim exits with 1 on a missed
-# row, which this record expects, so the record script checks instead that every row printed its
-# verdict. A status of 2 or more stops here.
+# Run the 250 kHz THD record at the cold slow corners and at both trim codes (DR13).
+thd-trim: rtl layout venv
+	@start=$$(date +%s); \
+	signoff sim $(RECORDS) thd_trim --corner $(THD_TRIM_CORNERS) --at trim=$(THD_TRIM_CODES) -j $(RECORD_JOBS) \
+		$(SIGNOFF_SIM_FLAGS) --out build/thd_trim || exit 1; \
+	$(PYTHON) scripts/record_thd_trim.py build/thd_trim/spec/thd_trim doc/thd_trim_record.md \
+		--config $(RECORDS) --corners $(THD_TRIM_CORNERS) --command "$(RECORD_COMMAND)" $(RECORD_NETLIST) || exit 1; \
+	echo "make: thd-trim took $$(( $$(date +%s) - start )) s"
+
+# Run each block's shortest bench and the trim search at every crossing, each crossing in its own
+# run (RECORD_JOBS cores each), so that every row line names one crossing. signoff sim exits with 1
+# on a missed row, which this record expects, so the record script checks instead that every row
+# printed its verdict. A status of 2 or more stops here.
 cross: rtl layout venv
 	@rm -rf build/cross; mkdir -p build/cross; \
 	start=$$(date +%s); \
@@ -133,7 +165,7 @@ cross: rtl layout venv
 		[ "$$(cat build/cross/$$corner.status)" -le 1 ] || exit 2; \
 	done; \
 	$(PYTHON) scripts/record_cross.py doc/cross_record.md $(patsubst %,build/cross/%.log,$(subst $(comma), ,$(CROSS_CORNERS))) \
-		--config $(RECORDS) --corners $(CROSS_CORNERS) --command "$(RECORD_COMMAND)" $(RECORD_NETLIST) || exit 1; \
+		--runs build/cross --config $(RECORDS) --corners $(CROSS_CORNERS) --command "$(RECORD_COMMAND)" $(RECORD_NETLIST) || exit 1; \
 	echo "make: cross took $$(( $$(date +%s) - start )) s"
 
 .PHONY: flow
@@ -149,7 +181,7 @@ MODEL_CORNERS := tt,slow_cold,fast_hot,fast_low
 .PHONY: model-record
 
 # Fit the model at each corner through its bench, one corner at a time, then run the baseband record.
-model-record: rtl layout venv
+model-record: tools rtl layout venv
 	@rm -rf build/model_record; mkdir -p build/model_record; \
 	start=$$(date +%s); \
 	for corner in $(subst $(comma), ,$(MODEL_CORNERS)); do \

@@ -15,11 +15,16 @@ vleg0 leg_on0 0 dc 0
 vleg1 leg_on1 0 dc 0
 vleg2 leg_on2 0 dc 0
 
+* trim pins driven directly, code 3
+vtrim0 trim_on0 0 dc {vdd}
+vtrim1 trim_on1 0 dc {vdd}
+vtrim2 trim_on2 0 dc 0
+
 * blocks as in pga_top
 xbias vdd 0 ibias ib_s1 ib_sk ib_vcm pga_bias
 xvcm vdd 0 ib_vcm vcm vcm pga_vcm
-xstage1 vdd 0 inp vcm ib_s1 leg_on0 leg_on1 leg_on2 s1_out s1_out pga_stage1
-xsk vdd 0 s1_out ib_sk out out pga_sk
+xstage1 vdd 0 inp vcm ib_s1 leg_on0 leg_on1 leg_on2 trim_on0 trim_on1 trim_on2 s1_out s1_out pga_stage1
+xsk vdd 0 s1_out ib_sk trim_on0 trim_on1 trim_on2 out out pga_sk
 cload out 0 2p
 
 .control

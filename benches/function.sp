@@ -24,7 +24,12 @@ rgain0 gain0_source gain0 100
 vgain1 gain1_source 0 pwl(0 {vdd} 120.2u {vdd} 120.202u 0)
 rgain1 gain1_source gain1 100
 
-xdut vdd 0 inp out vcm ibias gain0 gain1 clk rst_n pga_top
+* trim code 3, the reset code
+vtrim0 trim0 0 dc {vdd}
+vtrim1 trim1 0 dc {vdd}
+vtrim2 trim2 0 dc 0
+
+xdut vdd 0 inp out vcm ibias gain0 gain1 trim0 trim1 trim2 clk rst_n pga_top
 
 .control
 set num_threads=1
@@ -41,9 +46,11 @@ if supply_ua < 25 | supply_ua > 80 | abs(vcm_error) > 0.03 | abs(out_error) > 0.
   quit 1
 end
 
-* Integrate with gear, because trapezoidal steps of 50 ns let a dfrtp of gain_ctrl toggle with
-* its input held at ff, 1.62 V and -40 C, where gear at the same steps holds it.
-option method=gear
+* Integrate with gear at a relative tolerance of 5e-4. With trapezoidal steps of 50 ns a dfrtp of
+* gain_ctrl toggles with its input held at ff, 1.62 V and -40 C, and with gear at the default
+* tolerance the slave of leg_on0's dfrtp drops a stored 1 at each falling clock edge at ff, 1.98 V
+* and 85 C. Both hold at the tighter tolerance, which 1e-4 would give too, at several times the run time.
+option method=gear reltol=5e-4
 tran 10n 240u 0 50n
 wrdata function_wave.txt v(src) v(out)
 .endc

@@ -11,6 +11,12 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 NETLIST = ROOT / "build/rtl/gain_ctrl.v"
 
+# the RTL, then the mapped netlist on the kit's cell models
+DESIGNS = {
+    "rtl": ["rtl/gain_ctrl.sv"],
+    "netlist": ["-DFUNCTIONAL", "-DUNIT_DELAY=#1", CELLS / "primitives.v", CELLS / "sky130_fd_sc_hd.v", NETLIST],
+}
+
 
 class BenchError(Exception):
     pass
@@ -78,13 +84,8 @@ def reset_test(work):
         if not path.is_file():
             raise BenchError(f"{path} is missing (run `make rtl` for the netlist)")
 
-    # the RTL, then the mapped netlist on the kit's cell models
-    sources = {
-        "rtl": ["rtl/gain_ctrl.sv"],
-        "netlist": ["-DFUNCTIONAL", "-DUNIT_DELAY=#1", CELLS / "primitives.v", CELLS / "sky130_fd_sc_hd.v", NETLIST],
-    }
     unknown = {}
-    for name, files in sources.items():
+    for name, files in DESIGNS.items():
         image = work / f"reset_{name}.vvp"
         print(f"logic: reset test on the {name} in Icarus")
         run([iverilog, "-g2012", "-o", image, *files, "tb/reset_tb.sv"], work / f"reset_{name}_build.log",
@@ -95,12 +96,35 @@ def reset_test(work):
     return sum(unknown.values())
 
 
+def release_test(work):
+    """Failed checks of the reset codes held for four edges after release (DR15), on the RTL and the netlist."""
+    iverilog = need_tool("iverilog", r"version (\d+)\.(\d+)", (12, 0), "-V")
+    vvp = need_tool("vvp", r"version (\d+)\.(\d+)", (12, 0), "-V")
+    failures = 0
+    for name, files in DESIGNS.items():
+        image = work / f"release_{name}.vvp"
+        print(f"logic: reset release test on the {name} in Icarus")
+        run([iverilog, "-g2012", "-o", image, *files, "tb/reset_release_tb.sv"], work / f"release_{name}_build.log",
+            f"Icarus build of the {name}")
+        output = run([vvp, "-n", image], work / f"release_{name}.log", f"reset release test of the {name}")
+        counts = re.findall(r"^(\d+) checks, (\d+) failures\s*$", output, re.MULTILINE)
+        if len(counts) != 1 or int(counts[0][0]) == 0:
+            raise BenchError(f"the reset release test of the {name} printed no count of its checks")
+        for line in output.splitlines():
+            if "FAIL" in line:
+                print(line)
+        failures += int(counts[0][1])
+        print(f"logic: {counts[0][1]} of {counts[0][0]} release checks failed on the {name}")
+    return failures
+
+
 def main():
     work = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic")).resolve()
     work.mkdir(parents=True, exist_ok=True)
     try:
         failures = logic_bench(work)
         unknown_outputs = reset_test(work)
+        failures += release_test(work)
     except BenchError as error:
         sys.exit(f"logic: {error}")
     print(f"failures = {failures}")

@@ -13,15 +13,22 @@ sys.dont_write_bytecode = True
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure import model_fit  # noqa: E402
+from measure.response import magnitude_db, response_figures  # noqa: E402
 from measure.spectrum import worst_gain_error  # noqa: E402
 from measure.table import MeasureError, read_columns  # noqa: E402
 
 LEVELS = ["cells/pga_sk.spice", "cells/pga_vcm.spice", "cells/pga_top.spice"]
 MODEL_SOURCES = ["model/pga_model.sv", "rtl/gain_ctrl.sv", "model/wave_tb.sv"]
 SPICE_INIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
+VERILATOR_LOWEST = (5, 46)
 
 # codes deck: legs on in each pass, and the code that selects them
 LEGS_CODE = {0: 3, 1: 2, 2: 1, 3: 0}
+
+# trim codes of the fit: both ends of the range and the reset code
+FIT_TRIMS = (0, 3, 7)
+COMPARED_TRIMS = (0, 7)
+CODES_WRDATA = "  wrdata ac_{$legs}.txt v(out)"
 
 # stage 1 asked for 2 V peak at 18 dB, past both of its limits at every corner
 CLIP_SOURCE_V = 0.25
@@ -108,15 +115,24 @@ def run_ngspice(run, name, text, outputs):
     return text
 
 
+def trim_line(bit, trim):
+    """The source of one trim_on pin in benches/ac_codes.sp, at trim code `trim`."""
+    level = "{vdd}" if (trim >> bit) & 1 else "0"
+    return f"vtrim{bit} trim_on{bit} 0 dc {level}"
+
+
 def simulate_transistors(run, settings):
     corner = settings["SIGNOFF_CORNER"]
     (run / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
 
-    # response at each code
-    codes = wrap_deck("benches/ac_codes.sp", f"knitpga model fit, response at each gain code, {corner}", settings)
-    if "wrdata ac_{$legs}.txt v(out)" not in codes:
-        raise BenchError("benches/ac_codes.sp writes no response of each code")
-    run_ngspice(run, "fit_codes", codes, [f"ac_{legs}.txt" for legs in LEGS_CODE])
+    # response at each gain code, at each trim code of the fit
+    for trim in FIT_TRIMS:
+        replace = {trim_line(bit, model_fit.RESET_TRIM): trim_line(bit, trim) for bit in range(3)}
+        replace[CODES_WRDATA] = f"  wrdata ac_trim{trim}_{{$legs}}.txt v(out)"
+        codes = wrap_deck("benches/ac_codes.sp",
+                          f"knitpga model fit, response at each gain code, trim code {trim}, {corner}", settings,
+                          replace=replace)
+        run_ngspice(run, f"fit_codes_trim{trim}", codes, [f"ac_trim{trim}_{legs}.txt" for legs in LEGS_CODE])
 
     # input-referred noise
     noise = wrap_deck("benches/noise.sp", f"knitpga model fit, input-referred noise, {corner}", settings)
@@ -139,14 +155,27 @@ def simulate_transistors(run, settings):
     return float(offset.group(1)) * 1e-3, float(vcm.group(1))
 
 
-def fit(run, settings, offset_v, vcm_v):
+def read_responses(run):
+    """Transistor responses keyed by (trim code, gain code), and their frequency axis."""
     responses = {}
-    for legs, code in LEGS_CODE.items():
-        frequency, real, imaginary = read_columns(run / f"ac_{legs}.txt", 3)
-        responses[code] = real + 1j * imaginary
-    parameters, residual = model_fit.fit_response(frequency, responses)
-    transistors_db = {code: model_fit.gain_db_at(frequency, responses[code], TONE_HZ) for code in model_fit.CODES}
-    say(f"fit of the four codes, rms log residual {residual:.4f}")
+    axis = None
+    for trim in FIT_TRIMS:
+        for legs, code in LEGS_CODE.items():
+            frequency, real, imaginary = read_columns(run / f"ac_trim{trim}_{legs}.txt", 3)
+            if axis is not None and (frequency.size != axis.size or not (frequency == axis).all()):
+                raise BenchError(f"ac_trim{trim}_{legs}.txt has another frequency axis")
+            axis = frequency
+            responses[(trim, code)] = real + 1j * imaginary
+    return axis, responses
+
+
+def fit(run, settings, offset_v, vcm_v):
+    frequency, responses = read_responses(run)
+    parameters, residual = model_fit.fit_trimmed_response(frequency, responses)
+    transistors_db = {code: model_fit.gain_db_at(frequency, responses[(model_fit.RESET_TRIM, code)], TONE_HZ)
+                      for code in model_fit.CODES}
+    say(f"fit of the four gain codes at trim codes {', '.join(map(str, FIT_TRIMS))}, "
+        f"rms log residual {residual:.4f}")
 
     noise_frequency, density = read_columns(run / "input_noise.txt", 2)
     parameters["noise_v_per_rthz"] = model_fit.white_density(noise_frequency, density)
@@ -161,7 +190,23 @@ def fit(run, settings, offset_v, vcm_v):
     path = run / "pga_params.txt"
     corner = settings["SIGNOFF_CORNER"]
     model_fit.write_parameters(path, parameters, f"knitpga model parameters fitted to the transistors at {corner}")
-    return parameters, transistors_db, path
+    return parameters, transistors_db, path, frequency, responses
+
+
+def compare_trims(parameters, frequency, responses):
+    """The model's upper corner and 2 MHz attenuation at 18 dB against the transistors', at the compared trims."""
+    figures = {}
+    for trim in COMPARED_TRIMS:
+        model = model_fit.discrete_response(frequency, STEP_NS * 1e-9, parameters["gain_code3"],
+                                            **model_fit.code_shape(parameters, 3, trim))
+        for source, response in (("model", model), ("transistor", responses[(trim, 3)])):
+            measured = response_figures(frequency, magnitude_db(response))
+            figures[f"{source}_f_high_trim{trim}_khz"] = measured["f_high_khz"]
+            figures[f"{source}_atten_2m_trim{trim}_db"] = measured["atten_2m_db"]
+        say(f"trim code {trim} at 18 dB: upper corner {figures[f'model_f_high_trim{trim}_khz']:.1f} kHz in the model, "
+            f"{figures[f'transistor_f_high_trim{trim}_khz']:.1f} kHz on transistors; 2 MHz attenuation "
+            f"{figures[f'model_atten_2m_trim{trim}_db']:.2f} and {figures[f'transistor_atten_2m_trim{trim}_db']:.2f} dB")
+    return figures
 
 
 def write_stimulus(path, source_dc):
@@ -174,7 +219,19 @@ def write_stimulus(path, source_dc):
             target.write(f"{moment_ns:.1f} {code} {level:.9e}\n")
 
 
+def check_verilator():
+    """Stop on a Verilator older than the first with --no-sched-zero-delay."""
+    result = subprocess.run(["verilator", "--version"], capture_output=True, text=True)
+    match = re.search(r"Verilator (\d+)\.(\d+)", result.stdout)
+    if result.returncode != 0 or not match:
+        raise BenchError("cannot read the version of verilator")
+    if (int(match.group(1)), int(match.group(2))) < VERILATOR_LOWEST:
+        raise BenchError(f"verilator is {match.group(1)}.{match.group(2)}, and "
+                         f"{VERILATOR_LOWEST[0]}.{VERILATOR_LOWEST[1]:03d} or later must come first on PATH")
+
+
 def build_model(run):
+    check_verilator()
     run = pathlib.Path(run).resolve()
     folder = run / "verilator"
     command = ["verilator", "--binary", "--timing", "--timescale", "1ns/1ps", "--no-sched-zero-delay", "-Wall",
@@ -212,7 +269,8 @@ def main():
         settings = environment()
         run = pathlib.Path(settings["SIGNOFF_DIR"])
         offset_v, vcm_v = simulate_transistors(run, settings)
-        parameters, transistors_db, parameters_path = fit(run, settings, offset_v, vcm_v)
+        parameters, transistors_db, parameters_path, frequency, responses = fit(run, settings, offset_v, vcm_v)
+        trim_figures = compare_trims(parameters, frequency, responses)
         binary = build_model(run)
         source_dc = 0.361 * float(settings["SIGNOFF_VDD"])
         model_db = run_model(run, binary, parameters_path, settings["seed"], source_dc)
@@ -229,6 +287,8 @@ def main():
         sys.exit(f"model: {error}")
     say(f"worst at code {code}, {time.monotonic() - start:.0f} s in all")
     print(f"gain_error_db = {error:.4f}")
+    for name, value in trim_figures.items():
+        print(f"{name} = {value:.3f}")
 
 
 if __name__ == "__main__":

@@ -18,7 +18,12 @@ vclk clk 0 dc 0
 vgain0 gain0 0 dc {vdd}
 vgain1 gain1 0 dc {vdd}
 
-xdut vdd 0 inp out vcm ibias gain0 gain1 clk rst_n pga_top
+* trim code 3, the reset code
+vtrim0 trim0 0 dc {vdd}
+vtrim1 trim1 0 dc {vdd}
+vtrim2 trim2 0 dc 0
+
+xdut vdd 0 inp out vcm ibias gain0 gain1 trim0 trim1 trim2 clk rst_n pga_top
 
 .control
 set num_threads=1

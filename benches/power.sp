@@ -22,7 +22,12 @@ rgain0 gain0_source gain0 100
 vgain1 gain1_source 0 dc {vdd}
 rgain1 gain1_source gain1 100
 
-xdut vdd 0 inp out vcm ibias gain0 gain1 clk rst_n pga_top
+* trim code 3, the reset code
+vtrim0 trim0 0 dc {vdd}
+vtrim1 trim1 0 dc {vdd}
+vtrim2 trim2 0 dc 0
+
+xdut vdd 0 inp out vcm ibias gain0 gain1 trim0 trim1 trim2 clk rst_n pga_top
 
 .control
 set num_threads=1

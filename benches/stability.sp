@@ -15,11 +15,16 @@ vleg0 leg_on0 0 dc 0
 vleg1 leg_on1 0 dc 0
 vleg2 leg_on2 0 dc 0
 
+* trim pins driven directly, code 3
+vtrim0 trim_on0 0 dc {vdd}
+vtrim1 trim_on1 0 dc {vdd}
+vtrim2 trim_on2 0 dc 0
+
 * blocks as in pga_top, each loop cut by a probe
 xbias vdd 0 ibias ib_s1 ib_sk ib_vcm pga_bias
 xvcm vdd 0 ib_vcm vcm_drive vcm pga_vcm
-xstage1 vdd 0 inp vcm ib_s1 leg_on0 leg_on1 leg_on2 s1_drive s1_return pga_stage1
-xsk vdd 0 s1_drive ib_sk out sk_return pga_sk
+xstage1 vdd 0 inp vcm ib_s1 leg_on0 leg_on1 leg_on2 trim_on0 trim_on1 trim_on2 s1_drive s1_return pga_stage1
+xsk vdd 0 s1_drive ib_sk trim_on0 trim_on1 trim_on2 out sk_return pga_sk
 cload out 0 2p
 
 * probes: a series source toward the load, a current into the driver
@@ -56,35 +61,53 @@ ac dec 20 10 1g
 wrdata loop_vcm_i.txt i(vprobe_vcm)
 alter @iprobe_vcm[acmag] = 0
 
-* Sallen-Key follower
-alter @vprobe_sk[acmag] = 1
-ac dec 20 10 1g
-wrdata loop_sk_v.txt v(out) v(sk_return)
-alter @vprobe_sk[acmag] = 0
-alter @iprobe_sk[acmag] = 1
-ac dec 20 10 1g
-wrdata loop_sk_i.txt i(vprobe_sk)
-alter @iprobe_sk[acmag] = 0
+* Sallen-Key follower and stage 1 at trim codes 0, 3 and 7
+* The trim units load stage 1's summing node and move the Sallen-Key poles, so each
+* loop is opened at both ends of the trim and at the reset code.
+foreach trim 0 3 7
+  alter vtrim0 dc = 0
+  alter vtrim1 dc = 0
+  alter vtrim2 dc = 0
+  if $trim > 0
+    alter vtrim0 dc = $supply
+    alter vtrim1 dc = $supply
+  end
+  if $trim > 3
+    alter vtrim2 dc = $supply
+  end
 
-* stage 1 at codes 3, 2, 1, 0
-foreach legs 0 1 2 3
-  if $legs > 0
-    alter vleg0 dc = $supply
-  end
-  if $legs > 1
-    alter vleg1 dc = $supply
-  end
-  if $legs > 2
-    alter vleg2 dc = $supply
-  end
-  alter @vprobe_s1[acmag] = 1
+  alter @vprobe_sk[acmag] = 1
   ac dec 20 10 1g
-  wrdata loop_s1_legs{$legs}_v.txt v(s1_drive) v(s1_return)
-  alter @vprobe_s1[acmag] = 0
-  alter @iprobe_s1[acmag] = 1
+  wrdata loop_sk_trim{$trim}_v.txt v(out) v(sk_return)
+  alter @vprobe_sk[acmag] = 0
+  alter @iprobe_sk[acmag] = 1
   ac dec 20 10 1g
-  wrdata loop_s1_legs{$legs}_i.txt i(vprobe_s1)
-  alter @iprobe_s1[acmag] = 0
+  wrdata loop_sk_trim{$trim}_i.txt i(vprobe_sk)
+  alter @iprobe_sk[acmag] = 0
+
+  * stage 1 at codes 3, 2, 1, 0
+  alter vleg0 dc = 0
+  alter vleg1 dc = 0
+  alter vleg2 dc = 0
+  foreach legs 0 1 2 3
+    if $legs > 0
+      alter vleg0 dc = $supply
+    end
+    if $legs > 1
+      alter vleg1 dc = $supply
+    end
+    if $legs > 2
+      alter vleg2 dc = $supply
+    end
+    alter @vprobe_s1[acmag] = 1
+    ac dec 20 10 1g
+    wrdata loop_s1_trim{$trim}_legs{$legs}_v.txt v(s1_drive) v(s1_return)
+    alter @vprobe_s1[acmag] = 0
+    alter @iprobe_s1[acmag] = 1
+    ac dec 20 10 1g
+    wrdata loop_s1_trim{$trim}_legs{$legs}_i.txt i(vprobe_s1)
+    alter @iprobe_s1[acmag] = 0
+  end
 end
 .endc
 .end

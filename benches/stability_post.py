@@ -8,9 +8,11 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from measure.loopgain import lowest_margin, phase_margin, probe_loop_gain  # noqa: E402
 from measure.table import MeasureError  # noqa: E402
 
-STAGE1_LOOPS = ["s1_legs0", "s1_legs1", "s1_legs2", "s1_legs3"]
+TRIMS = (0, 3, 7)
+STAGE1_LOOPS = [f"s1_trim{trim}_legs{legs}" for trim in TRIMS for legs in range(4)]
+SK_LOOPS = [f"sk_trim{trim}" for trim in TRIMS]
 FIGURES = {
-    "stability": {"pm_stage1_deg": STAGE1_LOOPS, "pm_sk_deg": ["sk"], "pm_vcm_deg": ["vcm"]},
+    "stability": {"pm_stage1_deg": STAGE1_LOOPS, "pm_sk_deg": SK_LOOPS, "pm_vcm_deg": ["vcm"]},
     "stage1_loop": {"pm_deg": STAGE1_LOOPS},
 }
 

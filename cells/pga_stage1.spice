@@ -1,5 +1,5 @@
 * pga_stage1
-.subckt pga_stage1 vdd vss inp vcm ib leg_on0 leg_on1 leg_on2 out fb
+.subckt pga_stage1 vdd vss inp vcm ib leg_on0 leg_on1 leg_on2 trim_on0 trim_on1 trim_on2 out fb
 
 * input branch
 * 24 units of 1.75 pF, bottom plates on the driven side
@@ -61,11 +61,18 @@ XRF05 f04 f05 vss sky130_fd_pr__res_high_po_0p35 l=210.1
 XRF06 f05 f06 vss sky130_fd_pr__res_high_po_0p35 l=210.1
 XRF07 f06 f07 vss sky130_fd_pr__res_high_po_0p35 l=210.1
 XRF08 f07 fb vss sky130_fd_pr__res_high_po_0p35 l=210.1
-* The Cf unit (0.179 pF) is trimmed on the extracted block, so that the chain's
-* slow_cold and fast_hot corners sit in log about 466 kHz. It carries the
-* op-amp's NG/wt, the Rf units' own capacitance, about 7 fF of metal4 that
-* each drawn unit has over its bottom plate, and the wiring at sum and fb.
-XCF0 sum fb sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
+* Leg 0's Cf is smaller than the other legs' units, because it alone carries the 18 dB
+* code, where the op-amp's NG/wt and the drawn Rf string's own capacitance add the most
+* delay. The units were sized on the extracted block, so every code's real pole sits at
+* the Sallen-Key pair. Each Cf is 0.7 of its value fixed plus trim units of 0.1, 0.2
+* and 0.4, switched on the summing-node side.
+XCF0 sum fb sky130_fd_pr__cap_mim_m3_1 w=5.91 l=5.91
+XCF0B0 t0b0 fb sky130_fd_pr__cap_mim_m3_1 w=2.14 l=2.14
+XCF0B1 t0b1 fb sky130_fd_pr__cap_mim_m3_1 w=3.09 l=3.09
+XCF0B2 t0b2 fb sky130_fd_pr__cap_mim_m3_1 w=4.43 l=4.43
+XTS0B0 t0b0 trim_on0 sum vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTS0B1 t0b1 trim_on1 sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTS0B2 t0b2 trim_on2 sum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * leg 1, Rf with Cf
 XSW1 leg1 leg_on0 sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -77,7 +84,14 @@ XRF15 f14 f15 vss sky130_fd_pr__res_high_po_0p35 l=210.1
 XRF16 f15 f16 vss sky130_fd_pr__res_high_po_0p35 l=210.1
 XRF17 f16 f17 vss sky130_fd_pr__res_high_po_0p35 l=210.1
 XRF18 f17 fb vss sky130_fd_pr__res_high_po_0p35 l=210.1
-XCF1 leg1 fb sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
+XCF1 leg1 fb sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
+XCF1B0 t1b0 fb sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
+XCF1B1 t1b1 fb sky130_fd_pr__cap_mim_m3_1 w=3.78 l=3.78
+XCF1B2 t1b2 fb sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+* trim switches sized with their units, so every unit has the same switch time constant
+XTS1B0 t1b0 trim_on0 leg1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTS1B1 t1b1 trim_on1 leg1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTS1B2 t1b2 trim_on2 leg1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * leg 2, Rf/2 with 2 Cf
 XSW2 leg2 leg_on1 sum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -85,16 +99,40 @@ XRF21 leg2 f21 vss sky130_fd_pr__res_high_po_0p35 l=210.1
 XRF22 f21 f22 vss sky130_fd_pr__res_high_po_0p35 l=210.1
 XRF23 f22 f23 vss sky130_fd_pr__res_high_po_0p35 l=210.1
 XRF24 f23 fb vss sky130_fd_pr__res_high_po_0p35 l=210.1
-XCF21 leg2 fb sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
-XCF22 leg2 fb sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
+XCF21 leg2 fb sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
+XCF22 leg2 fb sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
+XCF21B0 t2b0 fb sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
+XCF22B0 t2b0 fb sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
+XCF21B1 t2b1 fb sky130_fd_pr__cap_mim_m3_1 w=3.78 l=3.78
+XCF22B1 t2b1 fb sky130_fd_pr__cap_mim_m3_1 w=3.78 l=3.78
+XCF21B2 t2b2 fb sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+XCF22B2 t2b2 fb sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+XTS2B0 t2b0 trim_on0 leg2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTS2B1 t2b1 trim_on1 leg2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTS2B2 t2b2 trim_on2 leg2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * leg 3, Rf/4 with 4 Cf
 XSW3 leg3 leg_on2 sum vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 1 kohm, against 11 kohm of 4 Cf at 20 MHz
 XRF31 leg3 f31 vss sky130_fd_pr__res_high_po_0p35 l=210.1
 XRF32 f31 fb vss sky130_fd_pr__res_high_po_0p35 l=210.1
-XCF31 leg3 fb sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
-XCF32 leg3 fb sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
-XCF33 leg3 fb sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
-XCF34 leg3 fb sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
+XCF31 leg3 fb sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
+XCF32 leg3 fb sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
+XCF33 leg3 fb sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
+XCF34 leg3 fb sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
+XCF31B0 t3b0 fb sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
+XCF32B0 t3b0 fb sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
+XCF33B0 t3b0 fb sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
+XCF34B0 t3b0 fb sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
+XCF31B1 t3b1 fb sky130_fd_pr__cap_mim_m3_1 w=3.78 l=3.78
+XCF32B1 t3b1 fb sky130_fd_pr__cap_mim_m3_1 w=3.78 l=3.78
+XCF33B1 t3b1 fb sky130_fd_pr__cap_mim_m3_1 w=3.78 l=3.78
+XCF34B1 t3b1 fb sky130_fd_pr__cap_mim_m3_1 w=3.78 l=3.78
+XCF31B2 t3b2 fb sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+XCF32B2 t3b2 fb sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+XCF33B2 t3b2 fb sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+XCF34B2 t3b2 fb sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41
+XTS3B0 t3b0 trim_on0 leg3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTS3B1 t3b1 trim_on1 leg3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTS3B2 t3b2 trim_on2 leg3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .ends pga_stage1

@@ -1,14 +1,14 @@
 * pga_top
-.subckt pga_top vdd vss inp out vcm ibias gain0 gain1 clk rst_n
+.subckt pga_top vdd vss inp out vcm ibias gain0 gain1 trim0 trim1 trim2 clk rst_n
 
 * bias and common mode
 xbias vdd vss ibias ib_s1 ib_sk ib_vcm pga_bias
 xvcm vdd vss ib_vcm vcm vcm pga_vcm
 
-* gain legs
-xlogic vdd vss clk rst_n gain0 gain1 leg_on0 leg_on1 leg_on2 gain_ctrl
+* gain legs and corner trim
+xlogic vdd vss clk rst_n gain0 gain1 trim0 trim1 trim2 leg_on0 leg_on1 leg_on2 trim_on0 trim_on1 trim_on2 gain_ctrl
 
 * filter chain
-xstage1 vdd vss inp vcm ib_s1 leg_on0 leg_on1 leg_on2 stage1_out stage1_out pga_stage1
-xsk vdd vss stage1_out ib_sk out out pga_sk
+xstage1 vdd vss inp vcm ib_s1 leg_on0 leg_on1 leg_on2 trim_on0 trim_on1 trim_on2 stage1_out stage1_out pga_stage1
+xsk vdd vss stage1_out ib_sk trim_on0 trim_on1 trim_on2 out out pga_sk
 .ends pga_top

@@ -7,10 +7,11 @@ create_clock -name clk -period 1000.0 [get_ports clk]
 set_clock_uncertainty 0.2 [get_clocks clk]
 
 # Ports
-# The gain pins are asynchronous to clk and pass the two-flop synchroniser, so their delays only
-# keep the input paths timed and are not a budget. rst_n takes the same delays, which time its
-# recovery and removal against clk.
-set inputs [list [get_ports gain*] [get_ports rst_n]]
+# The gain and trim pins are asynchronous to clk and pass the two-flop synchroniser, so their
+# delays only keep the input paths timed and are not a budget. rst_n takes the same delays, which
+# time its recovery and removal against clk. The trim bus is named by its bits, because trim*
+# would take the trim_on outputs too.
+set inputs [list [get_ports gain*] [get_ports {trim[*]}] [get_ports rst_n]]
 set_input_delay -clock clk -max 20.0 $inputs
 set_input_delay -clock clk -min 0.0 $inputs
 set_output_delay -clock clk -max 20.0 [all_outputs]

@@ -1,5 +1,39 @@
 # pga_stage1 layout
 
+# Set the unit sizes
+# MIM sides and trim switch widths in um, as the schematic has them. Each Cf leg
+# has a fixed unit and trim units of bits 0 to 2, and every Cf unit of a leg has
+# the same sizes. The Cf array takes its pitch from its largest unit.
+set big_unit 29.4
+set cf_unit(0) 5.91
+set cf_unit(1) 7.2
+set cf_unit(2) 7.2
+set cf_unit(3) 7.2
+set trim_unit(0,0) 2.14
+set trim_unit(0,1) 3.09
+set trim_unit(0,2) 4.43
+set trim_unit(1,0) 2.63
+set trim_unit(1,1) 3.78
+set trim_unit(1,2) 5.41
+set trim_unit(2,0) 2.63
+set trim_unit(2,1) 3.78
+set trim_unit(2,2) 5.41
+set trim_unit(3,0) 2.63
+set trim_unit(3,1) 3.78
+set trim_unit(3,2) 5.41
+set trim_switch(0,0) 0.5
+set trim_switch(0,1) 1.0
+set trim_switch(0,2) 2.0
+set trim_switch(1,0) 0.5
+set trim_switch(1,1) 1.0
+set trim_switch(1,2) 2.0
+set trim_switch(2,0) 1.0
+set trim_switch(2,1) 2.0
+set trim_switch(2,2) 4.0
+set trim_switch(3,0) 2.0
+set trim_switch(3,1) 4.0
+set trim_switch(3,2) 8.0
+
 snap internal
 load pga_stage1
 puts "pga_stage1: drawing devices"
@@ -77,7 +111,7 @@ proc nfet {width x y} {
     box 0 0 0 0
     sky130::sky130_fd_pr__nfet_01v8_draw [dict merge \
         [sky130::sky130_fd_pr__nfet_01v8_defaults] [list w $width l 0.15]]
-    stage_move $x $y 6
+    stage_move $x $y [expr {max(6.0, $width / 2.0 + 2.0)}]
 }
 
 # A resistor row lies along x, a dict of its centre, bar half length and bar
@@ -178,7 +212,7 @@ proc draw_jumpers {row jumpers side first_track} {
 
 # Set the floorplan
 # opamp_s1 sits at the lower right with its pins on its top edge. The vcm filter
-# capacitors take the lower left, the Cf array and the leg switches sit above the
+# capacitors take the lower left, the Cf array and the switches sit above the
 # op-amp, then come Rin, Rf and the vcm filter resistors, and Cin on top.
 set amp_x 140.0
 set pin_top 100.0
@@ -189,31 +223,81 @@ set right_edge 260.0
 
 # A MIM unit's bottom plate reaches 0.2 um past the cap, and 0.93 um on the side
 # of its contact strip; the top plate is centred 0.73 um left of the unit.
-set big_unit 29.4
 set big_half_x [expr {$big_unit / 2.0 + 0.93}]
 set big_half_y [expr {$big_unit / 2.0 + 0.2}]
 set big_pitch_x [expr {2 * $big_half_x + 1.24}]
 set big_pitch_y [expr {2 * $big_half_y + 1.4}]
-set cf_unit 9.3
-set cf_half_x [expr {$cf_unit / 2.0 + 0.93}]
-set cf_half_y [expr {$cf_unit / 2.0 + 0.2}]
-set cf_pitch_x [expr {2 * $cf_half_x + 1.24}]
+
+# Size the Cf array
+# Each active column holds one Cf unit and its three trim units, with dummies all
+# round. Four metal5 straps leave each column, so the column pitch is never under
+# four strap pitches, whatever the units.
+set cf_dummy 0.0
+foreach leg {0 1 2 3} {
+    set cf_dummy [expr {max($cf_dummy, $cf_unit($leg))}]
+    foreach bit {0 1 2} {
+        set cf_dummy [expr {max($cf_dummy, $trim_unit($leg,$bit))}]
+    }
+}
+set strap_pitch 3.3
+set cf_half_x [expr {$cf_dummy / 2.0 + 0.93}]
+set cf_half_y [expr {$cf_dummy / 2.0 + 0.2}]
+set cf_pitch_x [expr {max(2 * $cf_half_x + 1.24, 4 * $strap_pitch)}]
 set cf_pitch_y [expr {2 * $cf_half_y + 1.3}]
 
 set ccm_columns 4
 set ccm_rows 3
 set cin_columns 8
 set cin_rows 3
-set cin_bottom 181.0
 set cf_columns 10
-set cf_rows 3
+set cf_rows 6
 set cf_left 66.0
 set cf_bottom 108.5
+set cf_top [expr {$cf_bottom + ($cf_rows - 1) * $cf_pitch_y + 2 * $cf_half_y}]
+set cf_right [expr {$cf_left + ($cf_columns - 1) * $cf_pitch_x + 2 * $cf_half_x}]
+
+# Columns 1 to 8 hold the legs 3 2 3 1 0 3 2 3, so every leg has its centroid in
+# the middle. Lines 1 to 3 hold the trim units of bits 0 to 2, line 4 the Cf unit.
+set cf_legs {3 2 3 1 0 3 2 3}
+set cf_nets {leg3 leg2 leg3 leg1 sum leg3 leg2 leg3}
+
+proc cf_size {column line} {
+    if {$column < 1 || $column > 8 || $line < 1 || $line > 4} {
+        return $::cf_dummy
+    }
+    set leg [lindex $::cf_legs [expr {$column - 1}]]
+    if {$line == 4} {
+        return $::cf_unit($leg)
+    }
+    return $::trim_unit($leg,[expr {$line - 1}])
+}
+
+# Stack the trim switch rows
+# Each row holds one bit, each column one leg. The rows sit above the summing
+# node's bend, clear of the leg switches.
+set bank_x [expr {max(199.0, $cf_right + 4.7)}]
+set bank_pitch 6.5
+set bank_base 133.5
+for {set bit 0} {$bit < 3} {incr bit} {
+    set widest 0.0
+    foreach leg {0 1 2 3} {
+        set widest [expr {max($widest, $trim_switch($leg,$bit))}]
+    }
+    set bank_y($bit) [expr {$bank_base + $widest / 2.0}]
+    set trim_gate_y($bit) [expr {$bank_y($bit) + $widest / 2.0 + 1.1}]
+    set bank_base [expr {$trim_gate_y($bit) + 2.6}]
+}
+set bank_top [expr {$trim_gate_y(2) + 0.15}]
+
+# Place Rin, Rf, the vcm filter resistors and Cin from this height, clear of the
+# Cf array and the trim switches
+set upper [expr {max($cf_top, $bank_top + 3.0)}]
+set cin_bottom [expr {$upper + 40.8}]
 
 # Draw the resistor rows
-set rin_row [resistor_row 200 3 143.05 145.5]
-set rf_row [resistor_row 210.1 24 138.0 158.7]
-set rcm_row [resistor_row 200.8 7 143.05 173.9]
+set rin_row [resistor_row 200 3 143.05 [expr {$upper + 5.3}]]
+set rf_row [resistor_row 210.1 24 138.0 [expr {$upper + 18.5}]]
+set rcm_row [resistor_row 200.8 7 143.05 [expr {$upper + 33.7}]]
 
 # Draw the vcm filter and input capacitors
 for {set column 0} {$column < $ccm_columns} {incr column} {
@@ -232,7 +316,7 @@ for {set column 0} {$column < $cin_columns} {incr column} {
 # Draw the Cf array
 for {set column 0} {$column < $cf_columns} {incr column} {
     for {set line 0} {$line < $cf_rows} {incr line} {
-        mim $cf_unit [expr {$cf_left + $cf_half_x + $column * $cf_pitch_x}] \
+        mim [cf_size $column $line] [expr {$cf_left + $cf_half_x + $column * $cf_pitch_x}] \
             [expr {$cf_bottom + $cf_half_y + $line * $cf_pitch_y}]
     }
 }
@@ -248,8 +332,15 @@ foreach {leg gate width y} $switches {
     nfet $width $switch_x $y
 }
 
+# Draw the trim switches
+foreach leg {0 1 2 3} {
+    for {set bit 0} {$bit < 3} {incr bit} {
+        nfet $trim_switch($leg,$bit) [expr {$bank_x + $leg * $bank_pitch}] $bank_y($bit)
+    }
+}
+
 puts "pga_stage1: moving devices into place"
-box [um [expr {$stage - 20}]] -20um [um [expr {$stage + 300}]] 300um
+box [um [expr {$stage - 20}]] -20um [um [expr {$stage + 300}]] 400um
 select area
 move w [um $stage]
 select clear
@@ -356,7 +447,7 @@ vline metal4 $ccm_riser [expr {$ccm_bus_y - 1.0}] [expr {$pos_line_y + 0.5}] 2.0
 set cin_right [expr {($cin_columns - 1) * $big_pitch_x + 2 * $big_half_x}]
 set cin_top [expr {$cin_bottom + ($cin_rows - 1) * $big_pitch_y + 2 * $big_half_y}]
 rect metal3 0 $cin_bottom $cin_right $cin_top
-set cin_bus_y 178.8
+set cin_bus_y [expr {$upper + 38.6}]
 for {set column 0} {$column < $cin_columns} {incr column} {
     set x [expr {$big_half_x + $column * $big_pitch_x - 0.73}]
     vline metal4 $x [expr {$cin_bus_y - 1.0}] \
@@ -367,28 +458,25 @@ hline metal4 [expr {$big_half_x - 2.73}] \
 vline metal4 $cin_x [expr {$cin_y - 0.25}] [expr {$cin_bus_y + 1.0}] 1.2
 
 # Join the Cf array plates
-# The eight units sit in the middle row with dummies all round. The units share
-# a bottom plate on fb, and their top plates leave on metal5 over the dummies to
-# a metal4 track for each net. Each dummy has its top plate strapped to its
-# bottom plate contact, and the dummy bottom plates form a ring on vss.
-set cf_nets {leg3 leg2 leg3 leg1 sum leg3 leg2 leg3}
+# The units share a bottom plate on fb, and their top plates leave on metal5 over
+# the units above and the dummies to a metal4 track for each net. Each dummy has
+# its top plate strapped to its bottom plate contact, and the dummy bottom plates
+# form a ring on vss.
 set cf_x0 [expr {$cf_left + $cf_half_x}]
 set cf_y0 [expr {$cf_bottom + $cf_half_y}]
-set cf_right [expr {$cf_left + ($cf_columns - 1) * $cf_pitch_x + 2 * $cf_half_x}]
-set cf_top [expr {$cf_bottom + ($cf_rows - 1) * $cf_pitch_y + 2 * $cf_half_y}]
-set core_y [expr {$cf_y0 + $cf_pitch_y}]
 set first_x [expr {$cf_x0 + $cf_pitch_x}]
 set last_x [expr {$cf_x0 + ($cf_columns - 2) * $cf_pitch_x}]
+set core_bottom [expr {$cf_y0 + $cf_pitch_y - $cf_half_y}]
+set core_top [expr {$cf_y0 + ($cf_rows - 2) * $cf_pitch_y + $cf_half_y}]
 rect metal3 $cf_left $cf_bottom $cf_right [expr {$cf_bottom + 2 * $cf_half_y}]
 rect metal3 $cf_left [expr {$cf_top - 2 * $cf_half_y}] $cf_right $cf_top
 rect metal3 $cf_left $cf_bottom [expr {$cf_left + 2 * $cf_half_x}] $cf_top
 rect metal3 [expr {$cf_right - 2 * $cf_half_x}] $cf_bottom $cf_right $cf_top
-rect metal3 [expr {$first_x - $cf_half_x}] [expr {$core_y - $cf_half_y}] \
-    [expr {$last_x + $cf_half_x}] [expr {$core_y + $cf_half_y}]
-set plate_edge [expr {$cf_unit / 2.0}]
+rect metal3 [expr {$first_x - $cf_half_x}] $core_bottom [expr {$last_x + $cf_half_x}] $core_top
+set plate_edge [expr {$cf_dummy / 2.0}]
 for {set column 0} {$column < $cf_columns} {incr column} {
     for {set line 0} {$line < $cf_rows} {incr line} {
-        if {$line == 1 && $column > 0 && $column < $cf_columns - 1} {
+        if {$line > 0 && $line < $cf_rows - 1 && $column > 0 && $column < $cf_columns - 1} {
             continue
         }
         set x [expr {$cf_x0 + $column * $cf_pitch_x}]
@@ -398,29 +486,103 @@ for {set column 0} {$column < $cf_columns} {incr column} {
     }
 }
 
-# Lay the metal4 tracks
-# The sum track keeps 2.9 um from the leg1 track, against coupling across an open switch.
-set track_y(sum) 142.8
-set track_y(leg1) 146.3
-set track_y(leg2) 148.3
-set track_y(leg3) 150.3
-set track_y(fb) 152.3
-set fb_edge_y 150.8
-foreach net $hub_nets {
+# Lay out the metal4 tracks
+# The sum track keeps 2.9 um from the leg1 track, against coupling across an open
+# switch. The trim nets t<leg>b<bit> take the tracks above fb.
+set track_y(sum) [expr {$upper + 2.6}]
+set track_y(leg1) [expr {$upper + 6.1}]
+set track_y(leg2) [expr {$upper + 8.1}]
+set track_y(leg3) [expr {$upper + 10.1}]
+set track_y(fb) [expr {$upper + 12.1}]
+set trim_nets {}
+foreach leg {0 1 2 3} {
+    foreach bit {0 1 2} {
+        set net t${leg}b$bit
+        set track_y($net) [expr {$upper + 14.0 + 1.8 * [llength $trim_nets]}]
+        lappend trim_nets $net
+    }
+}
+set fb_edge_y [expr {$upper + 10.6}]
+foreach net [concat $hub_nets $trim_nets] {
     set track_start($net) 1e9
 }
-foreach net $cf_nets column {1 2 3 4 5 6 7 8} {
-    set x [expr {$cf_x0 + $column * $cf_pitch_x - 0.73}]
-    via via4 $x $core_y
-    via via4 $x $track_y($net)
-    vline metal5 $x [expr {$core_y - 0.8}] [expr {$track_y($net) + 0.8}] 1.6
-    set track_start($net) [expr {min($track_start($net), $x - 0.7)}]
+
+# Strap each unit to its track
+# Line 4 goes straight up. The lower lines step aside on metal5 first, to
+# +1, -2 and -1 strap pitches, so that no strap passes over another's via.
+# Magic's MIM contact does not stack, so a via4 on the top plate would replace
+# the middle of it, and on a small unit the ring left over is too narrow for
+# any via3 cut in the GDS. Each via4 therefore sits on a metal4 tab just above
+# its unit, in the gap to the next row.
+set strap_step {0 1 -2 -1 0}
+for {set column 1} {$column <= 8} {incr column} {
+    set leg [lindex $cf_legs [expr {$column - 1}]]
+    set plate_x [expr {$cf_x0 + $column * $cf_pitch_x - 0.73}]
+    for {set line 1} {$line <= 4} {incr line} {
+        if {$line == 4} {
+            set net [lindex $cf_nets [expr {$column - 1}]]
+        } else {
+            set net t${leg}b[expr {$line - 1}]
+        }
+        set plate_top [expr {$cf_y0 + $line * $cf_pitch_y + [cf_size $column $line] / 2.0}]
+        set y [expr {$plate_top + 0.7}]
+        set x [expr {$plate_x + [lindex $strap_step $line] * $strap_pitch}]
+        rect metal4 [expr {$plate_x - 0.7}] [expr {$plate_top - 0.4}] [expr {$plate_x + 0.7}] $y
+        via via4 $plate_x $y
+        hline metal5 [expr {min($x, $plate_x) - 0.8}] [expr {max($x, $plate_x) + 0.8}] $y 1.6
+        vline metal5 $x [expr {$y - 0.8}] [expr {$track_y($net) + 0.8}] 1.6
+        via via4 $x $track_y($net)
+        set track_start($net) [expr {min($track_start($net), $x - 0.7)}]
+    }
 }
-set fb_strap [expr {$last_x + $plate_edge + 0.35}]
-via via4 $fb_strap $core_y
+
+# Tap fb beside the last column's Cf unit
+# A metal4 tab runs from the unit's bottom plate contact out to the strap.
+set fb_unit [cf_size 8 4]
+set fb_y [expr {$cf_y0 + 4 * $cf_pitch_y}]
+set fb_strap [expr {max($last_x - 0.73 + 2 * $strap_pitch + 0.1, $last_x + $fb_unit / 2.0 + 0.67)}]
+rect metal4 [expr {$last_x + $fb_unit / 2.0 + 0.43}] [expr {$fb_y - 0.7}] \
+    [expr {$fb_strap + 0.7}] [expr {$fb_y + 0.7}]
+via via4 $fb_strap $fb_y
 via via4 $fb_strap $track_y(fb)
-vline metal5 $fb_strap [expr {$core_y - 0.8}] [expr {$track_y(fb) + 0.8}] 1.6
-set track_start(fb) [expr {$fb_strap - 0.7}]
+vline metal5 $fb_strap [expr {$fb_y - 0.8}] [expr {$track_y(fb) + 0.8}] 1.6
+set track_start(fb) [expr {min($track_start(fb), $fb_strap - 0.7)}]
+
+# Wire the trim switches
+# Each leg's column has its sources on a metal2 lane at the left, up to the leg
+# track (sum for leg 0), and each drain on a metal3 lane of its own at the right,
+# up to its trim track. A row's gates share a metal1 line out to the right edge.
+set lane_offset 1.6
+foreach leg {0 1 2 3} {
+    set x [expr {$bank_x + $leg * $bank_pitch}]
+    set source_x [expr {$x - $lane_offset}]
+    set leg_net [lindex {sum leg1 leg2 leg3} $leg]
+    for {set bit 0} {$bit < 3} {incr bit} {
+        set y $bank_y($bit)
+        set width $trim_switch($leg,$bit)
+        set net t${leg}b$bit
+        set drain_x [expr {$x + $lane_offset + $bit}]
+        hline metal1 [expr {$source_x - 0.2}] [expr {$x - 0.2}] $y 0.4
+        via via1 $source_x $y
+        hline metal1 [expr {$x + 0.2}] [expr {$drain_x + 0.2}] $y 0.4
+        stack $drain_x $y {via1 via2}
+        vline metal3 $drain_x [expr {$y - 0.25}] [expr {$track_y($net) + 0.25}] 0.3
+        via via3 $drain_x $track_y($net)
+        set track_end($net) [expr {$drain_x + 0.25}]
+        vline metal1 $x [expr {$y + $width / 2.0 + 0.2}] [expr {$trim_gate_y($bit) + 0.15}] 0.3
+        set pad_y [expr {$y - $width / 2.0 - 0.16}]
+        rect metal1 [expr {$x - 0.145}] [expr {$pad_y - 0.4}] [expr {$x + 0.145}] $pad_y
+    }
+    vline metal2 $source_x [expr {$bank_y(0) - 0.2}] [expr {$track_y($leg_net) + 0.3}] 0.46
+    stack $source_x $track_y($leg_net) {via2 via3}
+    set track_start($leg_net) [expr {min($track_start($leg_net), $source_x - 0.3)}]
+}
+for {set bit 0} {$bit < 3} {incr bit} {
+    hline metal1 [expr {$bank_x - 0.15}] $right_edge $trim_gate_y($bit) 0.3
+}
+foreach net $trim_nets {
+    hline metal4 $track_start($net) $track_end($net) $track_y($net) 0.6
+}
 foreach net $hub_nets {
     hline metal4 $track_start($net) [expr {$hub_x($net) + 0.3}] $track_y($net) 0.6
     stack $hub_x($net) $track_y($net) {via2 via3}
@@ -517,8 +679,13 @@ foreach gate {leg_on0 leg_on1 leg_on2} {
         $right_edge [expr {$gate_line($gate) + 0.15}]
     incr index
 }
-port_label out 9 metal2 [expr {$right_edge - 1}] [expr {$out_y - 0.5}] $right_edge [expr {$out_y + 0.5}]
-port_label fb 10 metal2 [expr {$right_edge - 1}] [expr {$fb_edge_y - 0.3}] \
+foreach bit {0 1 2} {
+    port_label trim_on$bit $index metal1 [expr {$right_edge - 1}] [expr {$trim_gate_y($bit) - 0.15}] \
+        $right_edge [expr {$trim_gate_y($bit) + 0.15}]
+    incr index
+}
+port_label out 12 metal2 [expr {$right_edge - 1}] [expr {$out_y - 0.5}] $right_edge [expr {$out_y + 0.5}]
+port_label fb 13 metal2 [expr {$right_edge - 1}] [expr {$fb_edge_y - 0.3}] \
     $right_edge [expr {$fb_edge_y + 0.3}]
 
 # Write the cell

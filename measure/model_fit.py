@@ -10,10 +10,19 @@ from .table import MeasureError, read_text, rising_pair
 
 CODES = (0, 1, 2, 3)
 SHARED = ("f_highpass_hz", "f_pair_hz", "q_pair")
+TRIM_SHARES = tuple(f"trim_share_code{code}" for code in CODES) + ("trim_share_pair",)
 PARAMETERS = tuple(f"gain_code{code}" for code in CODES) + tuple(f"f_pole_code{code}_hz" for code in CODES) + SHARED + (
-    "noise_v_per_rthz", "offset_v", "vcm_v", "clip_low_v", "clip_high_v")
+    "noise_v_per_rthz", "offset_v", "vcm_v", "clip_low_v", "clip_high_v") + TRIM_SHARES
 NOMINAL_SHAPE = {"f_highpass_hz": 18e3, "f_pole_hz": 470e3, "f_pair_hz": 470e3, "q_pair": 1.0}
 NOISE_BAND_HZ = (18e3, 470e3)
+
+# Trim code t scales the low-pass capacitors by 0.70 + 0.10 t, and code 3 is the reset code.
+TRIM_CODES = tuple(range(8))
+RESET_TRIM = 3
+
+# A file written before the trim has no shares, and reads as the ideal filter, whose whole
+# time constant scales with the capacitors.
+OPTIONAL = {name: 1.0 for name in TRIM_SHARES}
 
 # The magnitude is fitted past 2 MHz, where the interferer lies. The phase is fitted only in
 # the pass band, because the op-amps add a delay above it that a third-order chain cannot follow.
@@ -25,10 +34,30 @@ PHASE_BAND_HZ = (1e3, 300e3)
 WORST_RMS_RESIDUAL = 0.1
 
 
-def code_shape(parameters, code):
-    """Shape of one code's response, as chain_response takes it."""
+def trim_factor(trim):
+    """Capacitance of trim code `trim` against the reset code's."""
+    if trim not in TRIM_CODES:
+        raise MeasureError(f"trim code {trim} is not one of {TRIM_CODES[0]} to {TRIM_CODES[-1]}")
+    return 0.7 + 0.1 * trim
+
+
+def trimmed_time_scale(share, trim):
+    """Time constant at `trim` against the reset code's, when `share` of it scales with the capacitors."""
+    scale = 1.0 - share + share * trim_factor(trim)
+    if not scale > 0:
+        raise MeasureError(f"a share of {share:.3g} leaves no positive time constant at trim code {trim}")
+    return scale
+
+
+def code_shape(parameters, code, trim=RESET_TRIM):
+    """Shape of one gain code's response at a trim code, as chain_response takes it.
+
+    Each time constant is a fixed part plus a part that scales with the trim factor, and Q holds.
+    """
     shape = {name: parameters[name] for name in SHARED}
-    shape["f_pole_hz"] = parameters[f"f_pole_code{code}_hz"]
+    shape["f_pole_hz"] = parameters[f"f_pole_code{code}_hz"] / trimmed_time_scale(
+        parameters.get(f"trim_share_code{code}", 1.0), trim)
+    shape["f_pair_hz"] = parameters["f_pair_hz"] / trimmed_time_scale(parameters.get("trim_share_pair", 1.0), trim)
     return shape
 
 
@@ -60,6 +89,21 @@ def discrete_response(frequency, step_s, gain, f_highpass_hz, f_pole_hz, f_pair_
     return response
 
 
+def checked_responses(frequency, responses, magnitude_band, phase_band):
+    """The frequency axis, the responses as arrays, and the masks of the fitted bands."""
+    measured = {}
+    for key, response in responses.items():
+        frequency_checked, measured[key] = rising_pair(frequency, response, 20, f"response {key}", complex)
+        if not np.all(np.isfinite(measured[key])) or np.any(measured[key] == 0):
+            raise MeasureError(f"response {key} holds a zero or a value that is not finite")
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude_inside = (frequency >= magnitude_band[0]) & (frequency <= magnitude_band[1])
+    phase_inside = (frequency >= phase_band[0]) & (frequency <= phase_band[1])
+    if magnitude_inside.sum() < 20 or phase_inside.sum() < 20:
+        raise MeasureError("fewer than 20 points in the fitted bands")
+    return frequency, measured, magnitude_inside, phase_inside
+
+
 def fit_response(frequency, responses, magnitude_band=MAGNITUDE_BAND_HZ, phase_band=PHASE_BAND_HZ):
     """Gain and real pole of each code and the shared shape, from complex responses keyed by code.
 
@@ -68,17 +112,8 @@ def fit_response(frequency, responses, magnitude_band=MAGNITUDE_BAND_HZ, phase_b
     """
     if set(responses) != set(CODES):
         raise MeasureError(f"responses must name codes {list(CODES)}, got {sorted(responses)}")
-    measured = {}
-    for code in CODES:
-        frequency_checked, measured[code] = rising_pair(frequency, responses[code], 20,
-                                                        f"response of code {code}", complex)
-        if not np.all(np.isfinite(measured[code])) or np.any(measured[code] == 0):
-            raise MeasureError(f"response of code {code} holds a zero or a value that is not finite")
-    frequency = frequency_checked
-    magnitude_inside = (frequency >= magnitude_band[0]) & (frequency <= magnitude_band[1])
-    phase_inside = (frequency >= phase_band[0]) & (frequency <= phase_band[1])
-    if magnitude_inside.sum() < 20 or phase_inside.sum() < 20:
-        raise MeasureError("fewer than 20 points in the fitted bands")
+    frequency, measured, magnitude_inside, phase_inside = checked_responses(frequency, responses, magnitude_band,
+                                                                            phase_band)
 
     # start from the nominal shape and each code's mid-band gain
     nominal = chain_response(frequency, 1.0, **NOMINAL_SHAPE)
@@ -109,6 +144,56 @@ def fit_response(frequency, responses, magnitude_band=MAGNITUDE_BAND_HZ, phase_b
     rms = float(np.sqrt(np.mean(result.fun ** 2)))
     if not rms <= WORST_RMS_RESIDUAL:
         raise MeasureError(f"the response does not fit the inverting chain, rms log residual {rms:.3g}")
+    return unpack(result.x), rms
+
+
+def fit_trimmed_response(frequency, responses, magnitude_band=MAGNITUDE_BAND_HZ, phase_band=PHASE_BAND_HZ):
+    """The model's parameters from responses keyed by (trim code, gain code), the reset code among them.
+
+    Each code's real pole and the pair are fitted as a fixed time plus a share that scales with
+    the trim factor, with the gains, the high-pass and Q shared by every trim code. The fit
+    starts from the reset code's own. Returns the parameters and the rms log residual.
+    """
+    trims = sorted({key[0] for key in responses})
+    wanted = {(trim, code) for trim in trims for code in CODES}
+    if set(responses) != wanted or len(trims) < 3 or RESET_TRIM not in trims:
+        raise MeasureError(f"responses must name every gain code at three trim codes or more, the reset code "
+                           f"{RESET_TRIM} among them; got {sorted(responses)}")
+    for trim in trims:
+        trim_factor(trim)
+    frequency, measured, magnitude_inside, phase_inside = checked_responses(frequency, responses, magnitude_band,
+                                                                            phase_band)
+    start, _ = fit_response(frequency, {code: measured[(RESET_TRIM, code)] for code in CODES},
+                            magnitude_band, phase_band)
+
+    # start from the reset code's fit, with a fifth of each time constant fixed
+    names = SHARED + tuple(f"f_pole_code{code}_hz" for code in CODES) + tuple(f"gain_code{code}" for code in CODES)
+    values = [math.log(start[name]) for name in names] + [0.8] * len(TRIM_SHARES)
+
+    def unpack(values):
+        parameters = {name: math.exp(value) for name, value in zip(names, values[:len(names)])}
+        parameters.update(zip(TRIM_SHARES, values[len(names):]))
+        return {name: float(value) for name, value in parameters.items()}
+
+    def residual(values):
+        parameters = unpack(values)
+        parts = []
+        try:
+            for trim, code in sorted(measured):
+                ratio = np.log(chain_response(frequency, parameters[f"gain_code{code}"],
+                                              **code_shape(parameters, code, trim)) / measured[(trim, code)])
+                parts += [ratio.real[magnitude_inside], ratio.imag[phase_inside]]
+        except MeasureError:
+            # a share past its bound: a large residual steers the fit back
+            return np.full(len(measured) * (magnitude_inside.sum() + phase_inside.sum()), 10.0)
+        return np.concatenate(parts)
+
+    result = optimize.least_squares(residual, values, method="lm", xtol=1e-12, ftol=1e-12)
+    if not result.success:
+        raise MeasureError(f"the trimmed fit did not converge: {result.message}")
+    rms = float(np.sqrt(np.mean(result.fun ** 2)))
+    if not rms <= WORST_RMS_RESIDUAL:
+        raise MeasureError(f"the trimmed responses do not fit the inverting chain, rms log residual {rms:.3g}")
     return unpack(result.x), rms
 
 
@@ -189,7 +274,10 @@ def read_parameters(path):
             raise MeasureError(f"{path} line {number}: {text} is not a number") from error
         if not math.isfinite(values[name]):
             raise MeasureError(f"{path} line {number}: {name} is not finite")
-    missing = [name for name in PARAMETERS if name not in values]
+    missing = [name for name in PARAMETERS if name not in values and name not in OPTIONAL]
     if missing:
         raise MeasureError(f"{path} sets no {', '.join(missing)}")
-    return values
+    shares = [name for name in OPTIONAL if name in values]
+    if shares and len(shares) != len(OPTIONAL):
+        raise MeasureError(f"{path} sets {len(shares)} of the {len(OPTIONAL)} trim shares")
+    return {name: values.get(name, OPTIONAL.get(name)) for name in PARAMETERS}

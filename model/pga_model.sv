@@ -6,6 +6,7 @@ module pga_model (
     input  logic       clk,
     input  logic       rst_n,
     input  logic [1:0] gain,
+    input  logic [2:0] trim,
     input  real        inp,
     output real        out,
     output real        vcm
@@ -14,24 +15,33 @@ module pga_model (
     localparam int  STEP_NS = 10;
     localparam real STEP_S = STEP_NS * 1.0e-9;
     localparam real PI = 3.14159265358979323846;
-    localparam int  PARAMETER_COUNT = 16;
+    localparam int  PARAMETER_COUNT = 21;
+    localparam int  REQUIRED_COUNT = 16;
+    localparam int  TRIM_CODES = 8;
 
     logic [2:0] leg_on;
+    logic [2:0] trim_on;
 
-    gain_ctrl u_gain_ctrl (.clk, .rst_n, .gain, .leg_on);
+    gain_ctrl u_gain_ctrl (.clk, .rst_n, .gain, .trim, .leg_on, .trim_on);
 
     // chain parameters, ideal unless +pga_params names a file
     real gain_code [4];
     real f_pole_code_hz [4];
     real f_highpass_hz, f_pair_hz, q_pair;
     real noise_v_per_rthz, offset_v, vcm_v, clip_low_v, clip_high_v;
+    real trim_share_code [4];
+    real trim_share_pair;
 
     // section coefficients and states
     real highpass_b0, highpass_b1, highpass_a1;
-    real pole_b0 [4];
-    real pole_b1 [4];
-    real pole_a1 [4];
-    real pair_b0, pair_b1, pair_b2, pair_a1, pair_a2;
+    real pole_b0 [TRIM_CODES][4];
+    real pole_b1 [TRIM_CODES][4];
+    real pole_a1 [TRIM_CODES][4];
+    real pair_b0 [TRIM_CODES];
+    real pair_b1 [TRIM_CODES];
+    real pair_b2 [TRIM_CODES];
+    real pair_a1 [TRIM_CODES];
+    real pair_a2 [TRIM_CODES];
     real highpass_x1, highpass_y1;
     real pole_x1, pole_y1;
     real pair_x1, pair_x2, pair_y1, pair_y2;
@@ -46,9 +56,12 @@ module pga_model (
         gain_code[2] = 10.0 ** (12.0 / 20.0);
         gain_code[3] = 10.0 ** (18.0 / 20.0);
         f_highpass_hz = 18.0e3;
-        for (int code = 0; code < 4; code++)
+        for (int code = 0; code < 4; code++) begin
             f_pole_code_hz[code] = 470.0e3;
+            trim_share_code[code] = 1.0;
+        end
         f_pair_hz = 470.0e3;
+        trim_share_pair = 1.0;
         q_pair = 1.0;
         noise_v_per_rthz = 0.0;
         offset_v = 0.0;
@@ -75,6 +88,11 @@ module pga_model (
             "vcm_v": vcm_v = value;
             "clip_low_v": clip_low_v = value;
             "clip_high_v": clip_high_v = value;
+            "trim_share_code0": trim_share_code[0] = value;
+            "trim_share_code1": trim_share_code[1] = value;
+            "trim_share_code2": trim_share_code[2] = value;
+            "trim_share_code3": trim_share_code[3] = value;
+            "trim_share_pair": trim_share_pair = value;
             default: $fatal(1, "pga_model: unknown parameter %s", name);
         endcase
     endtask
@@ -105,7 +123,13 @@ module pga_model (
         return $sscanf(text, "%f", value) == 1;
     endfunction
 
-    // Blank lines and lines starting with # are skipped.
+    function automatic bit is_trim_share(input string name);
+        return name inside {"trim_share_code0", "trim_share_code1", "trim_share_code2", "trim_share_code3",
+                            "trim_share_pair"};
+    endfunction
+
+    // Blank lines and lines starting with # are skipped. A file without the trim shares, as
+    // written before the trim, keeps the ideal shares of 1.
     task automatic read_parameters(input string path);
         int    file;
         int    line_number = 0;
@@ -113,6 +137,7 @@ module pga_model (
         string fields [$];
         real   value;
         bit    seen [string];
+        int    shares = 0;
 
         file = $fopen(path, "r");
         if (file == 0)
@@ -127,24 +152,45 @@ module pga_model (
             if (seen.exists(fields[0]))
                 $fatal(1, "pga_model: %s sets %s twice", path, fields[0]);
             seen[fields[0]] = 1'b1;
+            if (is_trim_share(fields[0]))
+                shares++;
             set_parameter(fields[0], value);
         end
         $fclose(file);
 
-        if (seen.num() != PARAMETER_COUNT)
-            $fatal(1, "pga_model: %s sets %0d of the %0d parameters", path, seen.num(), PARAMETER_COUNT);
+        if (seen.num() - shares != REQUIRED_COUNT)
+            $fatal(1, "pga_model: %s sets %0d of the %0d required parameters", path, seen.num() - shares,
+                   REQUIRED_COUNT);
+        if (shares != 0 && shares != PARAMETER_COUNT - REQUIRED_COUNT)
+            $fatal(1, "pga_model: %s sets %0d of the %0d trim shares", path, shares, PARAMETER_COUNT - REQUIRED_COUNT);
     endtask
+
+    // capacitance of a trim code against the reset code's
+    function automatic real trim_factor(input int code);
+        return 0.7 + 0.1 * code;
+    endfunction
+
+    // A pole's time constant is a fixed part plus the share that scales with the trim factor.
+    function automatic real trimmed(input real frequency_hz, input real share, input int code);
+        return frequency_hz / (1.0 - share + share * trim_factor(code));
+    endfunction
 
     task automatic check_parameters();
         for (int code = 0; code < 4; code++) begin
             if (!(gain_code[code] > 0.0))
                 $fatal(1, "pga_model: gain of code %0d must be positive", code);
-            if (!(f_pole_code_hz[code] > 0.0 && f_pole_code_hz[code] < 0.1 / STEP_S))
-                $fatal(1, "pga_model: pole of code %0d must lie between 0 and a tenth of the step rate", code);
+            if (!(trim_share_code[code] >= 0.0 && trim_share_code[code] < 1.0 / 0.3))
+                $fatal(1, "pga_model: trim share of code %0d must leave every time constant positive", code);
+            for (int trim_code = 0; trim_code < TRIM_CODES; trim_code++)
+                if (!(f_pole_code_hz[code] > 0.0
+                        && trimmed(f_pole_code_hz[code], trim_share_code[code], trim_code) < 0.1 / STEP_S))
+                    $fatal(1, "pga_model: pole of code %0d must lie between 0 and a tenth of the step rate", code);
         end
+        if (!(trim_share_pair >= 0.0 && trim_share_pair < 1.0 / 0.3))
+            $fatal(1, "pga_model: trim share of the pair must leave its time constant positive");
         if (!(f_highpass_hz > 0.0 && f_pair_hz > 0.0 && q_pair > 0.0))
             $fatal(1, "pga_model: corner frequencies and Q must be positive");
-        if (f_highpass_hz >= 0.1 / STEP_S || f_pair_hz >= 0.1 / STEP_S)
+        if (f_highpass_hz >= 0.1 / STEP_S || trimmed(f_pair_hz, trim_share_pair, 0) >= 0.1 / STEP_S)
             $fatal(1, "pga_model: a corner lies above a tenth of the %0d ns step rate", STEP_NS);
         if (noise_v_per_rthz < 0.0)
             $fatal(1, "pga_model: noise density must not be negative");
@@ -158,7 +204,7 @@ module pga_model (
     endfunction
 
     task automatic compute_coefficients();
-        real k, w, a0;
+        real k, w, a0, f;
 
         // map the high-pass s/(s + wL)
         w = 2.0 * PI * f_highpass_hz;
@@ -168,25 +214,29 @@ module pga_model (
         highpass_b1 = -k / a0;
         highpass_a1 = (w - k) / a0;
 
-        // map each code's real pole wc/(s + wc)
-        for (int code = 0; code < 4; code++) begin
-            w = 2.0 * PI * f_pole_code_hz[code];
-            k = prewarp(f_pole_code_hz[code]);
-            a0 = k + w;
-            pole_b0[code] = w / a0;
-            pole_b1[code] = w / a0;
-            pole_a1[code] = (w - k) / a0;
-        end
+        for (int trim_code = 0; trim_code < TRIM_CODES; trim_code++) begin
+            // map each code's real pole wc/(s + wc)
+            for (int code = 0; code < 4; code++) begin
+                f = trimmed(f_pole_code_hz[code], trim_share_code[code], trim_code);
+                w = 2.0 * PI * f;
+                k = prewarp(f);
+                a0 = k + w;
+                pole_b0[trim_code][code] = w / a0;
+                pole_b1[trim_code][code] = w / a0;
+                pole_a1[trim_code][code] = (w - k) / a0;
+            end
 
-        // map the pair w0^2/(s^2 + s w0/Q + w0^2)
-        w = 2.0 * PI * f_pair_hz;
-        k = prewarp(f_pair_hz);
-        a0 = k * k + k * w / q_pair + w * w;
-        pair_b0 = w * w / a0;
-        pair_b1 = 2.0 * w * w / a0;
-        pair_b2 = w * w / a0;
-        pair_a1 = 2.0 * (w * w - k * k) / a0;
-        pair_a2 = (k * k - k * w / q_pair + w * w) / a0;
+            // map the pair w0^2/(s^2 + s w0/Q + w0^2), Q held
+            f = trimmed(f_pair_hz, trim_share_pair, trim_code);
+            w = 2.0 * PI * f;
+            k = prewarp(f);
+            a0 = k * k + k * w / q_pair + w * w;
+            pair_b0[trim_code] = w * w / a0;
+            pair_b1[trim_code] = 2.0 * w * w / a0;
+            pair_b2[trim_code] = w * w / a0;
+            pair_a1[trim_code] = 2.0 * (w * w - k * k) / a0;
+            pair_a2[trim_code] = (k * k - k * w / q_pair + w * w) / a0;
+        end
 
         // spread the density over the step's Nyquist band
         noise_sigma = noise_v_per_rthz / $sqrt(2.0 * STEP_S);
@@ -260,6 +310,7 @@ module pga_model (
     always begin
         real source, highpass, drive, stage1, follower;
         logic [1:0] code;
+        logic [2:0] trim_code;
 
         #(STEP_NS);
 
@@ -282,15 +333,17 @@ module pga_model (
 
         // apply stage 1 gain, pole and clipping
         code = legs_code(leg_on);
+        trim_code = trim_on;
         drive = -stage1_gain(leg_on) * highpass;
-        stage1 = pole_b0[code] * drive + pole_b1[code] * pole_x1 - pole_a1[code] * pole_y1;
+        stage1 = pole_b0[trim_code][code] * drive + pole_b1[trim_code][code] * pole_x1
+                 - pole_a1[trim_code][code] * pole_y1;
         stage1 = clip(vcm_v + stage1) - vcm_v;
         pole_x1 = drive;
         pole_y1 = stage1;
 
         // run the Sallen-Key pair
-        follower = pair_b0 * stage1 + pair_b1 * pair_x1 + pair_b2 * pair_x2
-                   - pair_a1 * pair_y1 - pair_a2 * pair_y2;
+        follower = pair_b0[trim_code] * stage1 + pair_b1[trim_code] * pair_x1 + pair_b2[trim_code] * pair_x2
+                   - pair_a1[trim_code] * pair_y1 - pair_a2[trim_code] * pair_y2;
         pair_x2 = pair_x1;
         pair_x1 = stage1;
         pair_y2 = pair_y1;

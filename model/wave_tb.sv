@@ -10,11 +10,12 @@ module wave_tb;
     logic       clk;
     logic       rst_n;
     logic [1:0] gain;
+    logic [2:0] trim;
     real        inp;
     real        out;
     real        vcm;
 
-    pga_model dut (.clk, .rst_n, .gain, .inp, .out, .vcm);
+    pga_model dut (.clk, .rst_n, .gain, .trim, .inp, .out, .vcm);
 
     initial begin
         clk = 1'b0;
@@ -24,6 +25,17 @@ module wave_tb;
     initial begin
         rst_n = 1'b0;
         #(RESET_RELEASE_NS) rst_n = 1'b1;
+    end
+
+    // The trim code is static, from +trim=N, and the reset code 3 without it.
+    initial begin
+        int trim_code;
+        trim = 3'd3;
+        if ($value$plusargs("trim=%d", trim_code)) begin
+            if (trim_code < 0 || trim_code > 7)
+                $fatal(1, "wave_tb: +trim=%0d is not a code from 0 to 7", trim_code);
+            trim = 3'(trim_code);
+        end
     end
 
     // Each stimulus line is 'time_ns code inp', with the time rising from above zero. The

@@ -1,30 +1,34 @@
-// Gain-leg control
+// Gain-leg and corner-trim control
 
 module gain_ctrl (
     input  logic       clk,
     input  logic       rst_n,
     input  logic [1:0] gain,
-    output logic [2:0] leg_on
+    input  logic [2:0] trim,
+    output logic [2:0] leg_on,
+    output logic [2:0] trim_on
 );
 
-    // Reset value of every gain register is code 3 (18 dB), so the code seen
-    // just after reset is the one that reset selected.
-    localparam logic [1:0] RESET_CODE = 2'b11;
+    // Every synchroniser flop resets to the reset codes, gain 3 (18 dB) and trim 3
+    // (default capacitance), so the codes seen just after release are the ones that
+    // reset selected.
+    localparam logic [1:0] RESET_GAIN = 2'd3;
+    localparam logic [2:0] RESET_TRIM = 3'd3;
 
-    logic [1:0] gain_meta;
-    logic [1:0] gain_sync;
-    logic [1:0] gain_last;
+    logic [4:0] pins_meta;
+    logic [4:0] pins_sync;
+    logic [4:0] pins_last;
 
-    // synchronise gain pins
+    // synchronise gain and trim pins
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            gain_meta <= RESET_CODE;
-            gain_sync <= RESET_CODE;
-            gain_last <= RESET_CODE;
+            pins_meta <= {RESET_TRIM, RESET_GAIN};
+            pins_sync <= {RESET_TRIM, RESET_GAIN};
+            pins_last <= {RESET_TRIM, RESET_GAIN};
         end else begin
-            gain_meta <= gain;
-            gain_sync <= gain_meta;
-            gain_last <= gain_sync;
+            pins_meta <= {trim, gain};
+            pins_sync <= pins_meta;
+            pins_last <= pins_sync;
         end
     end
 
@@ -38,13 +42,16 @@ module gain_ctrl (
         endcase
     endfunction
 
-    // Load the legs only when two successive synchronised samples agree, so
-    // pins that change a few ns apart never select a third code.
+    // Load both codes only when two successive synchronised samples of all five pins
+    // agree, so pins that change a few ns apart never select a third code.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
             leg_on <= 3'b000;
-        else if (gain_sync == gain_last)
-            leg_on <= legs_for(gain_sync);
+            trim_on <= RESET_TRIM;
+        end else if (pins_sync == pins_last) begin
+            leg_on <= legs_for(pins_sync[1:0]);
+            trim_on <= pins_sync[4:2];
+        end
     end
 
 endmodule

@@ -5,15 +5,19 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from measure.records import corner_settings, describe_corner, record_arguments, row_verdicts  # noqa: E402
+from measure.records import corner_settings, describe_corner, read_figures, record_arguments, row_verdicts  # noqa: E402
 from measure.table import MeasureError  # noqa: E402
 
 SPECIFICATION = "signoff/knitpga.limits.toml"
 ROWS = {
-    "f_high": "upper -3 dB corner",
+    "f_high": "upper -3 dB corner at the reset trim code",
+    "trim_f_high": "upper -3 dB corner at the trim code nearest 470 kHz",
     "f_low": "lower -3 dB corner",
+    "trim_f_low": "lower -3 dB corner at the trimmed code",
     "gain_100k": "gain at 100 kHz",
+    "trim_gain_100k": "gain at 100 kHz at the trimmed code",
     "atten_2m": "attenuation at 2 MHz",
+    "trim_atten_2m": "attenuation at 2 MHz at the trimmed code",
     "pm_stage1": "stage 1 phase margin, lowest of four codes",
     "pm_sk": "Sallen-Key phase margin",
     "pm_vcm": "vcm buffer phase margin",
@@ -25,6 +29,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("output")
     parser.add_argument("logs", nargs="+", help="what signoff sim printed, one file for each corner")
+    parser.add_argument("--runs", required=True, help="the folder that holds each corner's --out folder")
     args, corners, netlist = record_arguments(parser)
 
     try:
@@ -39,6 +44,12 @@ def main():
             for row in ROWS:
                 if (row, corner) not in verdicts:
                     raise MeasureError(f"no verdict of row {row} at {corner} was printed")
+        trim_codes = {}
+        for corner in corners:
+            command_log = pathlib.Path(args.runs) / corner / "spec" / "trim" / corner / "command.log"
+            trim_codes[corner] = read_figures(command_log, ["trim_code"])["trim_code"]
+            if trim_codes[corner] not in range(8) or trim_codes[corner] != int(trim_codes[corner]):
+                raise MeasureError(f"{command_log}: trim_code {trim_codes[corner]} is not a code from 0 to 7")
     except OSError as error:
         sys.exit(f"record_cross: cannot read {error.filename}: {error.strerror}")
     except MeasureError as error:
@@ -55,6 +66,9 @@ def main():
             cells.append(f"{verdict['value']:#.4g}, {verdict['status']}")
             print(f"record_cross: {corner}: {row} {verdict['value']:#.4g} {verdict['unit']}, {verdict['status']}")
         rows.append(cells)
+        if row == "f_high":
+            rows.append(["trim code nearest 470 kHz", "0 to 7"] + [f"{trim_codes[corner]:.0f}" for corner in corners])
+            print("record_cross: trim codes " + ", ".join(f"{corner} {trim_codes[corner]:.0f}" for corner in corners))
 
     lines = [
         "# knitpga at the crossings",
@@ -65,8 +79,11 @@ def main():
         "specification's ranges that are not its corners. Each crossing pairs process, supply, temperature and "
         "the resistor and capacitor spread in a way the corners do not, and together the three benches run every "
         "block: the filter's response, the loops of the three amplifiers, and the whole circuit with gain_ctrl on "
-        "the kit's standard-cell transistors. The verdicts are those that `signoff sim` printed against the rows "
-        "of the specification.",
+        "the kit's standard-cell transistors. These benches run at the reset trim code 3. The trim bench then runs "
+        "the blocks at 18 dB at every trim code and takes the code whose upper corner lies nearest 470 kHz in log, "
+        "and its rows give the ac figures at that code beside the untrimmed ones. The verdicts are those that "
+        "`signoff sim` printed against the rows of the specification and the trimmed rows of "
+        f"{args.config}.",
         "",
         "| " + " | ".join(header) + " |",
         "|" + " --- |" * len(header),
@@ -80,6 +97,8 @@ def main():
                   f"limit ({verdict['limit']}).", ""]
     if not missed:
         lines += ["Every row is met at every crossing.", ""]
+    elif not [row for row, _ in missed if row.startswith("trim_")]:
+        lines += ["Every row at the trimmed code is met at every crossing.", ""]
     pathlib.Path(args.output).write_text("\n".join(lines))
     print(f"record_cross: wrote {args.output}")
 

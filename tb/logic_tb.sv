@@ -17,23 +17,30 @@ module logic_tb;
     localparam int  ROUNDS = 4;
     localparam int  SEED = 2741;
 
-    // Every ordered pair of codes once, starting and ending at the reset code 3.
+    // Every ordered pair of gain codes once, starting and ending at the reset code 3, each
+    // with a new trim code that also ends at the reset code.
     localparam int  WALK_LENGTH = 12;
     localparam logic [1:0] WALK [WALK_LENGTH] = '{2'd2, 2'd1, 2'd0, 2'd3, 2'd1, 2'd2, 2'd0, 2'd1, 2'd3,
                                                   2'd0, 2'd2, 2'd3};
+    localparam logic [2:0] TRIM_WALK [WALK_LENGTH] = '{3'd7, 3'd0, 3'd5, 3'd2, 3'd6, 3'd1, 3'd4, 3'd7, 3'd0,
+                                                       3'd6, 3'd1, 3'd3};
+    localparam int  PINS = 5;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic [1:0] gain = 2'd3;
+    logic [2:0] trim = 3'd3;
     real        inp = 0.0;
     real        out;
     real        vcm;
 
-    pga_model dut (.clk, .rst_n, .gain, .inp, .out, .vcm);
+    pga_model dut (.clk, .rst_n, .gain, .trim, .inp, .out, .vcm);
 
     // expected codes while a change is under way
     logic [1:0] old_code = 2'd3;
     logic [1:0] new_code = 2'd3;
+    logic [2:0] old_trim = 3'd3;
+    logic [2:0] new_trim = 3'd3;
     bit         changing = 1'b0;
     bit         loaded = 1'b0;
     int         edges_since_change = 0;
@@ -86,43 +93,67 @@ module logic_tb;
     // count rising edges since the last pin change
     always @(posedge clk) edges_since_change++;
 
-    // set one gain pin, restarting the count if it changes
+    // Set one pin (gain 0 and 1, then trim 0 to 2), restarting the count if it changes.
     task automatic set_pin(input int index, input logic value);
-        if (gain[index] != value) begin
+        if (index < 2 && gain[index] != value) begin
             gain[index] = value;
+            edges_since_change = 0;
+        end
+        if (index >= 2 && trim[index - 2] != value) begin
+            trim[index - 2] = value;
             edges_since_change = 0;
         end
     endtask
 
-    // leg_on shows only the old or the new code
+    // leg_on and trim_on show only the old or the new code
     always @(dut.leg_on) begin
         if (rst_n && dut.leg_on != legs_for(old_code) && dut.leg_on != legs_for(new_code))
             fail($sformatf("leg_on shows %b while changing from code %0d to %0d", dut.leg_on, old_code, new_code));
     end
 
-    // The new code loads on the fourth rising edge after the last pin change, and not before.
+    always @(dut.trim_on) begin
+        if (rst_n && dut.trim_on != old_trim && dut.trim_on != new_trim)
+            fail($sformatf("trim_on shows %0d while changing from trim %0d to %0d", dut.trim_on, old_trim,
+                           new_trim));
+    end
+
+    // Both new codes load together on the fourth rising edge after the last pin change, and not before.
     always @(posedge clk) begin
         #0.5;
         if (changing && !loaded) begin
             if (edges_since_change < LOAD_EDGE && new_code != old_code && dut.leg_on == legs_for(new_code))
                 fail($sformatf("code %0d reached leg_on on edge %0d", new_code, edges_since_change));
+            if (edges_since_change < LOAD_EDGE && new_trim != old_trim && dut.trim_on == new_trim)
+                fail($sformatf("trim %0d reached trim_on on edge %0d", new_trim, edges_since_change));
             if (edges_since_change == LOAD_EDGE) begin
-                if (dut.leg_on != legs_for(new_code))
-                    fail($sformatf("code %0d missing from leg_on on edge %0d, leg_on reads %b", new_code,
-                                   LOAD_EDGE, dut.leg_on));
+                if (dut.leg_on != legs_for(new_code) || dut.trim_on != new_trim)
+                    fail($sformatf("code %0d trim %0d missing on edge %0d, leg_on reads %b, trim_on %0d", new_code,
+                                   new_trim, LOAD_EDGE, dut.leg_on, dut.trim_on));
                 loaded = 1'b1;
             end
         end
     end
 
-    // Set one pin, then the other after the skew. A straddling change sets its first pin just
-    // before a rising edge and its second pin just after.
-    task automatic change_code(input logic [1:0] code, input bit bit1_first, input bit straddle);
-        real   lead_ns, skew_ns;
-        int    first_bit;
-        string note;
+    // Set the five pins one at a time in a random order, the last one the skew after the
+    // first. A straddling change sets its first pin just before a rising edge and its last
+    // pin just after.
+    task automatic change_code(input logic [1:0] code, input logic [2:0] trim_code, input bit straddle);
+        real        lead_ns, skew_ns, moment_ns [PINS], elapsed_ns;
+        int         order [PINS];
+        int         pick, spare;
+        logic [4:0] pins;
+        string      note;
 
-        first_bit = bit1_first ? 1 : 0;
+        // shuffle the pins and place each within the skew
+        pins = {trim_code, code};
+        for (int index = 0; index < PINS; index++)
+            order[index] = index;
+        for (int index = PINS - 1; index > 0; index--) begin
+            pick = int'($urandom % (index + 1));
+            spare = order[index];
+            order[index] = order[pick];
+            order[pick] = spare;
+        end
         skew_ns = 1.0 + ($urandom % 4000) / 1000.0;
         @(negedge clk);
         if (straddle) begin
@@ -132,17 +163,29 @@ module logic_tb;
         end else begin
             #(50.0 + ($urandom % 350000) / 1000.0);
         end
-        note = $sformatf("logic_tb: code %0d to %0d, gain%0d first, %0.3f ns apart", old_code, code, first_bit, skew_ns);
+        moment_ns[0] = 0.0;
+        moment_ns[PINS - 1] = skew_ns;
+        for (int index = 1; index < PINS - 1; index++)
+            moment_ns[index] = moment_ns[index - 1] + (skew_ns - moment_ns[index - 1]) * ($urandom % 1000) / 2000.0;
+
+        note = $sformatf("logic_tb: code %0d to %0d, trim %0d to %0d, pin %0d first, %0.3f ns apart", old_code, code,
+                         old_trim, trim_code, order[0], skew_ns);
         if (straddle)
             note = {note, ", across a rising edge"};
         $display("%s", note);
 
         new_code = code;
+        new_trim = trim_code;
         loaded = 1'b0;
         changing = 1'b1;
-        set_pin(first_bit, code[first_bit]);
-        #(skew_ns);
-        set_pin(1 - first_bit, code[1 - first_bit]);
+        elapsed_ns = 0.0;
+        for (int index = 0; index < PINS; index++) begin
+            if (moment_ns[index] > elapsed_ns) begin
+                #(moment_ns[index] - elapsed_ns);
+                elapsed_ns = moment_ns[index];
+            end
+            set_pin(order[index], pins[order[index]]);
+        end
     endtask
 
     // gain and polarity of the settled code, by lock-in over whole periods
@@ -174,7 +217,7 @@ module logic_tb;
 
     initial begin
         void'($urandom(SEED));
-        $display("logic_tb: %0d code changes from seed %0d", ROUNDS * WALK_LENGTH, SEED);
+        $display("logic_tb: %0d gain and trim code changes from seed %0d", ROUNDS * WALK_LENGTH, SEED);
 
         // reset, then let the high-pass settle on the tone
         #(3 * 2 * CLOCK_HALF_NS + 100.0);
@@ -182,12 +225,12 @@ module logic_tb;
         #(STARTUP_NS);
         check_gain(2'd3);
 
-        // walk every pair in both pin orders, away from the clock edge and across it
+        // walk every pair, away from the clock edge and across it
         for (int round = 0; round < ROUNDS; round++) begin
             for (int step = 0; step < WALK_LENGTH; step++) begin
                 bit straddle;
                 straddle = round >= ROUNDS / 2;
-                change_code(WALK[step], ((round + step) % 2) == 0, straddle);
+                change_code(WALK[step], TRIM_WALK[step], straddle);
                 repeat (LOAD_EDGE + 1) @(posedge clk);
                 #2;
                 if (!loaded)
@@ -196,6 +239,7 @@ module logic_tb;
                 check_gain(new_code);
                 changing = 1'b0;
                 old_code = new_code;
+                old_trim = new_trim;
                 changes++;
                 if (straddle)
                     straddles++;

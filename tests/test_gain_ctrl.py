@@ -7,6 +7,8 @@ import subprocess
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+NETLIST = ROOT / "build/rtl/gain_ctrl.v"
 
 
 def run_icarus(tmp_path, *arguments):
@@ -19,18 +21,31 @@ def run_icarus(tmp_path, *arguments):
     return result.stdout
 
 
-def test_skewed_gain_pins_select_old_or_new_code(tmp_path):
-    output = run_icarus(tmp_path, ROOT / "rtl/gain_ctrl.sv", ROOT / "tb/gain_ctrl_skew_tb.sv")
-    assert "480 code changes, 0 failures" in output
-    assert "\nPASS\n" in output
-
-
-def test_mapped_netlist_keeps_the_rule(tmp_path):
-    netlist = ROOT / "build/rtl/gain_ctrl.v"
-    if not netlist.exists():
+def mapped_netlist():
+    if not NETLIST.exists():
         pytest.fail("build/rtl/gain_ctrl.v is missing: run `make rtl` first")
-    cells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
-    output = run_icarus(tmp_path, "-DFUNCTIONAL", "-DUNIT_DELAY=#1", cells / "primitives.v",
-                        cells / "sky130_fd_sc_hd.v", netlist, ROOT / "tb/gain_ctrl_skew_tb.sv")
-    assert "480 code changes, 0 failures" in output
+    return ["-DFUNCTIONAL", "-DUNIT_DELAY=#1", CELLS / "primitives.v", CELLS / "sky130_fd_sc_hd.v", NETLIST]
+
+
+def design(kind):
+    return [ROOT / "rtl/gain_ctrl.sv"] if kind == "rtl" else mapped_netlist()
+
+
+@pytest.mark.parametrize("kind", ["rtl", "netlist"])
+def test_skewed_pins_select_old_or_new_codes(tmp_path, kind):
+    output = run_icarus(tmp_path, *design(kind), ROOT / "tb/gain_ctrl_skew_tb.sv")
+    assert "640 code changes, 0 failures" in output
     assert "\nPASS\n" in output
+
+
+@pytest.mark.parametrize("kind", ["rtl", "netlist"])
+def test_reset_codes_hold_until_the_fourth_edge(tmp_path, kind):
+    output = run_icarus(tmp_path, *design(kind), ROOT / "tb/reset_release_tb.sv")
+    assert "42 checks, 0 failures" in output
+    assert "\nPASS\n" in output
+
+
+@pytest.mark.parametrize("kind", ["rtl", "netlist"])
+def test_reset_leaves_no_unknown_output(tmp_path, kind):
+    output = run_icarus(tmp_path, *design(kind), ROOT / "tb/reset_tb.sv")
+    assert "\nunknown_outputs = 0\n" in output

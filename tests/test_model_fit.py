@@ -22,11 +22,23 @@ KNOWN = {
 }
 
 
+KNOWN_SHARES = {"trim_share_code0": 0.74, "trim_share_code1": 0.78, "trim_share_code2": 0.81,
+                "trim_share_code3": 0.86, "trim_share_pair": 0.93}
+
+
 def synthetic_responses(parameters, sign=1.0):
     frequency = np.logspace(3, 7, 201)
     responses = {code: sign * model_fit.chain_response(frequency, parameters[f"gain_code{code}"],
                                                         **model_fit.code_shape(parameters, code))
                  for code in model_fit.CODES}
+    return frequency, responses
+
+
+def trimmed_responses(parameters, trims=(0, 3, 7)):
+    frequency = np.logspace(3, 7, 201)
+    responses = {(trim, code): model_fit.chain_response(frequency, parameters[f"gain_code{code}"],
+                                                        **model_fit.code_shape(parameters, code, trim))
+                 for trim in trims for code in model_fit.CODES}
     return frequency, responses
 
 
@@ -76,6 +88,59 @@ def test_fit_refuses_a_value_that_is_not_finite():
     responses[1][50] = np.nan
     with pytest.raises(MeasureError, match="not finite"):
         model_fit.fit_response(frequency, responses)
+
+
+# trim
+
+def test_trim_scales_only_its_share():
+    parameters = dict(KNOWN, **KNOWN_SHARES)
+    # code 3 of the pair: 0.07 of the time constant fixed, 0.93 scaled by 1.4 at trim 7
+    assert model_fit.code_shape(parameters, 3, 7)["f_pair_hz"] == pytest.approx(528e3 / (0.07 + 0.93 * 1.4))
+    assert model_fit.code_shape(parameters, 0, 0)["f_pole_hz"] == pytest.approx(445e3 / (0.26 + 0.74 * 0.7))
+    assert model_fit.code_shape(parameters, 2, 3) == model_fit.code_shape(parameters, 2)
+    assert model_fit.code_shape(parameters, 2)["f_pole_hz"] == 417e3
+    assert model_fit.code_shape(parameters, 1, 5)["q_pair"] == 0.945
+    # without shares every time constant scales whole
+    assert model_fit.code_shape(KNOWN, 3, 7)["f_pole_hz"] == pytest.approx(380e3 / 1.4)
+    with pytest.raises(MeasureError, match="trim code"):
+        model_fit.code_shape(parameters, 3, 8)
+
+
+def test_trimmed_fit_returns_known_shares():
+    print("fitting a synthetic chain at trim codes 0, 3 and 7")
+    known = dict(KNOWN, **KNOWN_SHARES)
+    frequency, responses = trimmed_responses(known)
+    fitted, residual = model_fit.fit_trimmed_response(frequency, responses)
+    assert residual < 1e-6
+    for name, value in known.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-4), name
+
+
+def test_trimmed_fit_keeps_each_share_with_its_pole():
+    known = dict(KNOWN, **dict(KNOWN_SHARES, trim_share_code0=0.95, trim_share_pair=0.6))
+    frequency, responses = trimmed_responses(known)
+    fitted, _ = model_fit.fit_trimmed_response(frequency, responses)
+    assert fitted["trim_share_code0"] == pytest.approx(0.95, rel=1e-4)
+    assert fitted["trim_share_pair"] == pytest.approx(0.6, rel=1e-4)
+
+
+def test_trimmed_fit_refuses_missing_trims():
+    frequency, responses = trimmed_responses(dict(KNOWN, **KNOWN_SHARES))
+    del responses[(7, 2)]
+    with pytest.raises(MeasureError, match="every gain code"):
+        model_fit.fit_trimmed_response(frequency, responses)
+    frequency, responses = trimmed_responses(dict(KNOWN, **KNOWN_SHARES), trims=(0, 2, 7))
+    with pytest.raises(MeasureError, match="reset code"):
+        model_fit.fit_trimmed_response(frequency, responses)
+
+
+def test_trimmed_fit_refuses_a_trim_that_moves_the_gain():
+    known = dict(KNOWN, **KNOWN_SHARES)
+    frequency, responses = trimmed_responses(known)
+    for code in model_fit.CODES:
+        responses[(7, code)] = -responses[(7, code)]
+    with pytest.raises(MeasureError, match="fit"):
+        model_fit.fit_trimmed_response(frequency, responses)
 
 
 def test_gain_at_100k():
@@ -166,10 +231,17 @@ def test_window_gain_of_a_known_tone():
 # parameter files
 
 def test_parameters_round_trip(tmp_path):
-    values = model_fit.read_parameters(CASES / "pga_params.txt")
+    values = model_fit.read_parameters(CASES / "trim_params.txt")
     assert values["gain_code3"] == 8.0 and values["f_pole_code2_hz"] == 417e3
+    assert values["trim_share_code1"] == 0.75 and values["trim_share_pair"] == 0.9
     model_fit.write_parameters(tmp_path / "again.txt", values, "knitpga test parameters")
     assert model_fit.read_parameters(tmp_path / "again.txt") == values
+
+
+def test_parameters_without_shares_read_as_ideal():
+    values = model_fit.read_parameters(CASES / "pga_params.txt")
+    assert all(values[name] == 1.0 for name in model_fit.TRIM_SHARES)
+    assert values["q_pair"] == 0.945
 
 
 @pytest.mark.parametrize("case, words", [
@@ -177,6 +249,7 @@ def test_parameters_round_trip(tmp_path):
     ("extra_field.txt", "not 'name value'"),
     ("garbled_value.txt", "not a number"),
     ("incomplete.txt", "clip_high_v"),
+    ("some_shares.txt", "2 of the 5 trim shares"),
 ])
 def test_parameters_refuse_bad_files(case, words):
     with pytest.raises(MeasureError, match=words):
@@ -203,16 +276,18 @@ def model_binary(tmp_path_factory):
     return folder / "obj" / "Vwave_tb"
 
 
-def run_model(binary, folder, parameters=None, steps=30000, tone_v=0.02):
+def run_model(binary, folder, parameters=None, steps=30000, tone_v=0.02, tone_hz=100e3, trim=None):
     # code 3 to 150 us, then code 0
     stimulus = folder / "stimulus.txt"
     moments = np.arange(steps) * 10.0 + 5.0
     codes = np.where(moments < 150e3, 3, 0)
-    levels = 0.65 + tone_v * np.sin(2 * np.pi * 100e3 * moments * 1e-9)
+    levels = 0.65 + tone_v * np.sin(2 * np.pi * tone_hz * moments * 1e-9)
     np.savetxt(stimulus, np.column_stack((moments, codes, levels)), fmt=["%.1f", "%d", "%.9e"])
     command = [str(binary), f"+stimulus={stimulus}", f"+response={folder / 'response.txt'}"]
     if parameters:
         command.append(f"+pga_params={parameters}")
+    if trim is not None:
+        command.append(f"+trim={trim}")
     return subprocess.run(command, capture_output=True, text=True)
 
 
@@ -240,7 +315,27 @@ def test_model_reads_a_parameter_file(model_binary, tmp_path):
     assert np.mean(out[-2000:]) == pytest.approx(0.65 - 0.001, abs=2e-3)
 
 
-@pytest.mark.parametrize("case", ["missing.txt", "extra_field.txt", "garbled_value.txt", "incomplete.txt"])
+@pytest.mark.parametrize("trim", [0, 7])
+def test_model_follows_the_trim_code(model_binary, tmp_path, trim):
+    print(f"running the model with the test shares at trim code {trim}, 400 kHz tone")
+    result = run_model(model_binary, tmp_path, CASES / "trim_params.txt", tone_hz=400e3, trim=trim)
+    assert result.returncode == 0, result.stdout + result.stderr
+    moment, inp, out = np.loadtxt(tmp_path / "response.txt", unpack=True)
+    values = model_fit.read_parameters(CASES / "trim_params.txt")
+    for code, end_s in ((3, 150e-6), (0, 300e-6)):
+        expected = model_fit.discrete_response([400e3], STEP_S, values[f"gain_code{code}"],
+                                               **model_fit.code_shape(values, code, trim))[0]
+        reset = model_fit.discrete_response([400e3], STEP_S, values[f"gain_code{code}"],
+                                            **model_fit.code_shape(values, code))[0]
+        measured = model_fit.window_gain_db(moment * 1e-9, inp, out, end_s, 400e3, 20)
+        print(f"code {code}: {measured:.3f} dB, expected {20 * math.log10(abs(expected)):.3f} dB, "
+              f"{20 * math.log10(abs(reset)):.3f} dB at the reset code")
+        assert measured == pytest.approx(20 * math.log10(abs(expected)), abs=0.01)
+        assert abs(20 * math.log10(abs(expected / reset))) > 0.5
+
+
+@pytest.mark.parametrize("case", ["missing.txt", "extra_field.txt", "garbled_value.txt", "incomplete.txt",
+                                  "some_shares.txt"])
 def test_model_stops_on_a_bad_parameter_file(model_binary, tmp_path, case):
     result = run_model(model_binary, tmp_path, CASES / case)
     assert result.returncode != 0

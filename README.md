@@ -118,7 +118,7 @@ Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of t
 
 ## Running it
 
-You need the SKY130 PDK under `PDK_ROOT`, ngspice, Magic, netgen, KLayout, Yosys with read_slang, Icarus Verilog 12 or later, Verilator 5.046 or later with a C++ compiler, OpenROAD with its flow scripts under `FLOW_HOME` (default /opt/orfs/flow), Python 3 with its venv module, and `signoff`, the sign-off command that judges the design against `signoff/knitpga.limits.toml` and `signoff/pga_stage1.limits.toml`. The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need the SKY130 PDK under `PDK_ROOT`, ngspice, Magic, netgen, KLayout, Yosys with read_slang, Icarus Verilog 12 or later, Verilator 5.046 or later with a C++ compiler (`make test` and `make signoff` stop with the version needed when an older one comes first on PATH), OpenROAD with its flow scripts under `FLOW_HOME` (default /opt/orfs/flow), Python 3 with its venv module, and `signoff`, the sign-off command that judges the design against `signoff/knitpga.limits.toml` and `signoff/pga_stage1.limits.toml`. The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 On a fresh machine, these two commands do all the set-up, the first running the tests and the second the sign-off:
 
@@ -127,7 +127,7 @@ make test
 make signoff
 ```
 
-Both make a virtual environment in build/venv from requirements.txt and put it first on PATH, so the bench scripts that `signoff` starts use it too. `make signoff` draws the layout and builds the logic first, then runs every configuration in signoff/. `.ci/run` runs the same two commands. While you design, run one bench at one corner with `signoff sim signoff/knitpga.toml BENCH --corner tt` (benches: ac, noise, thd, power, stability, offset, function, model, logic, flow), or add `--schematic` to leave the layout out. `make plots` runs the codes, noise, thd and function benches at tt and redraws the datasheet's plots, and `make codes` prints the upper corner at each gain code and corner. `make flow` takes gain_ctrl through the OpenROAD flow alone into build/flow (119 s in one run), and `make model-record` fits the model at each corner and records a GFSK-like baseband with a 2 MHz interferer through it (286 s in one run, doc/model_record.md).
+Both make a virtual environment in build/venv from requirements.txt and put it first on PATH, so the bench scripts that `signoff` starts use it too. `make signoff` draws the layout and builds the logic first, then runs every configuration in signoff/. `.ci/run` runs the same two commands. While you design, run one bench at one corner with `make sim BENCH=ac CORNER=tt` (benches: ac, noise, thd, power, stability, offset, function, model, trim, logic, flow), which builds the logic, the layout and the venv first, and add `SIM_FLAGS=--schematic` to leave the layout out (further options of `signoff sim` go in SIM_FLAGS too). `make plots` runs the codes, noise, thd and function benches at tt and redraws the datasheet's plots, and `make codes` prints the upper corner at each gain code and corner. `make flow` takes gain_ctrl through the OpenROAD flow alone into build/flow (119 s in one run), and `make model-record` fits the model at each corner and records a GFSK-like baseband with a 2 MHz interferer through it (286 s in one run, doc/model_record.md).
 
 ## Pins
 
