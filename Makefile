@@ -130,12 +130,25 @@ RECORD_NETLIST = $(if $(findstring --schematic,$(SIGNOFF_SIM_FLAGS)),--schematic
 
 RECORD_JOBS ?= 3
 
-# Sweep the wanted level under the 2 MHz interferer, RECORD_JOBS runs at a time.
+# Sweep the wanted level under the 2 MHz interferer at each corner, at the reset trim code and at
+# the code that the trim bench picks there. The corners run side by side, RECORD_JOBS cores each.
+# signoff sim exits with 1 on a missed row, which the record expects, so only 2 or more stops it.
 interferer: rtl layout venv
-	@start=$$(date +%s); \
-	signoff sim $(RECORDS) interferer --corner $(INTERFERER_CORNERS) --at level=$(INTERFERER_LEVELS) -j $(RECORD_JOBS) \
-		$(SIGNOFF_SIM_FLAGS) --out build/interferer || exit 1; \
-	$(PYTHON) scripts/record_interferer.py build/interferer/spec/interferer doc/interferer_record.md \
+	@rm -rf build/interferer; mkdir -p build/interferer; \
+	start=$$(date +%s); pids=; \
+	for corner in $(subst $(comma), ,$(INTERFERER_CORNERS)); do \
+		( runs=build/interferer/$$corner; \
+		signoff sim $(RECORDS) trim --corner $$corner $(SIGNOFF_SIM_FLAGS) --out $$runs/pick > $$runs.log 2>&1; [ $$? -le 1 ] || exit 2; \
+		code=$$(sed -n 's/^trim_code = \([0-7]\)$$/\1/p' $$runs/pick/spec/trim/$$corner/command.log); \
+		[ -n "$$code" ] || { echo "make: the trim bench printed no trim code at $$corner" >> $$runs.log; exit 2; }; \
+		signoff sim $(RECORDS) interferer --corner $$corner --at level=$(INTERFERER_LEVELS) --at trim=$$(echo 3 $$code | tr ' ' '\n' | sort -u | paste -sd,) \
+			-j $(RECORD_JOBS) $(SIGNOFF_SIM_FLAGS) --out $$runs/sweep >> $$runs.log 2>&1; [ $$? -le 1 ] || exit 2; \
+		echo $$code > $$runs/sweep/trim_code ) & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(subst $(comma), ,$(INTERFERER_CORNERS)); do tail -n 3 build/interferer/$$corner.log; done; \
+	[ $$status -eq 0 ] || { echo "make: an interferer run failed, see build/interferer/*.log"; exit 1; }; \
+	$(PYTHON) scripts/record_interferer.py build/interferer doc/interferer_record.md \
 		--config $(RECORDS) --corners $(INTERFERER_CORNERS) --command "$(RECORD_COMMAND)" $(RECORD_NETLIST) || exit 1; \
 	echo "make: interferer took $$(( $$(date +%s) - start )) s"
 

@@ -1,10 +1,10 @@
 knitpga wanted tone under a 2 MHz interferer at 18 dB
 .include cells/pga_sk.spice
 .include cells/pga_vcm.spice
-.include cells/pga_top.spice
 
-* wanted level at out in mVpp, swept by signoff sim --at level=...
+* wanted level at out in mVpp and trim code, swept by signoff sim --at level=... --at trim=...
 .param level=400
+.param trim=3
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -18,22 +18,25 @@ vint tone 0 dc 0 sin(0 {level/16000*pow(10, 17/20)} 2meg)
 rsrc src inp 10k
 cload out 0 2p
 
-* logic held in reset, 18 dB
-vrst rst_n 0 dc 0
-vclk clk 0 dc 0
-vgain0 gain0 0 dc {vdd}
-vgain1 gain1 0 dc {vdd}
+* leg pins driven directly, 18 dB
+vleg0 leg_on0 0 dc 0
+vleg1 leg_on1 0 dc 0
+vleg2 leg_on2 0 dc 0
 
-* trim code 3, the reset code
-vtrim0 trim0 0 dc {vdd}
-vtrim1 trim1 0 dc {vdd}
-vtrim2 trim2 0 dc 0
+* trim pins driven directly from the bits of the code
+vtrim0 trim_on0 0 dc {vdd*(trim-2*floor(trim/2))}
+vtrim1 trim_on1 0 dc {vdd*(floor(trim/2)-2*floor(trim/4))}
+vtrim2 trim_on2 0 dc {vdd*floor(trim/4)}
 
-xdut vdd 0 inp out vcm ibias gain0 gain1 trim0 trim1 trim2 clk rst_n pga_top
+* blocks as in pga_top
+xbias vdd 0 ibias ib_s1 ib_sk ib_vcm pga_bias
+xvcm vdd 0 ib_vcm vcm vcm pga_vcm
+xstage1 vdd 0 inp vcm ib_s1 leg_on0 leg_on1 leg_on2 trim_on0 trim_on1 trim_on2 s1_out s1_out pga_stage1
+xsk vdd 0 s1_out ib_sk trim_on0 trim_on1 trim_on2 out out pga_sk
 
 .control
 set num_threads=1
-save vdd#branch vdd vcm out src xdut.leg_on0 xdut.leg_on1 xdut.leg_on2
+save vdd#branch vdd vcm out src trim_on0 trim_on1 trim_on2
 op
 set source_dc = "$&v(src)"
 
@@ -41,9 +44,9 @@ set source_dc = "$&v(src)"
 let vcm_error = v(vcm) - 0.361 * v(vdd)
 let supply_ua = -i(vdd) * 1e6
 let out_error = v(out) - v(vcm)
-let legs_high = v(xdut.leg_on0) + v(xdut.leg_on1) + v(xdut.leg_on2)
-echo "op: supply $&supply_ua uA, vcm $&v(vcm) V, out $&v(out) V, legs $&legs_high V"
-if supply_ua < 25 | supply_ua > 80 | abs(vcm_error) > 0.03 | abs(out_error) > 0.05 | legs_high > 0.1
+let code = (v(trim_on0) + 2 * v(trim_on1) + 4 * v(trim_on2)) / v(vdd)
+echo "op: supply $&supply_ua uA, vcm $&v(vcm) V, out $&v(out) V, trim code $&code"
+if supply_ua < 25 | supply_ua > 80 | abs(vcm_error) > 0.03 | abs(out_error) > 0.05
   echo "operating point wrong, run void"
   quit 1
 end
@@ -58,16 +61,16 @@ let interferer = unwanted[1] * scale
 echo "wanted tone $&tone V, interferer $&interferer V peak at the source"
 alter @vsrc[sin] = [ $source_dc $&tone 100k ]
 delete all
-save out xdut.stage1_out
+save out s1_out
 
 * run without the interferer, then with it
 * The post script measures 120 to 160 us and checks it against 80 to 120 us.
 alter @vint[sin] = [ 0 0 2meg ]
 tran 20n 160u 0 20n
-wrdata clean_wave.txt v(out) v(xdut.stage1_out)
+wrdata clean_wave.txt v(out) v(s1_out)
 destroy
 alter @vint[sin] = [ 0 $&interferer 2meg ]
 tran 20n 160u 0 20n
-wrdata loaded_wave.txt v(out) v(xdut.stage1_out)
+wrdata loaded_wave.txt v(out) v(s1_out)
 .endc
 .end

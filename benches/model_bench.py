@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Real-number model fitted at the corner, against the transistors."""
 import math
-import os
 import pathlib
 import re
 import subprocess
@@ -16,6 +15,7 @@ from measure import model_fit  # noqa: E402
 from measure.response import magnitude_db, response_figures  # noqa: E402
 from measure.spectrum import worst_gain_error  # noqa: E402
 from measure.table import MeasureError, read_columns  # noqa: E402
+from spice_command import BenchError, environment, run_ngspice  # noqa: E402
 
 LEVELS = ["cells/pga_sk.spice", "cells/pga_vcm.spice", "cells/pga_top.spice"]
 MODEL_SOURCES = ["model/pga_model.sv", "rtl/gain_ctrl.sv", "model/wave_tb.sv"]
@@ -43,28 +43,8 @@ WINDOWS_US = {3: (0, 300), 2: (300, 520), 1: (520, 740), 0: (740, 960)}
 RUN_END_US = 960
 
 
-class BenchError(Exception):
-    """A simulation that failed or left no result."""
-
-
 def say(text):
     print(f"model: {text}", flush=True)
-
-
-def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not set: {', '.join(missing)}")
-    settings = {name: os.environ[name] for name in names}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not pathlib.Path(settings[name]).is_file():
-            raise BenchError(f"{name} names no file: {settings[name]}")
-    seed = os.environ.get("SIGNOFF_SEED") or "1"
-    if not seed.isdigit():
-        raise BenchError(f"SIGNOFF_SEED is not a whole number: {seed}")
-    settings["seed"] = int(seed)
-    return settings
 
 
 def wrap_deck(body_path, title, settings, replace=None, before_end=()):
@@ -97,24 +77,6 @@ def wrap_deck(body_path, title, settings, replace=None, before_end=()):
     return "\n".join([title] + [f".include {path}" for path in includes] + body) + "\n"
 
 
-def run_ngspice(run, name, text, outputs):
-    deck = run / f"{name}.sp"
-    deck.write_text(text)
-    log = run / f"{name}.log"
-    start = time.monotonic()
-    with open(log, "w") as target:
-        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, stdout=target,
-                                stderr=subprocess.STDOUT).returncode
-    say(f"{name}.sp ran in {time.monotonic() - start:.0f} s, exit status {status}")
-    text = log.read_text()
-    if status != 0 or re.search(r"^\s*error\b", text, re.IGNORECASE | re.MULTILINE):
-        raise BenchError(f"ngspice failed on {deck}, see {log}")
-    for output in outputs:
-        if not (run / output).is_file() or (run / output).stat().st_size == 0:
-            raise BenchError(f"{deck} wrote no {output}, see {log}")
-    return text
-
-
 def trim_line(bit, trim):
     """The source of one trim_on pin in benches/ac_codes.sp, at trim code `trim`."""
     level = "{vdd}" if (trim >> bit) & 1 else "0"
@@ -132,11 +94,11 @@ def simulate_transistors(run, settings):
         codes = wrap_deck("benches/ac_codes.sp",
                           f"knitpga model fit, response at each gain code, trim code {trim}, {corner}", settings,
                           replace=replace)
-        run_ngspice(run, f"fit_codes_trim{trim}", codes, [f"ac_trim{trim}_{legs}.txt" for legs in LEGS_CODE])
+        run_ngspice(run, f"fit_codes_trim{trim}", codes, [f"ac_trim{trim}_{legs}.txt" for legs in LEGS_CODE], say)
 
     # input-referred noise
     noise = wrap_deck("benches/noise.sp", f"knitpga model fit, input-referred noise, {corner}", settings)
-    run_ngspice(run, "fit_noise", noise, ["input_noise.txt"])
+    run_ngspice(run, "fit_noise", noise, ["input_noise.txt"], say)
 
     # offset and vcm from the operating point, then stage 1 driven into its limits
     large = wrap_deck(
@@ -147,7 +109,7 @@ def simulate_transistors(run, settings):
                     "save xdut.stage1_out",
                     f"tran 20n {2 / CLIP_HZ * 1e6:.0f}u",
                     "wrdata clip_wave.txt v(xdut.stage1_out)"])
-    log = run_ngspice(run, "fit_large", large, ["clip_wave.txt"])
+    log = run_ngspice(run, "fit_large", large, ["clip_wave.txt"], say)
     offset = re.search(r"^offset_mv = (\S+)\s*$", log, re.MULTILINE)
     vcm = re.search(r"^op: supply \S+ uA, vcm (\S+) V, out \S+ V", log, re.MULTILINE)
     if not offset or not vcm:
@@ -176,6 +138,17 @@ def fit(run, settings, offset_v, vcm_v):
                       for code in model_fit.CODES}
     say(f"fit of the four gain codes at trim codes {', '.join(map(str, FIT_TRIMS))}, "
         f"rms log residual {residual:.4f}")
+
+    # pole placement at the reset code alone, where no trim scaling is assumed
+    placement, placement_residual = model_fit.fit_response(
+        frequency, {code: responses[(model_fit.RESET_TRIM, code)] for code in model_fit.CODES})
+    pair_hz = placement["f_pair_hz"]
+    say(f"placement at trim code {model_fit.RESET_TRIM}: pair {pair_hz / 1e3:.1f} kHz, Q {placement['q_pair']:.4f}, "
+        f"rms log residual {placement_residual:.4f}")
+    for code in sorted(model_fit.CODES, reverse=True):
+        pole_hz = placement[f"f_pole_code{code}_hz"]
+        say(f"placement at trim code {model_fit.RESET_TRIM}: real pole at gain code {code} {pole_hz / 1e3:.1f} kHz, "
+            f"{(pole_hz / pair_hz - 1) * 100:+.1f} % from the pair")
 
     noise_frequency, density = read_columns(run / "input_noise.txt", 2)
     parameters["noise_v_per_rthz"] = model_fit.white_density(noise_frequency, density)

@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """Corner trim search at the corner, on the blocks at 18 dB."""
-import os
 import pathlib
 import re
-import subprocess
 import sys
 import time
 
@@ -13,6 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure.response import TARGET_CORNER_HZ, magnitude_db, nearest_code, response_figures  # noqa: E402
 from measure.table import MeasureError, read_columns  # noqa: E402
+from spice_command import BenchError, environment, run_ngspice  # noqa: E402
 
 LEVELS = ["cells/pga_sk.spice", "cells/pga_vcm.spice"]
 SPICE_INIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
@@ -63,24 +62,8 @@ set supply = "$&v(vdd)"
 """
 
 
-class BenchError(Exception):
-    """A simulation that failed or left no result."""
-
-
 def say(text):
     print(f"trim: {text}", flush=True)
-
-
-def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not set: {', '.join(missing)}")
-    settings = {name: os.environ[name] for name in names}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not pathlib.Path(settings[name]).is_file():
-            raise BenchError(f"{name} names no file: {settings[name]}")
-    return settings
 
 
 def deck(settings):
@@ -101,25 +84,10 @@ def deck(settings):
 
 def simulate(run, settings):
     (run / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
-    path = run / "trim_codes.sp"
-    path.write_text(deck(settings))
-    log = run / "trim_codes.log"
-    start = time.monotonic()
-    with open(log, "w") as target:
-        status = subprocess.run(["ngspice", "-b", str(path)], cwd=run, stdout=target,
-                                stderr=subprocess.STDOUT).returncode
-    say(f"{path.name} ran in {time.monotonic() - start:.0f} s, exit status {status}")
-    text = log.read_text()
+    text = run_ngspice(run, "trim_codes", deck(settings), [f"trim_{code}.txt" for code in TRIM_CODES], say)
     operating_point = re.search(r"^op: .*$", text, re.MULTILINE)
     if operating_point:
         say(operating_point.group(0))
-    if status != 0 or re.search(r"^\s*error\b", text, re.IGNORECASE | re.MULTILINE):
-        raise BenchError(f"ngspice failed on {path}, see {log}")
-    for code in TRIM_CODES:
-        output = run / f"trim_{code}.txt"
-        if not output.is_file() or output.stat().st_size == 0:
-            raise BenchError(f"{path} wrote no {output.name}, see {log}")
-
 
 def measure_codes(run):
     """The ac figures at every trim code."""

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, against the specification and the plan alone. Each finding below was worked as a concrete case, fixed in the design, and is covered by a bench or test of the project. Where the covering run is not built yet, the table says so. DR8 and DR9 come from a second review, of the first circuit as built, with its netlists, benches and waveforms.
+The plan was reviewed before any circuit was designed, against the specification and the plan alone. Each finding below was worked as a concrete case, fixed in the design, and is covered by a bench or test of the project. Where the covering run is not built yet, the table says so. DR8 and DR9 come from a second review, of the first circuit as built, with its netlists, benches and waveforms. DR10 to DR16 come from a third review, of the signed-off chain and of the corner trim added to the plan. DR16 concerns the drawing of pga_sk, which is not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The plan was reviewed before any circuit was designed, against the specification
    * - DR1
      - At slow_cold and 18 dB, an 8 MHz opamp_s1 adds NG/wt = 179 ns to the 353 ns of Rf Cf, so the real pole falls to about 307 kHz and the chain's upper corner to 332 kHz, under 350 kHz.
      - Blocks the upper corner.
-     - opamp_s1 is designed for about 20 MHz. Cf, C1 and C2 are pre-distorted so that the slow_cold and fast_hot corners sit in log about 466 kHz.
+     - opamp_s1 is designed for about 20 MHz. Cf, C1 and C2 are sized on the extracted block so that the slow_cold and fast_hot corners sit in log about 466 kHz.
      - ac bench at tt, slow_cold and fast_hot (rows f_high and atten_2m), and `make codes`, which prints the upper corner at each gain code and corner.
    * - DR2
      - At code 0 (0 dB) and fast_hot, the high-frequency feedback factor of stage 1 is about 0.85 against 0.46 at 18 dB. An op-amp compensated for 18 dB has 46 to 50 degrees there, and a stability bench held in reset sees only 18 dB.
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was designed, against the specification
      - The MIM edge term moves small units a further 1 to 2 %, so RC spans 1.254 at slow_cold and 0.768 at fast_hot, and a fixed nominal leaves 2 to 4 % of margin.
      - Erodes the upper-corner margin.
      - The measured corners are centred in log instead of a fixed nominal, and the rest of the margin comes from the op-amps' drift with temperature.
-     - ac bench at slow_cold and fast_hot, and `make cross`, which runs the ac, stability and function benches at five crossings (doc/cross_record.md, quoted in the README). The upper corner misses at the three crossings of RC against process and temperature, listed in signoff/pending.
+     - ac bench at slow_cold and fast_hot, and `make cross`, which runs the ac, stability and function benches at five crossings (doc/cross_record.md, quoted in the README). Untrimmed, the upper corner misses at the three crossings of RC against process and temperature (signoff/pending), and the corner trim of DR11 brings it back there.
    * - DR7
      - At slow_cold, a regular pfet_01v8 input pair in stage 1 has a threshold near 1.1 V against 1.035 V between vdd and vcm.
      - Blocks every row at slow_cold.
@@ -57,3 +57,38 @@ The plan was reviewed before any circuit was designed, against the specification
      - No margin in the adjacent-channel case.
      - Full scale with the interferer is stated from the transistors at every corner and at this pairing.
      - `make interferer` (doc/interferer_record.md, quoted in the README).
+   * - DR10
+     - tt, as first signed off: the model bench's fit read stage 1's real pole at 381 kHz at 18 dB and 445 kHz at 0 dB and the Sallen-Key pair at 529 kHz with a Q of 0.945, so the response was not the specified Butterworth and the corner moved from 456 to 484 kHz with the gain code.
+     - The main figure's shape is not the one specified.
+     - Leg 0's Cf unit is smaller than the units of legs 1 to 3, and C1/C2 is raised to 4.7 for Q = 1 with the parasitics at the Sallen-Key nodes counted. Both were sized on the extracted block, because the drawn Rf strings add about 100 ns to the 18 dB time constant.
+     - The model bench's fit at tt, stage 1 extracted, and the fitted poles at every code and locked corner in the datasheet (Pole placement).
+   * - DR11
+     - The crossings of the specified ranges (ss, 1.62 V, -40 C with RC low, and ff, 85 C with RC high): the upper corner read 628 and 338 to 341 kHz against 350 to 620 kHz, because RC spans 0.735 to 1.31 of nominal there.
+     - Blocks the upper corner at reachable pairings.
+     - A three-bit corner trim scales every low-pass capacitor by 0.70 + 0.10 t through switched MIM units, reset to code 3.
+     - The trim bench (`trim` in signoff/knitpga.toml) at every crossing, with the rows trim_f_high, trim_f_low, trim_gain_100k and trim_atten_2m of records/records.toml (`make cross`, doc/cross_record.md).
+   * - DR12
+     - fast_low, 18 dB, 400 mVpp wanted and the 2 MHz tone 17 dB larger, once the 18 dB real pole moves up to the pair: stage 1 passes more of the interferer and its trough nears vss.
+     - Erodes the adjacent-channel margin.
+     - Stated at the reset trim code and at the code that the trim bench picks at each corner, which brings the pole back.
+     - `make interferer` at every locked corner and at fast_cold, at both codes (doc/interferer_record.md).
+   * - DR13
+     - slow_cold, 400 mVpp at out: a 1 um NMOS switch in series with a C1 trim unit reads about 335 kohm at 0.785 V, three times the unit's reactance at 2 MHz, so C1 loses its trim units at each positive peak.
+     - Distorts tones near the band edge, unseen by the small-signal rows.
+     - Each C1 trim switch is a transmission gate with an lvt PMOS, under 0.07 of its units' reactance at 2 MHz over the whole swing at slow_cold and cross_slow (DC sweep of the switch on the schematic).
+     - `make thd-trim`, 250 kHz at 400 mVpp at slow_cold and cross_slow, trim codes 3 and 7 (doc/thd_trim_record.md).
+   * - DR14
+     - tt, trim code 0: the trim moves each pole by less than the capacitor factor, because the op-amp and wiring part of each time constant stays fixed, so a model with one shared ratio misplaces the corner away from the reset code.
+     - The model is unchecked away from the reset code.
+     - The model bench fits each pole, at each gain code, as a fixed time plus a part proportional to the trim factor, from ac runs at trim codes 0, 3 and 7.
+     - The model bench prints the model's upper corner and 2 MHz attenuation against the transistors' at trim codes 0 and 7.
+   * - DR15
+     - Reset released with the pins at gain 3 and trim 3, if a synchroniser flop resets to 000: leg_on or trim_on loads code 0 on the first edges and the right code only on the fourth, 3 us with the corner 30 % high.
+     - Start-up transient.
+     - Every synchroniser flop resets to the reset codes (gain 3, trim 3).
+     - tb/reset_release_tb.sv in Icarus, on the RTL and the mapped cells (tests/test_gain_ctrl.py), whose failures the logic bench also counts (row logic_bench).
+   * - DR16
+     - The plan tied every input pair's n-well to its tail, but opamp_sk's pair has its bulk on vdd, so a drawn pga_sk would fail LVS against its schematic.
+     - Blocks pga_sk's LVS.
+     - Each pair is to be drawn as its schematic has it.
+     - Not built yet: pga_sk is not drawn (signoff/pending).

@@ -140,7 +140,7 @@ The lowest SNR with the interferer is {worst_snr:.1f} dB, at {worst}. With the 2
 
 ## Fitted parameters
 
-The gain is the fitted factor G of the 18 dB code, ahead of the high-pass and the poles, so it reads above the gain at 100 kHz. The real pole is given at the 18 dB code. It rises at the lower codes, where stage 1's noise gain is smaller. The noise is the white input-referred density that has the same rms from 18 to 470 kHz as the .noise result. The clip levels are stage 1's output limits, measured with stage 1 driven into both of them at 50 kHz.
+The gain is the fitted factor G of the 18 dB code, ahead of the high-pass and the poles, so it reads above the gain at 100 kHz. The real pole and the pair are those of the model's fit over trim codes 0, 3 and 7, at the reset code and the 18 dB code, and the model bench prints the placement of the reset code's own fit beside them. The noise is the white input-referred density that has the same rms from 18 to 470 kHz as the .noise result. The clip levels are stage 1's output limits, measured with stage 1 driven into both of them at 50 kHz.
 
 {table(["corner", "G at 18 dB (dB)", "high-pass (kHz)", "real pole (kHz)", "pair (kHz)", "Q",
         "noise (nV/rtHz)", "offset (mV)", "stage 1 clip levels (V)"], parameter_rows)}

@@ -1,109 +1,141 @@
 # knitpga
 
-knitpga is the baseband channel filter and programmable-gain amplifier of one I or Q path of a Bluetooth Low Energy back-channel (wake-up) receiver on SKY130. It is a third-order Butterworth low-pass at 470 kHz with an 18 kHz high-pass, and its gain is 0, 6, 12 or 18 dB. It runs from 1.62 to 1.98 V over -40 to 85 C and draws 78 uW at typical (43.4 uA with the 1 uA reference, in the power bench of the sign-off run below).
+knitpga is the baseband channel filter and programmable-gain amplifier of one I or Q path of a Bluetooth Low Energy back-channel (wake-up) receiver on SKY130. It is a third-order Butterworth low-pass at 470 kHz with an 18 kHz high-pass, and its gain is 0, 6, 12 or 18 dB. A three-bit corner trim moves the low-pass corner to correct for the resistor and capacitor spread. It runs from 1.62 to 1.98 V over -40 to 85 C and draws 78.5 uW at typical (43.6 uA with the 1 uA reference, in the power bench of the sign-off run below).
 
-The user guide, with the pins, gain codes, results, plots and the reasons for each design choice, is [doc/datasheet.md](doc/datasheet.md).
+The user guide, with the pins, gain and trim codes, results, plots and the reasons for each design choice, is [doc/datasheet.md](doc/datasheet.md).
 
-The chain has two op-amp stages. The first is an inverting amplifier whose input branch (Rin in series with Cin) sets the high-pass and whose feedback (Rf in parallel with Cf) sets both the gain and the third pole. A unity-gain Sallen-Key stage with a Q of 1 adds the complex pole pair at the same frequency. The gain legs switch matched Rf and Cf units together at the summing node, so the real pole stays put at every gain code and the response keeps its shape.
+The chain has two op-amp stages. The first is an inverting amplifier whose input branch (Rin in series with Cin) sets the high-pass and whose feedback (Rf in parallel with Cf) sets both the gain and the real pole. A unity-gain Sallen-Key stage with a Q of 1 adds the complex pole pair at the same frequency. The gain legs switch matched Rf and Cf units together at the summing node, and every code's real pole sits at the pair, so the response keeps its shape. The trim scales every low-pass capacitor (each Cf leg, C1 and C2) by 0.70 + 0.10 t for code t, so the poles move together and only the corner moves. Reset selects trim code 3, the default capacitance.
 
 ```
  inp --(10 kohm source)--> pga_stage1 ------------------> pga_sk ----------------> out (2 pF)
-                           Cin + Rin, opamp_s1,            R1, R2, C1, C2,
-                           Rf || Cf legs, vcm RC           opamp_sk as follower
-                              ^ leg_on[2:0]     ^ vcm
- gain[1:0], clk, rst_n --> gain_ctrl            |
- vdd --> pga_vcm: divider, RC filter, ota_vcm --+--> vcm
+                           Cin + Rin, opamp_s1,            R1, R2, C1, C2 with
+                           Rf || Cf legs with trim units,  trim units, opamp_sk
+                           vcm RC                          as follower
+                              ^ leg_on[2:0]  ^ trim_on[2:0]  ^      ^ vcm
+ gain[1:0], trim[2:0],        |              |               |      |
+ clk, rst_n ------------> gain_ctrl ---------+---------------+      |
+ vdd --> pga_vcm: divider, RC filter, ota_vcm ----------------------+--> vcm
  ibias (1 uA) --> pga_bias --> 1 uA to opamp_s1, opamp_sk, ota_vcm
 ```
 
 ## Results
 
-Every figure below comes from `signoff run signoff/knitpga.toml`, with stage 1 (pga_stage1, with opamp_s1 inside it) drawn and extracted with capacitance only. The other blocks are simulated from their schematics (transistors, junction areas and estimated wire loads), and gain_ctrl as the kit's standard-cell transistors. The figure in parentheses comes from the same benches with every block from its schematic (`signoff sim signoff/knitpga.toml ac noise thd power stability offset function --schematic`), so the shift that the layout causes is visible. Gain is measured from the source EMF at the 18 dB code.
+Every figure below comes from `signoff run signoff/knitpga.toml`, with stage 1 (pga_stage1, with opamp_s1 and its trim units inside it) drawn and extracted with capacitance only. The other blocks are simulated from their schematics (transistors, junction areas and estimated wire loads), and gain_ctrl as the kit's standard-cell transistors. Gain is measured from the source EMF at the 18 dB code and the reset trim code 3.
 
 | row | limit | tt | slow_cold | fast_hot | fast_low | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| gain at 100 kHz (dB) | 17 to 19 | 17.86 (17.89) | 17.88 (17.93) | 17.78 (17.81) | 17.77 (17.80) | met |
-| lower -3 dB corner (kHz) | 12 to 26 | 16.5 (17.5) | 13.9 (14.6) | 20.3 (21.6) | 20.2 (21.5) | met |
-| upper -3 dB corner (kHz) | 350 to 620 | 456 (474) | 384 (397) | 559 (584) | 554 (579) | met |
-| attenuation at 2 MHz (dB) | 25 or more | 37.1 (36.4) | 41.8 (41.2) | 31.6 (30.8) | 31.7 (30.9) | met |
-| input noise, 18 to 470 kHz, from .noise (uV rms) | 100 or less | 52.9 (52.9) | 48.1 (47.9) | 56.1 (56.1) | 56.5 (56.4) | met |
-| THD, 50 kHz at 400 mVpp out (dB) | -40 or less | -68.3 (-68.4) | -64.9 (-65.0) | -71.1 (-71.2) | -68.5 (-69.0) | met |
-| power (uW) | 180 or less (100 stretch) | 78.3 (78.3) |  |  |  | met |
-| gain error over the four codes, whole circuit in transient (dB) | 1 or less | 0.17 (0.16) | 0.13 (0.10) | 0.26 (0.26) | 0.27 (0.26) | met |
-| stage 1 phase margin, lowest of four codes (deg) | 50 or more | 91.8 (100.4) | 99.8 (110.8) | 81.7 (89.3) | 82.4 (89.2) | met |
-| Sallen-Key phase margin (deg) | 50 or more | 63.5 (63.5) | 60.1 (60.1) | 59.9 (59.9) | 60.2 (60.2) | met |
-| vcm buffer phase margin (deg) | 50 or more | 96.0 (96.0) | 95.2 (95.2) | 97.0 (96.9) | 97.1 (97.1) | met |
-| stage 1 phase margin, lowest of 30 mismatch samples (deg) | 50 or more | 90.0 (98.6) | | | | met |
-| Sallen-Key phase margin, lowest of 30 mismatch samples (deg) | 50 or more | 61.2 (61.4) | | | | met |
-| vcm buffer phase margin, lowest of 30 mismatch samples (deg) | 50 or more | 95.5 (95.5) | | | | met |
-| output offset against vcm, mean and 3 sigma of 30 samples (mV) | 15 or less (stretch) | -10.3 to +8.5 (-9.8 to +9.0) | | | | met |
-| model gain at 100 kHz against the transistors, worst of four codes (dB) | 0.5 or less | 0.046 | 0.032 | 0.051 | 0.051 | met |
+| gain at 100 kHz (dB) | 17 to 19 | 18.00 | 18.09 | 17.87 | 17.85 | met |
+| lower -3 dB corner (kHz) | 12 to 26 | 17.8 | 15.1 | 21.5 | 21.4 | met |
+| upper -3 dB corner (kHz) | 350 to 620 | 461 | 385 | 569 | 564 | met |
+| attenuation at 2 MHz (dB) | 25 or more | 37.9 | 42.7 | 32.3 | 32.5 | met |
+| input noise, 18 to 470 kHz, from .noise (uV rms) | 100 or less | 53.2 | 48.4 | 56.2 | 56.7 | met |
+| THD, 50 kHz at 400 mVpp out (dB) | -40 or less | -67.6 | -65.1 | -67.0 | -64.2 | met |
+| power (uW) | 180 or less (100 stretch) | 78.5 |  |  |  | met |
+| gain error over the four codes, whole circuit in transient (dB) | 1 or less | 0.07 | 0.08 | 0.20 | 0.21 | met |
+| stage 1 phase margin, lowest of four gain codes and trim codes 0, 3 and 7 (deg) | 50 or more | 86.6 | 93.7 | 77.0 | 77.8 | met |
+| Sallen-Key phase margin, lowest of trim codes 0, 3 and 7 (deg) | 50 or more | 60.9 | 58.5 | 56.3 | 56.6 | met |
+| vcm buffer phase margin (deg) | 50 or more | 96.0 | 95.2 | 97.0 | 97.1 | met |
+| stage 1 phase margin, lowest of 30 mismatch samples (deg) | 50 or more | 85.1 | | | | met |
+| Sallen-Key phase margin, lowest of 30 mismatch samples (deg) | 50 or more | 58.4 | | | | met |
+| vcm buffer phase margin, lowest of 30 mismatch samples (deg) | 50 or more | 95.5 | | | | met |
+| output offset against vcm, mean and 3 sigma of 30 samples (mV) | 15 or less (stretch) | -12.3 to +8.7 | | | | met |
+| model gain at 100 kHz against the transistors, worst of four codes (dB) | 0.5 or less | 0.063 | 0.053 | 0.062 | 0.064 | met |
 | logic bench failures, reset test unknowns | 0 | 0, 0 | | | | met |
-| flow setup and hold slack (ns), route violations | 0 or more, 0 | 977.35 and 0.099, 0 | | | | met |
+| flow setup and hold slack (ns), route violations | 0 or more, 0 | 976.06 and 0.108, 0 | | | | met |
 
-The mismatch rows run at tt only, and so do the logic and flow rows, which have no transistor corner. The model row compares the real-number model, with its parameters fitted to the transistors at that corner by the same bench, against the transistors' own 100 kHz gain. Both configurations end SIGNOFF PASS, and every planted fault is caught. `signoff/pending`, which CI prints, lists only the upper corner's miss at the crossings, which are not corners of the specification (Corner records below). In one run of `.ci/run` from a fresh clone on 8 cores, the knitpga sign-off took 475 s with its three faults, pga_stage1's 67 s, and the whole job 10 min 45 s. Drawing stage 1 moved three rows by more than a few percent. The lower corner fell 5 to 6 %, because Magic counts the metal4 over each MIM unit's bottom plate, which makes Cin 4.4 % larger. The stage-1 margin fell 7 to 11 deg, from the drawn op-amp's own wiring. The upper corner reads 4 % higher on the schematic than extracted, because the Cf unit was trimmed on the extracted block to keep slow_cold and fast_hot centred in log about 466 kHz (doc/design_notes.md).
+The mismatch rows run at tt only, and so do the logic and flow rows, which have no transistor corner. The model row compares the real-number model, with its parameters fitted to the transistors at that corner by the same bench, against the transistors' own 100 kHz gain. Both configurations end SIGNOFF PASS, and every planted fault is caught. `signoff/pending`, which CI prints, lists the untrimmed upper corner at three crossings that are not corners of the specification, and the two blocks that are not drawn yet (pga_sk and pga_vcm). In one run of `signoff run signoff/knitpga.toml` on 8 cores the knitpga sign-off took 854 s with its four faults, and pga_stage1's took 56 s. The function bench is the longest, because it integrates at a relative tolerance of 5e-4 (doc/design_notes.md).
 
-The rows are specified at the 18 dB code. At the lower codes the upper corner rises, because the long Rf legs carry more of the resistors' body capacitance than the short ones. `make codes` records it with stage 1 extracted:
+The schematic-only figures are not repeated here for this design. The Cf and Sallen-Key capacitors were sized on the extracted block, because the drawn Rf strings add about 100 ns to the 18 dB time constant, so the schematic alone reads the upper corner several percent higher (doc/design_notes.md).
+
+With every code's real pole at the pair, the upper corner hardly moves with the gain code. `make codes` records it with stage 1 extracted:
 
 | gain code | tt (kHz) | slow_cold (kHz) | fast_hot (kHz) | fast_low (kHz) |
 | --- | --- | --- | --- | --- |
-| 3 (18 dB) | 456 | 384 | 559 | 554 |
-| 2 (12 dB) | 474 | 396 | 584 | 580 |
-| 1 (6 dB) | 481 | 401 | 595 | 591 |
-| 0 (0 dB) | 484 | 402 | 601 | 597 |
+| 3 (18 dB) | 461 | 385 | 569 | 564 |
+| 2 (12 dB) | 459 | 382 | 569 | 565 |
+| 1 (6 dB) | 458 | 380 | 569 | 565 |
+| 0 (0 dB) | 462 | 382 | 576 | 572 |
 
 ![Frequency response at 18 dB](doc/response.png)
 
 ## Drawn first stage
 
-pga_stage1 is drawn in Magic from the kit's device generators by two Tcl scripts, layout/opamp_s1.tcl and layout/pga_stage1.tcl, which `make layout` runs into build/layout. The block is 260 by 273 um. The Cin and vcm-filter capacitors are arrays of 29.4 um MIM units, the 22 Rf units of the four legs lie in one interleaved row with dummies at both ends, and the eight Cf units sit in the middle row of an array of dummies. The op-amp's input pair is drawn common-centroid in two rows with dummies, in an n-well of its own tied to the tail.
+pga_stage1 is drawn in Magic from the kit's device generators by two Tcl scripts, layout/opamp_s1.tcl and layout/pga_stage1.tcl, which `make layout` runs into build/layout. The block is 260 by 294 um. The Cin and vcm-filter capacitors are arrays of 29.4 um MIM units, and the 22 Rf units of the four legs lie in one interleaved row with dummies at both ends. The Cf array holds eight columns in the leg order 3 2 3 1 0 3 2 3, each with its fixed Cf unit and its three trim units, inside a ring of dummies, and the twelve trim switches sit beside the leg switches on the summing-node side. The op-amp's input pair is drawn common-centroid in two rows with dummies, in an n-well of its own tied to the tail.
 
-`signoff run signoff/pga_stage1.toml` checks the block alone. It ends SIGNOFF PASS, with no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match in netgen, and the stage-1 loop margin of the extracted block at its real load (pga_sk, pga_bias, pga_vcm and the 10 kohm source), lowest of the four gain codes:
+`signoff run signoff/pga_stage1.toml` checks the block alone. It ends SIGNOFF PASS, with no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match in netgen (121 devices), and the stage-1 loop margin of the extracted block at its real load (pga_sk, pga_bias, pga_vcm and the 10 kohm source), lowest of the four gain codes and the trim codes 0, 3 and 7:
 
 | corner | tt | slow_cold | fast_hot | fast_low |
 | --- | --- | --- | --- | --- |
-| stage 1 phase margin, extracted (deg) | 91.9 | 99.8 | 81.7 | 82.4 |
+| stage 1 phase margin, extracted (deg) | 86.6 | 93.7 | 77.0 | 77.8 |
 
-Its planted layout fault, a Cf unit of leg 3 left without its via, is caught by LVS. `make layout-plot` draws doc/layout.png with KLayout.
+Its planted layout fault, the fixed Cf unit of one leg-3 column left without its via, is caught by LVS. `make layout-plot` draws doc/layout.png with KLayout.
 
 ![pga_stage1 layout](doc/layout.png)
 
+## Corner trim
+
+trim[2:0] selects 0.70 + 0.10 t of the default capacitance of every low-pass capacitor, so code 0 raises the corner and code 7 lowers it. Each trim unit is a MIM capacitor in series with a switch: an NMOS at the summing-node side of each Cf leg, an NMOS to vss for C2, and a transmission gate for C1, whose units see the whole output swing. gain_ctrl samples the trim pins with the gain pins through the same synchroniser and agreement rule, so a new trim code reaches the switches on the fourth clock edge, and reset selects code 3. The op-amps' and the drawn wiring's part of each time constant does not scale, so one step moves the corner by 7 to 14 %, and the picked code brings it within 7 % of 470 kHz. The `trim` bench (signoff/knitpga.toml, no locked row) runs the blocks at 18 dB at all eight codes, picks the code whose upper corner is nearest 470 kHz, and prints the ac figures there. Every locked row is measured at the reset code 3.
+
+The corner at each code at tt, from the trim bench at tt (stage 1 extracted, `make interferer`, which runs it first at each corner):
+
+| trim code | 0 | 1 | 2 | 3 (reset) | 4 | 5 | 6 | 7 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| capacitance factor | 0.70 | 0.80 | 0.90 | 1.00 | 1.10 | 1.20 | 1.30 | 1.40 |
+| upper -3 dB corner at tt (kHz) | 647.5 | 565.8 | 509.5 | 461.0 | 429.6 | 393.0 | 367.9 | 342.0 |
+
+The code that the trim bench picks, and the upper corner there and at the reset code (stage 1 extracted, `make interferer` and `make cross`):
+
+| corner | tt | slow_cold | fast_hot | fast_low | fast_cold | cross_slow | cross_fast | cross_fast_low | slow_hot |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| picked code | 3 | 1 | 6 | 5 | 6 | 7 | 0 | 0 | 1 |
+| upper corner there (kHz) | 461.0 | 474.6 | 455.9 | 482.7 | 483.2 | 478.6 | 486.9 | 482.7 | 446.0 |
+| upper corner at code 3 (kHz) | 461.0 | 384.8 | 569.2 | 564.2 | 602.5 | 638.1 | 341.9 | 340.0 | 361.9 |
+
+On a chip, measure the upper corner once in production at code 3 and take the code whose factor brings it nearest 470 kHz, or read the code from these tables at a known process corner and temperature.
+
 ## Corner records
 
-Two make targets record cases that are not rows of the specification. They run the whole chain with stage 1 extracted and write the tables quoted here, failures included.
+Three make targets record cases that are not rows of the specification. They run the chain with stage 1 extracted and write the tables quoted here, failures included.
 
-`make interferer` (doc/interferer_record.md, 1474 s on 8 cores) drives the 18 dB code from the 10 kohm source with a 100 kHz wanted tone and a 2 MHz tone 17 dB larger, and sweeps the wanted level. The full scale with an adjacent-channel interferer is the largest wanted output at which the wanted tone's gain moves by 1 dB or less against the same run without the interferer:
+`make cross` (doc/cross_record.md, 1121 s on 8 cores) runs the ac, stability, function and trim benches, with no mismatch samples, at five crossings of the specification's ranges that are not its corners. The verdicts are those that `signoff sim` prints against the specification's rows and against the trimmed rows of records/records.toml (RC is the resistor and capacitor corner):
 
-| corner | full scale with the interferer (mVpp) | stage 1 at 400 mVpp, lowest above vss and highest under vdd (mV) | gain change at 400 mVpp (dB) |
-| --- | --- | --- | --- |
-| tt | 700 | 152 and 654 | -0.003 |
-| slow_cold | 700 | 132 and 584 | -0.003 |
-| fast_hot | 600 | 155 and 708 | -0.004 |
-| fast_low | 500 | 44 and 482 | -0.021 |
-| fast_cold (ff, 1.62 V, -40 C, res and cap low, not a corner of the specification) | 500 | 17 and 447 | -0.017 |
-
-Stage 1 clips at the specification's 400 mVpp with the interferer at fast_low and at fast_cold. There its output comes within 44 and 17 mV of vss and spends 0.8 and 3.1 % of the time within 50 mV of a rail, and the wanted tone's THD rises from -63.8 to -52.1 dB and from -61.9 to -52.7 dB. The wanted gain still moves by less than 0.03 dB. At tt, slow_cold and fast_hot stage 1 stays 132 mV or more from either rail.
-
-`make cross` (doc/cross_record.md, 571 s on 8 cores) runs the shortest bench of each block, the ac, stability and function benches, with no mismatch samples, at five crossings of the specification's ranges that are not its corners. Together the three benches run the filter's response, the loops of all three amplifiers, and the whole circuit with gain_ctrl on the kit's standard-cell transistors. The verdicts are those that `signoff sim` prints against the specification's rows (RC is the resistor and capacitor corner):
-
-| row | limit | cross_slow (ss, 1.62 V, -40 C, RC low) | cross_fast (ff, 1.98 V, 85 C, RC high) | cross_fast_low (ff, 1.62 V, 85 C, RC high) | fast_cold (ff, 1.62 V, -40 C, RC low) | slow_hot (ss, 1.62 V, 85 C, RC high) |
+| row | limit | cross_slow (ss, 1.62 V, -40 C, res and cap low) | cross_fast (ff, 1.98 V, 85 C, res and cap high) | cross_fast_low (ff, 1.62 V, 85 C, res and cap high) | fast_cold (ff, 1.62 V, -40 C, res and cap low) | slow_hot (ss, 1.62 V, 85 C, res and cap high) |
 | --- | --- | --- | --- | --- | --- | --- |
-| upper -3 dB corner (kHz) | 350 to 620 | 628.0, missed | 340.5, missed | 338.0, missed | 591.6 | 360.6 |
-| lower -3 dB corner (kHz) | 12 to 26 | 22.90 | 12.26 | 12.24 | 21.49 | 13.08 |
-| gain at 100 kHz (dB) | 17 to 19 | 17.69 | 17.90 | 17.88 | 17.74 | 17.89 |
-| attenuation at 2 MHz (dB) | 25 or more | 28.23 | 45.30 | 45.46 | 29.85 | 43.67 |
-| stage 1 phase margin, lowest of four codes (deg) | 50 or more | 86.1 | 96.6 | 97.5 | 88.8 | 94.1 |
-| Sallen-Key phase margin (deg) | 50 or more | 60.8 | 61.8 | 62.6 | 60.1 | 63.8 |
-| vcm buffer phase margin (deg) | 50 or more | 96.9 | 95.2 | 95.4 | 96.3 | 95.8 |
-| gain error over the four codes, whole circuit in transient (dB) | 1 or less | 0.36 | 0.11 | 0.13 | 0.31 | 0.12 |
+| upper -3 dB corner at the reset trim code (kHz) | at least 350, at most 620 | 638.2, missed | 342.0, missed | 339.9, missed | 602.5, met | 361.9, met |
+| trim code nearest 470 kHz | 0 to 7 | 7 | 0 | 0 | 6 | 1 |
+| upper -3 dB corner at the trim code nearest 470 kHz (kHz) | at least 350, at most 620 | 478.6, met | 486.9, met | 482.7, met | 483.2, met | 446.0, met |
+| lower -3 dB corner (kHz) | at least 12, at most 26 | 24.27, met | 13.35, met | 13.29, met | 22.79, met | 14.21, met |
+| lower -3 dB corner at the trimmed code (kHz) | at least 12, at most 26 | 24.90, met | 13.86, met | 13.76, met | 23.71, met | 14.30, met |
+| gain at 100 kHz (dB) | at least 17, at most 19 | 17.75, met | 18.17, met | 18.15, met | 17.81, met | 18.13, met |
+| gain at 100 kHz at the trimmed code (dB) | at least 17, at most 19 | 17.80, met | 18.15, met | 18.13, met | 17.86, met | 18.11, met |
+| attenuation at 2 MHz (dB) | at least 25 | 29.00, met | 46.25, met | 46.44, met | 30.58, met | 44.60, met |
+| attenuation at 2 MHz at the trimmed code (dB) | at least 25 | 36.35, met | 36.57, met | 36.84, met | 36.06, met | 39.02, met |
+| stage 1 phase margin, lowest of four codes (deg) | at least 50 | 80.86, met | 91.18, met | 92.31, met | 83.49, met | 88.72, met |
+| Sallen-Key phase margin (deg) | at least 50 | 57.91, met | 59.71, met | 60.49, met | 57.31, met | 61.57, met |
+| vcm buffer phase margin (deg) | at least 50 | 96.87, met | 95.22, met | 95.37, met | 96.28, met | 95.84, met |
+| gain error over the four codes, whole circuit in transient (dB) | at most 1 | 0.3077, met | 0.1453, met | 0.1242, met | 0.2550, met | 0.1118, met |
 
-Every row but the upper corner is met at every crossing. The upper corner misses at the three crossings that pair the resistor and capacitor spread against process and temperature. Worked from the kit's corner values (not simulated), the RC product is 0.735 and 1.31 times nominal there, more than the 350 to 620 kHz window allows for any fixed RC, so holding the corner there needs a trim of the filter corner, which knitpga does not have. signoff/pending lists this miss. The first run of this record found the function bench at fast_cold 4.02 dB off, from a numerical toggle of gain_ctrl's leg_on0 flop under trapezoidal integration. The function deck now integrates with gear, and the figure above comes from the rerun (doc/design_notes.md).
+Untrimmed, the upper corner misses at the three crossings that pair the resistor and capacitor spread against process and temperature, where the RC product is 0.735 and 1.31 times nominal (worked from the kit's corner values, not simulated). At the code that the trim bench picks, every row holds at every crossing. signoff/pending lists the untrimmed miss.
+
+`make interferer` (doc/interferer_record.md, 443 s on 8 cores) drives the 18 dB code from the 10 kohm source with a 100 kHz wanted tone and a 2 MHz tone 17 dB larger, and sweeps the wanted level. It runs each corner at the reset trim code 3 and at the code that the trim bench picks there. The full scale with an adjacent-channel interferer is the largest wanted output at which the wanted tone's gain moves by 1 dB or less against the same run without the interferer:
+
+| corner | full scale at code 3 (mVpp) | stage 1 at 400 mVpp, code 3, lowest above vss (mV) | picked code | full scale there (mVpp) | stage 1 at 400 mVpp there, lowest above vss (mV) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 600 | 88 | 3 | 600 | 88 |
+| slow_cold | 700 | 76 | 1 | 600 | 22 |
+| fast_hot | 600 | 83 | 6 | 600 | 132 |
+| fast_low | 400 | 17 | 5 | 500 | 30 |
+| fast_cold (ff, 1.62 V, -40 C, res and cap low, not a corner of the specification) | 400 | 4 | 6 | 500 | 10 |
+
+With every code's real pole at the pair, the 18 dB real pole sits higher than in the first design, so stage 1 passes more of the interferer. At the reset code the full scale with the interferer is 400 mVpp at fast_low and fast_cold, where stage 1 comes within 17 and 4 mV of vss at 400 mVpp and the wanted tone's THD rises to -36.8 and -38.3 dB. The code that the trim bench picks there lowers the pole again and gives 500 mVpp. At slow_cold the picked code 1 raises the pole and lowers the full scale from 700 to 600 mVpp. Five runs at fast_cold, all past the 1 dB point of their case, were voided by the bench's settling check and are listed in the record.
+
+`make thd-trim` (doc/thd_trim_record.md) runs a 250 kHz tone at 400 mVpp at out at the 18 dB code, at slow_cold and cross_slow and trim codes 3 and 7, where the C1 trim switches are weakest. The THD reads -51.1 and -54.0 dB at slow_cold and -51.0 and -50.9 dB at cross_slow, at codes 3 and 7.
 
 ## Model and logic
 
-model/pga_model.sv is a real-number SystemVerilog model of the chain for the chip's top-level simulations under Verilator. It has the pins of pga_top (real inp, out and vcm) and runs the real gain_ctrl RTL, whose leg enables select the gain. The high-pass, the real pole of each gain code and the Sallen-Key pair run as bilinear sections at a 10 ns step, with a seeded input-referred noise source, the output offset and stage 1's clip levels. With no parameter file it is the ideal design. The `model` bench simulates the blocks at the corner (ac at each code, .noise, a transient for offset and clip levels), fits the parameters with scipy, runs the model with a 100 kHz tone and prints its gain error against the transistors. `make model-record` runs a GFSK-like baseband with a 2 MHz interferer 17 dB above it through the fitted model at each corner (doc/model_record.md).
+model/pga_model.sv is a real-number SystemVerilog model of the chain for the chip's top-level simulations under Verilator. It has the pins of pga_top (real inp, out and vcm) and runs the real gain_ctrl RTL, whose leg and trim enables select the gain and the corner. The high-pass, the real pole of each gain code and the Sallen-Key pair run as bilinear sections at a 10 ns step, with a seeded input-referred noise source, the output offset and stage 1's clip levels. Each pole is a fixed time plus a part proportional to the trim factor. With no parameter file it is the ideal design. The `model` bench simulates the blocks at the corner (ac at each gain code at trim codes 0, 3 and 7, .noise, a transient for offset and clip levels), fits the parameters with scipy, runs the model with a 100 kHz tone and prints its gain error against the transistors. It also prints the model's upper corner and 2 MHz attenuation against the transistors' at trim codes 0 and 7 (tt: 649.2 against 647.5 kHz and 29.1 against 28.6 dB at code 0, 340.5 against 342.0 kHz and 45.7 against 45.6 dB at code 7). `make model-record` runs a GFSK-like baseband with a 2 MHz interferer 17 dB above it through the fitted model at each corner (doc/model_record.md).
 
-The `logic` bench runs tb/logic_tb.sv under Verilator around the model. It makes 48 skewed gain-pin changes on a running 1 MHz clock and checks that each code reaches the legs on the fourth clock edge, never passes through a third code, and sets the model's output gain within 0.5 dB. Its reset test, tb/reset_tb.sv in Icarus, counts the outputs of gain_ctrl that stay unknown with the gain pins unknown and rst_n asserted, on the RTL and on the mapped cells. The `flow` bench runs scripts/flow.sh, which takes gain_ctrl through the OpenROAD flow for sky130hd with a 1 MHz clock, timed at the kit's ss (1.60 V, -40 C) and ff (1.95 V, 100 C) Liberty corners with a 5 % derate. The kit has no Liberty at 1.98 V, so the fast corner is 30 mV short of the supply range.
+The `logic` bench runs tb/logic_tb.sv under Verilator around the model. It makes skewed gain-pin and trim-pin changes on a running 1 MHz clock and checks that each code reaches the legs and trim switches on the fourth clock edge, never passes through a third code, and sets the model's output gain within 0.5 dB. Its reset tests, tb/reset_tb.sv and tb/reset_release_tb.sv in Icarus, count the outputs of gain_ctrl that stay unknown with the pins unknown and rst_n asserted, and check that leg_on and trim_on hold their reset values for four edges after rst_n is released, on the RTL and on the mapped cells. The `flow` bench runs scripts/flow.sh, which takes gain_ctrl through the OpenROAD flow for sky130hd with a 1 MHz clock, timed at the kit's ss (1.60 V, -40 C) and ff (1.95 V, 100 C) Liberty corners with a 5 % derate. The kit has no Liberty at 1.98 V, so the fast corner is 30 mV short of the supply range.
 
 ## Planted faults
 
@@ -112,13 +144,14 @@ Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of t
 | fault | configuration | what it does | caught by |
 | --- | --- | --- | --- |
 | cf_via_missing | pga_stage1 | leaves out the via of one leg-3 Cf unit in the layout | LVS |
-| cf0_on_leg1 | knitpga | wires the Cf unit of the always-on leg into leg 1, in the schematic and the layout alike | upper -3 dB corner, as the real pole at 18 dB moves far up |
+| cf31_on_leg0 | knitpga | wires the first fixed Cf unit of leg 3 to the summing node, in the schematic and the layout alike | upper -3 dB corner, as the 18 dB real pole moves far down (327 kHz at slow_cold) |
 | sk_miller_missing | knitpga | leaves out the Miller capacitor of opamp_sk | Sallen-Key phase margin |
 | leg_on_no_reset | knitpga | leaves the leg_on register of gain_ctrl without its reset | reset test |
+| trim_bits_reversed | knitpga | reverses the order of the trim_on bits in gain_ctrl, so reset selects code 6 | upper -3 dB corner at slow_cold |
 
 ## Running it
 
-You need the SKY130 PDK under `PDK_ROOT`, ngspice, Magic, netgen, KLayout, Yosys with read_slang, Icarus Verilog 12 or later, Verilator 5.046 or later with a C++ compiler (`make test` and `make signoff` stop with the version needed when an older one comes first on PATH), OpenROAD with its flow scripts under `FLOW_HOME` (default /opt/orfs/flow), Python 3 with its venv module, and `signoff`, the sign-off command that judges the design against `signoff/knitpga.limits.toml` and `signoff/pga_stage1.limits.toml`. The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need the SKY130 PDK under `PDK_ROOT`, ngspice, Magic, netgen, KLayout, Yosys with read_slang, Icarus Verilog 12 or later, Verilator 5.046 or later with a C++ compiler (`make test` and `make signoff` stop with the version needed when an older one comes first on PATH), OpenROAD with its flow scripts under `FLOW_HOME` (default /opt/orfs/flow), Python 3 with its venv module, and `signoff`, the sign-off command that judges the design against `signoff/knitpga.limits.toml` and `signoff/pga_stage1.limits.toml` (signoff/pga_sk.limits.toml and signoff/pga_vcm.limits.toml are held for the two blocks still to be drawn). The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 On a fresh machine, these two commands do all the set-up, the first running the tests and the second the sign-off:
 
@@ -127,7 +160,7 @@ make test
 make signoff
 ```
 
-Both make a virtual environment in build/venv from requirements.txt and put it first on PATH, so the bench scripts that `signoff` starts use it too. `make signoff` draws the layout and builds the logic first, then runs every configuration in signoff/. `.ci/run` runs the same two commands. While you design, run one bench at one corner with `make sim BENCH=ac CORNER=tt` (benches: ac, noise, thd, power, stability, offset, function, model, trim, logic, flow), which builds the logic, the layout and the venv first, and add `SIM_FLAGS=--schematic` to leave the layout out (further options of `signoff sim` go in SIM_FLAGS too). `make plots` runs the codes, noise, thd and function benches at tt and redraws the datasheet's plots, and `make codes` prints the upper corner at each gain code and corner. `make flow` takes gain_ctrl through the OpenROAD flow alone into build/flow (119 s in one run), and `make model-record` fits the model at each corner and records a GFSK-like baseband with a 2 MHz interferer through it (286 s in one run, doc/model_record.md).
+Both make a virtual environment in build/venv from requirements.txt and put it first on PATH, so the bench scripts that `signoff` starts use it too. `make signoff` draws the layout and builds the logic first, then runs every configuration in signoff/. `.ci/run` runs the same two commands. While you design, run one bench at one corner with `make sim BENCH=ac CORNER=tt` (benches: ac, noise, thd, power, stability, offset, function, model, trim, logic, flow), which builds the logic, the layout and the venv first, and add `SIM_FLAGS=--schematic` to leave the layout out (further options of `signoff sim` go in SIM_FLAGS too). `make plots` runs the codes, noise, thd and function benches at tt and redraws the datasheet's plots, and `make codes` prints the upper corner at each gain code and corner. `make cross`, `make interferer` and `make thd-trim` write the corner records above. `make flow` takes gain_ctrl through the OpenROAD flow alone into build/flow (116 s in one run), and `make model-record` fits the model at each corner and records a GFSK-like baseband with a 2 MHz interferer through it (423 s in one run, doc/model_record.md).
 
 ## Pins
 
@@ -139,8 +172,9 @@ Both make a virtual environment in build/venv from requirements.txt and put it f
 | vcm | output | common mode, 0.361 vdd |
 | ibias | input | 1 uA reference current, sourced into the pin |
 | gain1, gain0 | input | static gain code, synchronised to clk |
+| trim2, trim1, trim0 | input | static corner trim code, synchronised to clk, 0.70 + 0.10 t of the default capacitance |
 | clk | input | 1 MHz receiver symbol clock |
-| rst_n | input | asynchronous reset, active low, selects 18 dB |
+| rst_n | input | asynchronous reset, active low, selects 18 dB and trim code 3 |
 
 | gain code | gain | legs on |
 | --- | --- | --- |
@@ -149,7 +183,7 @@ Both make a virtual environment in build/venv from requirements.txt and put it f
 | 1 | 6 dB | 1 and 2 |
 | 0 | 0 dB | 1, 2 and 3 |
 
-A new code reaches the legs on the fourth rising clock edge after the pins change. gain_ctrl loads the legs only when two successive synchronised samples agree, so pins that change a few nanoseconds apart never select a third code.
+A new gain or trim code reaches the switches on the fourth rising clock edge after the pins change. gain_ctrl loads both codes only when two successive synchronised samples of all five pins agree, so pins that change a few nanoseconds apart never select a third code.
 
 ## Design
 
@@ -159,15 +193,15 @@ A new code reaches the legs on the fourth rising clock edge after the pins chang
 | ota_vcm | cells/ota_vcm.spice | folded-cascode OTA, lvt PMOS input |
 | pga_vcm | cells/pga_vcm.spice | 2 Mohm divider, 3 Mohm and 32 pF filter, ota_vcm as follower, 20 pF decoupling |
 | opamp_s1 | cells/opamp_s1.spice, layout/opamp_s1.tcl | two-stage Miller, lvt PMOS pair in weak inversion, nulling resistor |
-| pga_stage1 | cells/pga_stage1.spice, layout/pga_stage1.tcl | Cin of 24 MIM units (42 pF), Rin 200 kohm, four Rf and Cf legs of 210 kohm and 0.179 pF units, leg switches, vcm filter of 1 Mohm in five units and 21 pF in twelve |
+| pga_stage1 | cells/pga_stage1.spice, layout/pga_stage1.tcl | Cin of 24 MIM units (42 pF), Rin 200 kohm, four Rf and Cf legs of 210 kohm units, leg 0's Cf smaller than the other legs' units, trim units and switches, vcm filter of 1 Mohm in five units and 21 pF in twelve |
 | opamp_sk | cells/opamp_sk.spice | two-stage Miller, lvt PMOS pair, nulling resistor |
-| pga_sk | cells/pga_sk.spice | R1 = R2 = 400 kohm, C1 = 4 C2 of 0.32 pF units |
-| gain_ctrl | rtl/gain_ctrl.sv | synchroniser, agreement check, thermometer decode, registered leg enables |
+| pga_sk | cells/pga_sk.spice | R1 = R2 = 400 kohm, C1 of four units and C2, each with trim units, C1's switched by transmission gates |
+| gain_ctrl | rtl/gain_ctrl.sv | synchroniser on gain and trim, agreement check, thermometer decode, registered leg and trim enables |
 | pga_top | cells/pga_top.spice | the chain |
 
 Every resistor is res_high_po and every capacitor is cap_mim_m3_1. res_high_po gives 200 kohm to 3 Mohm in a small area with a temperature coefficient of only +0.5e-3/K, and cap_mim_m3_1 is linear and matches well, so the filter's shape depends on unit ratios. The op-amps run their input pairs in weak inversion, where gm per unit current is highest, which holds the power near 78 uW.
 
-The real pole of stage 1 and the natural frequency of the Sallen-Key stage are both placed at 470 kHz, which gives the third-order Butterworth response. The op-amps' finite bandwidth adds to the pole, so Cf and the Sallen-Key capacitor unit are pre-distorted, and their values were chosen so that, with stage 1 extracted, the slow_cold and fast_hot upper corners sit in log about 466 kHz, the middle of the 350 to 620 kHz window.
+The real pole of stage 1 and the Sallen-Key pair are placed at the same frequency at every gain code, which gives the third-order Butterworth response. The op-amps' finite bandwidth and the drawn Rf strings' own capacitance add to the real pole, most at 18 dB, so leg 0's Cf unit is smaller than the other legs' units and the capacitors were sized on the extracted block. At tt the reset-code fit of the model bench places every real pole within 2.7 % of the pair (460 kHz, Q 0.995), and the slow_cold and fast_hot upper corners sit in log about 468 kHz, near the middle of the 350 to 620 kHz window.
 
 The benches feed the input from a 10 kohm source, load the output with 2 pF and take the 1 uA reference from vdd. Each bench checks its own operating point (supply current, vcm against 0.361 vdd, the output against vcm, the leg enables at a rail) and voids its run when one is wrong.
 

@@ -83,3 +83,33 @@ Each entry is a failure met while designing knitpga, with its cause and the fix.
 ## Crossings
 
 **gain_ctrl toggling at fast_cold.** The function bench at ff, 1.62 V, -40 C (`make cross`) measured 4.02 dB of gain error, because leg_on0 toggled on clock edges with gain_ctrl's inputs held at code 3. The standalone gain_ctrl deck at that corner showed the same toggling with trapezoidal steps of up to 50 ns, and none with steps of up to 20 ns, with reltol of 1e-4, or with gear integration at 50 ns. The function deck now integrates with gear, which keeps its run time (213 s at tt, unchanged) and gives 0.31 dB at fast_cold. tt and fast_hot moved by under 0.01 dB.
+
+## Pole placement and corner trim
+
+**Poles out of place on the schematic.** With the first sizes of the trim units, the fit of the four codes' responses (measure/model_fit.py on the codes bench at tt, schematic) put the Sallen-Key pair at 527.9 kHz with a Q of 0.922, and the real pole at 0 dB 6.7 % under it. The units of legs 1 to 3 were too large against leg 0's, and C1 = 4 C2 left out the resistor body, wiring and op-amp input capacitance at the Sallen-Key nodes. Each code's time constant was fitted as (Rf/n)(C0 + (n - 1) Cu) plus a fixed part, the units were sized from that, and C1/C2 was raised to 4.7.
+
+**Q drifting with the trim code.** Q then moved from 0.944 at trim code 0 to 1.034 at code 7 (schematic, tt), because about 78 fF at the Sallen-Key node n2 does not scale with the trim. C2's trim units are now sized as fractions of C2 together with that parasitic, and its fixed unit is that much smaller. Q reads 0.996 to 1.004 over the trim.
+
+**C1 trim switches too weak at the top of the swing.** An NMOS alone reads about 180 kohm um at 0.785 V at ss, 1.62 V, -40 C. The first transmission gates (NMOS 0.5, 1 and 2 um, lvt PMOS 2, 4 and 8 um) still reached 0.136 of their units' reactance at 2 MHz near 0.71 V, where both devices are weak. Widened to NMOS 1, 1.5 and 3 um and PMOS 4, 6 and 12 um, the worst is 0.069 at slow_cold and 0.052 at cross_slow (DC sweep of the switch).
+
+**Noise bench on a transient operating point.** The noise bench read 7959 uV at fast_low. The .noise analysis solves its operating point again, ran out of its 100 iterations and fell back to a transient operating point without an error. The deck now sets itl1=500, and fast_low reads 56.5 uV on the schematic.
+
+**gain_ctrl dropping a stored 1 at fast_hot.** With the trim added, the function bench read 9.19 dB of gain error at fast_hot. The slave latch of leg_on0's dfrtp dropped its 1 at each falling clock edge, so the gain flipped every cycle with the flop's input held. gain_ctrl alone at that corner showed the same with gear at 20 ns steps and held with trapezoidal steps of 1 ns or with gear at a relative tolerance of 5e-4 or 1e-4, and a single dfrtp with its input tied high held at every setting. The standard cells' netlists carry no junction or wiring capacitance, which leaves the latch nodes nearly without charge. The function deck now integrates with gear at a relative tolerance of 5e-4. It reads 0.18 dB at fast_hot and 0.07 dB at tt on the schematic, and takes 560 s against about 210 s before.
+
+**Real poles pulled down by the drawn Rf strings.** On the extracted block, the sizes chosen on the schematic put the real pole at 366 kHz at 18 dB and 409 kHz at 0 dB, against a pair at 477 kHz (tt). Leaving the wiring capacitance out of the extracted netlist brought them back to 475 kHz, and leaving out only the capacitance of the Rf strings' jumper nodes brought the 18 dB pole to 433 kHz, so most of the shift is the drawn Rf strings' own capacitance, about 100 ns at 18 dB and 55 ns at 0 dB. Leg 0's units were scaled to 0.685 and the units of legs 1 to 3 to 0.865 of their capacitance, and the Sallen-Key capacitors to 1.05, found on a copy of the extracted netlist and then drawn. The fit then reads every real pole within 2.7 % of the pair at tt.
+
+**Trim unit cut off once shrunk.** With leg 0's bit-0 unit at 2.14 um, LVS found its top plate on a net of its own. The via4 painted on the middle of each top plate replaced the middle of Magic's MIM contact, and the ring left around it was too narrow for any via3 cut, so the GDS had no via3 on that plate. The via4 now sits just above each unit with a metal4 tab to the plate, and the contact stays whole at any unit size.
+
+**Wide metal4 too close at large units.** Tried with 11 um Cf units, the fb metal4 tab came 0.37 um from the next dummy's top plate, against 0.4 um for metal4 wider than 3 um. The strap's position is now taken from the pitch, and the trim-switch block from the array's right edge.
+
+**The Cf fault no longer caught.** Leg 0's fixed Cf moved into leg 1 used to raise the 18 dB corner past 620 kHz. Once the Rf strings' capacitance carries a large part of the 18 dB time constant, the same slip gives only 615 kHz at fast_hot. The planted fault is now the opposite slip, leg 3's first Cf unit wired into leg 0, which lowers the corner to 327 kHz at slow_cold (stage 1 extracted, `signoff sim` on a patched copy).
+
+**Full scale with the interferer lower after the pole placement.** Raising the 18 dB real pole to the pair let stage 1 pass more of the 2 MHz tone. `make interferer` at the reset code now gives 400 mVpp at fast_low and fast_cold, where the first design gave 500 mVpp, and 600 mVpp at tt, where it gave 700. The code that the trim bench picks brings fast_low and fast_cold to 500 mVpp. This is stated in the README and datasheet, and nothing was changed for it.
+
+**Interferer runs voided deep in clipping.** The first record of the trimmed design stopped because five runs at fast_cold, at 700 to 1000 mVpp, failed the interferer bench's settling check (the output moved by 0.06 to 0.14 dB over the last four periods). Each lies past its case's 1 dB point, so none bears on the full scale. scripts/record_interferer.py now keeps such a run as voided and lists it, and still stops on a voided run at or under a case's 1 dB point or at 400 mVpp. The record was then written from the runs of that same sweep.
+
+## Logic and set-up with the trim
+
+**The design commands needed the kit's path.** `make sim` in a shell without PDK_ROOT made Magic look for the kit under $HOME, so the layout step wrote no GDS. The Makefile now exports PDK_ROOT.
+
+**Trim inputs taken for outputs.** A set_input_delay on `trim*` in flow/constraint.sdc would also have matched the trim_on outputs. It names `trim[*]`.

@@ -8,22 +8,22 @@ The SNR is the power of the clean record (no interferer and no noise) at out ove
 
 | corner | process, supply, temperature | model gain error at 100 kHz (dB) | wanted at out (mVpp) | SNR with noise (dB) | SNR with noise and interferer (dB) | same, 2 MHz tone fitted out (dB) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | tt, 1.8 V, 27 C | 0.046 | 399 | 48.0 | 19.4 | 48.0 |
-| slow_cold | ss, 1.62 V, -40 C, res and cap high | 0.032 | 388 | 49.5 | 23.9 | 49.5 |
-| fast_hot | ff, 1.98 V, 85 C, res and cap low | 0.051 | 405 | 46.7 | 14.0 | 46.7 |
-| fast_low | ff, 1.62 V, 85 C, res and cap low | 0.051 | 404 | 46.6 | 14.1 | 46.6 |
+| tt | tt, 1.8 V, 27 C | 0.063 | 427 | 47.9 | 20.1 | 47.9 |
+| slow_cold | ss, 1.62 V, -40 C, res and cap high | 0.053 | 419 | 49.4 | 24.6 | 49.4 |
+| fast_hot | ff, 1.98 V, 85 C, res and cap low | 0.062 | 425 | 46.5 | 14.6 | 46.5 |
+| fast_low | ff, 1.62 V, 85 C, res and cap low | 0.064 | 424 | 46.5 | 14.8 | 46.5 |
 
-The lowest SNR with the interferer is 14.0 dB, at fast_hot. With the 2 MHz tone fitted out, the lowest is 46.6 dB, at fast_low. At every corner the SNR with the interferer is set by the 2 MHz tone that the filter leaves at out. With the tone fitted out, every corner comes within 0.1 dB of its noise column, so the interferer drives no stage 1 clipping in the model at this level. Note that the model clips stage 1 hard at its fitted levels and has no softer distortion ahead of them, so it does not show the THD rise that the transistors show near the rail at fast_low (doc/interferer_record.md).
+The lowest SNR with the interferer is 14.6 dB, at fast_hot. With the 2 MHz tone fitted out, the lowest is 46.5 dB, at fast_low. At every corner the SNR with the interferer is set by the 2 MHz tone that the filter leaves at out. With the tone fitted out, every corner comes within 0.1 dB of its noise column, so the interferer drives no stage 1 clipping in the model at this level. Note that the model clips stage 1 hard at its fitted levels and has no softer distortion ahead of them, so it does not show the THD rise that the transistors show near the rail at fast_low (doc/interferer_record.md).
 
 ## Fitted parameters
 
-The gain is the fitted factor G of the 18 dB code, ahead of the high-pass and the poles, so it reads above the gain at 100 kHz. The real pole is given at the 18 dB code. It rises at the lower codes, where stage 1's noise gain is smaller. The noise is the white input-referred density that has the same rms from 18 to 470 kHz as the .noise result. The clip levels are stage 1's output limits, measured with stage 1 driven into both of them at 50 kHz.
+The gain is the fitted factor G of the 18 dB code, ahead of the high-pass and the poles, so it reads above the gain at 100 kHz. The real pole and the pair are those of the model's fit over trim codes 0, 3 and 7, at the reset code and the 18 dB code, and the model bench prints the placement of the reset code's own fit beside them. The noise is the white input-referred density that has the same rms from 18 to 470 kHz as the .noise result. The clip levels are stage 1's output limits, measured with stage 1 driven into both of them at 50 kHz.
 
 | corner | G at 18 dB (dB) | high-pass (kHz) | real pole (kHz) | pair (kHz) | Q | noise (nV/rtHz) | offset (mV) | stage 1 clip levels (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 18.17 | 17.5 | 381 | 529 | 0.945 | 78.7 | -1.14 | 0.002 and 1.797 |
-| slow_cold | 18.20 | 14.7 | 320 | 441 | 0.953 | 71.5 | -0.56 | 0.001 and 1.618 |
-| fast_hot | 18.12 | 21.4 | 469 | 652 | 0.935 | 83.4 | -1.82 | 0.003 and 1.975 |
-| fast_low | 18.11 | 21.4 | 463 | 650 | 0.933 | 84.0 | -3.29 | 0.004 and 1.616 |
+| tt | 18.15 | 17.4 | 504 | 458 | 0.992 | 79.1 | -1.13 | 0.002 and 1.797 |
+| slow_cold | 18.18 | 14.7 | 427 | 382 | 1.000 | 72.0 | -0.55 | 0.001 and 1.618 |
+| fast_hot | 18.10 | 21.4 | 615 | 568 | 0.984 | 83.7 | -1.81 | 0.003 and 1.975 |
+| fast_low | 18.09 | 21.4 | 603 | 566 | 0.982 | 84.3 | -3.28 | 0.004 and 1.616 |
 
 ![Spectra of the model with the interferer](model_record.png)
