@@ -45,7 +45,7 @@ Every figure below comes from `signoff run signoff/knitpga.toml`, with stage 1 (
 
 The mismatch rows run at tt only, and so do the logic and flow rows, which have no transistor corner. The model row compares the real-number model, with its parameters fitted to the transistors at that corner by the same bench, against the transistors' own 100 kHz gain. Both configurations end SIGNOFF PASS, and every planted fault is caught. `signoff/pending`, which CI prints, lists the untrimmed upper corner at three crossings that are not corners of the specification, and the two blocks that are not drawn yet (pga_sk and pga_vcm). In one run of `signoff run signoff/knitpga.toml` on 8 cores the knitpga sign-off took 854 s with its four faults, and pga_stage1's took 56 s. The function bench is the longest, because it integrates at a relative tolerance of 5e-4 (doc/design_notes.md).
 
-The schematic-only figures are not repeated here for this design. The Cf and Sallen-Key capacitors were sized on the extracted block, because the drawn Rf strings add about 100 ns to the 18 dB time constant, so the schematic alone reads the upper corner several percent higher (doc/design_notes.md).
+The schematic-only figures are not repeated here for this design. The Cf and Sallen-Key capacitors were sized on the extracted block, because the drawn Rf strings add about 100 ns to the 18 dB time constant, so the schematic alone reads the upper corner 5 % higher at tt, 484 against 461 kHz, with 0.6 dB of peaking (`signoff sim signoff/knitpga.toml ac --corner tt --schematic`, doc/design_notes.md).
 
 With every code's real pole at the pair, the upper corner hardly moves with the gain code. `make codes` records it with stage 1 extracted:
 
@@ -91,7 +91,7 @@ The code that the trim bench picks, and the upper corner there and at the reset 
 | upper corner there (kHz) | 461.0 | 474.6 | 455.9 | 482.7 | 483.2 | 478.6 | 486.9 | 482.7 | 446.0 |
 | upper corner at code 3 (kHz) | 461.0 | 384.8 | 569.2 | 564.2 | 602.5 | 638.1 | 341.9 | 340.0 | 361.9 |
 
-On a chip, measure the upper corner once in production at code 3 and take the code whose factor brings it nearest 470 kHz, or read the code from these tables at a known process corner and temperature.
+On a chip, measure the upper corner once in production at code 3 and take the code that the steps of the first table bring nearest 470 kHz, or read the code from the second table when the process corner and the temperature are known.
 
 ## Corner records
 
@@ -117,7 +117,7 @@ Three make targets record cases that are not rows of the specification. They run
 
 Untrimmed, the upper corner misses at the three crossings that pair the resistor and capacitor spread against process and temperature, where the RC product is 0.735 and 1.31 times nominal (worked from the kit's corner values, not simulated). At the code that the trim bench picks, every row holds at every crossing. signoff/pending lists the untrimmed miss.
 
-`make interferer` (doc/interferer_record.md, 443 s on 8 cores) drives the 18 dB code from the 10 kohm source with a 100 kHz wanted tone and a 2 MHz tone 17 dB larger, and sweeps the wanted level. It runs each corner at the reset trim code 3 and at the code that the trim bench picks there. The full scale with an adjacent-channel interferer is the largest wanted output at which the wanted tone's gain moves by 1 dB or less against the same run without the interferer:
+`make interferer` (doc/interferer_record.md, 779 s on 8 cores) drives the 18 dB code from the 10 kohm source with a 100 kHz wanted tone and a 2 MHz tone 17 dB larger, and sweeps the wanted level. It runs each corner at the reset trim code 3 and at the code that the trim bench picks there. The full scale with an adjacent-channel interferer is the largest wanted output at which the wanted tone's gain moves by 1 dB or less against the same run without the interferer:
 
 | corner | full scale at code 3 (mVpp) | stage 1 at 400 mVpp, code 3, lowest above vss (mV) | picked code | full scale there (mVpp) | stage 1 at 400 mVpp there, lowest above vss (mV) |
 | --- | --- | --- | --- | --- | --- |

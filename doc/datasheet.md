@@ -125,7 +125,7 @@ Every figure comes from one of the runs below. Stage 1 (pga_stage1, with opamp_s
 | Sallen-Key phase margin, lowest of trim codes 0, 3 and 7 (deg) | 50 or more | 60.9 | 58.5 | 56.3 | 56.6 |
 | vcm buffer phase margin (deg) | 50 or more | 96.0 | 95.2 | 97.0 | 97.1 |
 
-Every row is met at every corner with stage 1 extracted. The lowest margins of both loops come at trim code 7, where the trim units add the most capacitance, and stage 1's at 0 dB with every leg on. The schematic-only figures are not given for this design: its capacitors were sized on the extracted block, and the schematic alone reads the upper corner several percent higher, because it leaves out the drawn Rf strings' capacitance (doc/design_notes.md).
+Every row is met at every corner with stage 1 extracted. The lowest margins of both loops come at trim code 7, where the trim units add the most capacitance, and stage 1's at 0 dB with every leg on. The schematic-only figures are not given for this design: its capacitors were sized on the extracted block, and the schematic alone reads the upper corner 5 % higher at tt (484 against 461 kHz, `signoff sim signoff/knitpga.toml ac --corner tt --schematic`), because it leaves out the drawn Rf strings' capacitance (doc/design_notes.md).
 
 ### Rows at tt
 

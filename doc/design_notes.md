@@ -106,7 +106,7 @@ Each entry is a failure met while designing knitpga, with its cause and the fix.
 
 **Full scale with the interferer lower after the pole placement.** Raising the 18 dB real pole to the pair let stage 1 pass more of the 2 MHz tone. `make interferer` at the reset code now gives 400 mVpp at fast_low and fast_cold, where the first design gave 500 mVpp, and 600 mVpp at tt, where it gave 700. The code that the trim bench picks brings fast_low and fast_cold to 500 mVpp. This is stated in the README and datasheet, and nothing was changed for it.
 
-**Interferer runs voided deep in clipping.** The first record of the trimmed design stopped because five runs at fast_cold, at 700 to 1000 mVpp, failed the interferer bench's settling check (the output moved by 0.06 to 0.14 dB over the last four periods). Each lies past its case's 1 dB point, so none bears on the full scale. scripts/record_interferer.py now keeps such a run as voided and lists it, and still stops on a voided run at or under a case's 1 dB point or at 400 mVpp. The record was then written from the runs of that same sweep.
+**Interferer runs voided deep in clipping.** The first record of the trimmed design stopped because five runs at fast_cold, at 700 to 1000 mVpp, failed the interferer bench's settling check (the output moved by 0.06 to 0.14 dB over the last four periods). Each lies past its case's 1 dB point, so none bears on the full scale. scripts/record_interferer.py now keeps such a run as voided and lists it, and still stops on a voided run at or under a case's 1 dB point or at 400 mVpp. `make interferer` run again from the start then wrote the record, with the same figures.
 
 ## Logic and set-up with the trim
 
