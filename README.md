@@ -43,7 +43,7 @@ Every figure below comes from `signoff run signoff/knitpga.toml`, with stage 1 (
 | logic bench failures, reset test unknowns | 0 | 0, 0 | | | | met |
 | flow setup and hold slack (ns), route violations | 0 or more, 0 | 976.06 and 0.108, 0 | | | | met |
 
-The mismatch rows run at tt only, and so do the logic and flow rows, which have no transistor corner. The model row compares the real-number model, with its parameters fitted to the transistors at that corner by the same bench, against the transistors' own 100 kHz gain. Both configurations end SIGNOFF PASS, and every planted fault is caught. `signoff/pending`, which CI prints, lists the untrimmed upper corner at three crossings that are not corners of the specification, and the two blocks that are not drawn yet (pga_sk and pga_vcm). In one run of `signoff run signoff/knitpga.toml` on 8 cores the knitpga sign-off took 854 s with its four faults, and pga_stage1's took 56 s. The function bench is the longest, because it integrates at a relative tolerance of 5e-4 (doc/design_notes.md).
+The mismatch rows run at tt only, and so do the logic and flow rows, which have no transistor corner. The model row compares the real-number model, with its parameters fitted to the transistors at that corner by the same bench, against the transistors' own 100 kHz gain. Both configurations end SIGNOFF PASS, and every planted fault is caught. `signoff/pending`, which CI prints, lists the untrimmed upper corner at three crossings that are not corners of the specification, and the two blocks that are not drawn yet (pga_sk and pga_vcm). In one run of `.ci/run` from a fresh clone on 8 cores, the knitpga sign-off took 887 s with its four faults, pga_stage1's 62 s, and the whole job 17 min 34 s. The function bench is the longest, because it integrates at a relative tolerance of 5e-4 (doc/design_notes.md).
 
 The schematic-only figures are not repeated here for this design. The Cf and Sallen-Key capacitors were sized on the extracted block, because the drawn Rf strings add about 100 ns to the 18 dB time constant, so the schematic alone reads the upper corner 5 % higher at tt, 484 against 461 kHz, with 0.6 dB of peaking (`signoff sim signoff/knitpga.toml ac --corner tt --schematic`, doc/design_notes.md).
 
