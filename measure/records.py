@@ -54,8 +54,11 @@ def row_verdicts(text):
     return verdicts
 
 
-def corner_settings(config, root="."):
-    """Every [[corner]] of a signoff configuration and the files it includes, by name."""
+def corner_settings(config, root=".", wanted=()):
+    """Every [[corner]] of a signoff configuration and the files it includes, by name.
+
+    Each name in `wanted` must be among them.
+    """
     corners = {}
     pending = [pathlib.Path(config)]
     seen = set()
@@ -79,6 +82,9 @@ def corner_settings(config, root="."):
             if corner["name"] in corners:
                 raise MeasureError(f"{path}: corner {corner['name']} is defined twice")
             corners[corner["name"]] = corner
+    missing = [name for name in wanted if name not in corners]
+    if missing:
+        raise MeasureError(f"{config} has no corner {', '.join(missing)}")
     return corners
 
 

@@ -33,12 +33,10 @@ def main():
     args, corners, netlist = record_arguments(parser)
 
     try:
-        settings = corner_settings(args.config)
+        settings = corner_settings(args.config, wanted=corners)
         specified = corner_settings(SPECIFICATION)
         verdicts = row_verdicts("\n".join(pathlib.Path(log).read_text() for log in args.logs))
         for corner in corners:
-            if corner not in settings:
-                raise MeasureError(f"{args.config} has no corner {corner}")
             if corner in specified:
                 raise MeasureError(f"{corner} is a corner of the specification, not a cross pairing")
             for row in ROWS:

@@ -228,11 +228,8 @@ def main():
     args, corners, netlist = record_arguments(parser)
 
     try:
-        settings = corner_settings(args.config)
+        settings = corner_settings(args.config, wanted=corners)
         specified = corner_settings(SPECIFICATION)
-        missing = [corner for corner in corners if corner not in settings]
-        if missing:
-            raise MeasureError(f"{args.config} has no corner {', '.join(missing)}")
         found, levels, picked = collect(pathlib.Path(args.runs), corners)
         text, limits, cases, runs = write_record(found, levels, picked, settings, specified, corners, args.command,
                                                  netlist)

@@ -183,10 +183,7 @@ def main():
     parser.add_argument("picture", type=pathlib.Path, help="the spectrum plot to write")
     args, corners, netlist = record_arguments(parser)
     try:
-        settings = corner_settings(args.config)
-        missing = [corner for corner in corners if corner not in settings]
-        if missing:
-            raise MeasureError(f"{args.config} has no corner {', '.join(missing)}")
+        settings = corner_settings(args.config, wanted=corners)
 
         say("building the model")
         binary = build_model(args.runs)

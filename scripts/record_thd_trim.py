@@ -39,10 +39,7 @@ def main():
     args, corners, netlist = record_arguments(parser)
 
     try:
-        settings = corner_settings(args.config)
-        missing = [corner for corner in corners if corner not in settings]
-        if missing:
-            raise MeasureError(f"{args.config} has no corner {', '.join(missing)}")
+        settings = corner_settings(args.config, wanted=corners)
         found, codes = collect(pathlib.Path(args.runs), corners)
     except MeasureError as error:
         sys.exit(f"record_thd_trim: {error}")

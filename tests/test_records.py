@@ -212,6 +212,13 @@ def test_corner_settings_follow_the_include():
     assert describe_corner(corners["tt"]) == "tt, 1.8 V, 27 C"
 
 
+def test_corner_settings_name_every_missing_wanted_corner():
+    assert sorted(corner_settings("records.toml", root=CASES, wanted=["tt", "cross_fast"])) == [
+        "cross_fast", "slow_cold", "tt"]
+    with pytest.raises(MeasureError, match="has no corner fast_hot, absent_cold"):
+        corner_settings("records.toml", root=CASES, wanted=["tt", "fast_hot", "absent_cold"])
+
+
 def test_corner_defined_twice_fails():
     with pytest.raises(MeasureError, match="twice"):
         corner_settings("twice.toml", root=CASES)
