@@ -2,7 +2,7 @@
 .subckt pga_top vdd vss inp out vcm ibias gain0 gain1 trim0 trim1 trim2 clk rst_n
 
 * bias and common mode
-xbias vdd vss ibias ib_s1 ib_sk ib_vcm pga_bias
+xbias vdd vss ibias ib_s1 ib_sk ib_vcm ib_s1_q ib_sk_q pga_bias
 xvcm vdd vss ib_vcm vcm vcm pga_vcm
 
 * gain legs and corner trim
