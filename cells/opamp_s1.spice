@@ -2,8 +2,17 @@
 .subckt opamp_s1 vdd vss inp inn out ib
 
 * bias mirror
-XMB ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA, ten copies of the diode
+* One unit, w = 4 and l = 6 at 2 uA (Vov near 0.3 V), for every device. Each
+* path's tail tracks its own diode and units, so the diode's area and strong
+* inversion hold the I/Q current match near 0.8 % at 1 sigma.
+XMB ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tail, 10 uA in five units drawn apart for their own mismatch
+XMT1 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT2 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT3 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT4 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT5 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair
 XM1 d1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ weak inversion, gm/Id near 17, area for flicker
@@ -17,7 +26,12 @@ XM4 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=2
 
 * second stage
 XM5 out d2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm near 250 uS for the output pole
-XM6 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12 uA
+XM61 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12 uA in six units
+XM62 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM63 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM64 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM65 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM66 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * compensation
 * Rz (about 21 kohm) is several times 1/gm of XM5 on purpose. The zero it

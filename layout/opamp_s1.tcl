@@ -101,36 +101,38 @@ set col_inn 80.0
 set col_out 100.0
 
 # Draw the bias mirror row (XMB, XMT, XM6)
-# One row of 4 um fingers, l = 2: a dummy, XMB, then two-finger units
-# alternating XM6 and XMT (6 and 5 units, symmetric about the centre), and a
-# vdd dummy. The left dummy sits beside the XMB drain, so its gate, drain and
-# source are all on ib.
+# One row of 4 um fingers, l = 6: a dummy, XMB, then two-finger units
+# alternating XM6 and XMT, the last XMT unit a single finger, and a dummy on
+# tail. The left dummy sits beside the XMB drain, so its gate, drain and source
+# are all on ib, and the right one has all three on tail.
 puts "opamp_s1: bias mirror row"
-set mx 30.5
+set mx 46.0
 set my 90.0
-set mnf 25
-set mpitch 2.29
-place pfet_01v8 $mx $my {w 4 l 2 nf 25 viagl 100 viagr 100}
+set mnf 14
+set mpitch 6.29
+place pfet_01v8 $mx $my {w 4 l 6 nf 14 viagl 100 viagr 100}
 
 set m_pad [expr {$my + 2.0 + 0.32}]
 set m_top [expr {$my + 2.0}]
 set m_vdd [expr {$my + 1.4}]
 set m_out $my
 set m_tail [expr {$my - 1.4}]
-set m_ring [ring_half $mnf $mpitch 2]
+set m_ring [ring_half $mnf $mpitch 6]
 
-# Join the gates of g0 to g23 and the ib strips r0 and r1 on one bar
+# Join the gates of g0 to g12 and the ib strips r0 and r1 on one bar
 set r0 [region_x $mx $mnf $mpitch 0]
 set r1 [region_x $mx $mnf $mpitch 1]
-pads $m_pad [expr {$r0 - 0.115}] [expr {[gate_x $mx $mnf $mpitch 23] + [pad_half 2]}]
+pads $m_pad [expr {$r0 - 0.115}] [expr {[gate_x $mx $mnf $mpitch 12] + [pad_half 6]}]
 tie_dummy $r0 [gate_x $mx $mnf $mpitch 0] $m_top $m_pad
 rect m1 [expr {$r1 - 0.115}] [expr {$m_top - 0.1}] [expr {$r1 + 0.115}] $m_pad
-tie_dummy [region_x $mx $mnf $mpitch 25] [gate_x $mx $mnf $mpitch 24] $m_top $m_pad
+tie_dummy [region_x $mx $mnf $mpitch 14] [gate_x $mx $mnf $mpitch 13] $m_top $m_pad
 
 # Connect the strips to the vdd, out and tail tracks
 for {set j 2} {$j <= $mnf} {incr j} {
     set x [region_x $mx $mnf $mpitch $j]
-    if {$j % 2 == 0 || $j == $mnf} {
+    if {$j == $mnf} {
+        strip_via $x $m_tail
+    } elseif {$j % 2 == 0} {
         strip_via $x $m_vdd
     } elseif {(($j - 3) / 2) % 2 == 0} {
         strip_via $x $m_out
@@ -142,7 +144,8 @@ hwire m2 $m_vdd [expr {$mx - $m_ring - 0.3}] [expr {$mx + $m_ring + 0.3}]
 via via1 [expr {$mx - $m_ring}] $m_vdd 0.26 0.4
 via via1 [expr {$mx + $m_ring}] $m_vdd 0.26 0.4
 hwire m2 $m_out [expr {[region_x $mx $mnf $mpitch 3] - 0.4}] [expr {$col_out + 0.4}]
-hwire m2 $m_tail [expr {[region_x $mx $mnf $mpitch 5] - 0.4}] [expr {$col_tail + 0.4}]
+hwire m2 $m_tail [expr {[region_x $mx $mnf $mpitch 5] - 0.4}] \
+    [expr {[region_x $mx $mnf $mpitch 14] + 0.4}]
 
 # Draw the input pair in its own n-well on tail
 # Two rows of 5 um fingers, l = 1, in two-finger units: ABBAABBAAB above
