@@ -2,12 +2,12 @@
 .subckt opamp_s1 vdd vss inp inn out ib
 
 * bias mirror
-* One unit, w = 4 and l = 6 at 2 uA (Vov near 0.3 V), for every device. Each
-* path's tail tracks its own diode and units, so the diode's area and strong
-* inversion hold the I/Q current match near 0.8 % at 1 sigma.
+* Every device is built of one unit, w=4 l=6 at 2 uA, in strong inversion.
+* Each path's tail follows its own diode, so l sets the I/Q match of the
+* op-amps' bandwidth (tail ratio 1.1 % at 1 sigma with pga_bias).
 XMB ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* tail, 10 uA in five units drawn apart for their own mismatch
+* tail, 10 uA in five units, each an instance with its own mismatch draw
 XMT1 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT2 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT3 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
