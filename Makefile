@@ -41,8 +41,17 @@ build/rtl/gain_ctrl.json: rtl/gain_ctrl.sv rtl/synth.tcl
 	mkdir -p $(@D)
 	PDK_ROOT=$(PDK_ROOT) yosys -q -c rtl/synth.tcl -l build/rtl/synth.log
 
-build/rtl/gain_ctrl.spice: build/rtl/gain_ctrl.json scripts/netlist_spice.py $(VENV)/ready
-	$(PYTHON) scripts/netlist_spice.py $< $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice gain_ctrl $@
+# Extract each mapped cell from the kit's layout, because the kit's SPICE netlists of the cells carry
+# no junction or node capacitance and leave a flop's latch nodes nearly without charge.
+build/rtl/gain_ctrl.spice: build/rtl/gain_ctrl.json scripts/netlist_spice.py scripts/extract_cells.tcl $(VENV)/ready
+	rm -rf build/rtl/cells
+	mkdir -p build/rtl/cells
+	cells=$$($(PYTHON) scripts/netlist_spice.py $< gain_ctrl --list-cells) || exit 1; \
+	cd build/rtl/cells && EXTRACT_CELLS="$$cells" EXTRACT_LIBRARY=$(CELL_LIBRARY)/mag \
+		magic -dnull -noconsole -rcfile $(MAGICRC) ../../../scripts/extract_cells.tcl < /dev/null > extract.log 2>&1 \
+		|| { cat extract.log; exit 1; }
+	$(PYTHON) scripts/netlist_spice.py $< gain_ctrl --library $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice \
+		--extracted build/rtl/cells --output $@
 
 # Draw opamp_s1, then pga_stage1 around it, in Magic's batch mode.
 layout: build/layout/pga_stage1.gds
