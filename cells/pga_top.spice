@@ -11,4 +11,12 @@ xlogic vdd vss clk rst_n gain0 gain1 trim0 trim1 trim2 leg_on0 leg_on1 leg_on2 t
 * filter chain
 xstage1 vdd vss inp vcm ib_s1 leg_on0 leg_on1 leg_on2 trim_on0 trim_on1 trim_on2 stage1_out stage1_out pga_stage1
 xsk vdd vss stage1_out ib_sk trim_on0 trim_on1 trim_on2 out out pga_sk
+
+* wire loads, about 0.1 fF/um
+Cw_leg_on0 leg_on0 vss 30f $ 300 um to stage 1's leg switches
+Cw_leg_on1 leg_on1 vss 30f
+Cw_leg_on2 leg_on2 vss 30f
+Cw_trim_on0 trim_on0 vss 50f $ 500 um, past stage 1's trim switches on to pga_sk
+Cw_trim_on1 trim_on1 vss 50f
+Cw_trim_on2 trim_on2 vss 50f
 .ends pga_top
