@@ -15,8 +15,11 @@ def last_periods(time, value, frequency, periods):
     return time, value, time[-1] - span
 
 
-def tone_amplitude(time, value, frequency, periods):
-    """Peak amplitude of the tone at `frequency` over the last `periods` periods."""
+def tone_phasor(time, value, frequency, periods):
+    """Complex peak amplitude of the tone at `frequency` over the last `periods` periods.
+
+    A cosine of the absolute time gives a phase of 0 and a sine -90 deg.
+    """
     time, value, start = last_periods(time, value, frequency, periods)
     samples = 64 * periods
     grid = start + np.arange(samples) / samples * periods / frequency
@@ -24,7 +27,12 @@ def tone_amplitude(time, value, frequency, periods):
     phase = 2 * np.pi * frequency * grid
     basis = np.column_stack((np.cos(phase), np.sin(phase), np.ones_like(grid)))
     (cosine, sine, _), *_ = np.linalg.lstsq(basis, wave, rcond=None)
-    return float(np.hypot(cosine, sine))
+    return complex(cosine, -sine)
+
+
+def tone_amplitude(time, value, frequency, periods):
+    """Peak amplitude of the tone at `frequency` over the last `periods` periods."""
+    return abs(tone_phasor(time, value, frequency, periods))
 
 
 def tone_spectrum(time, value, frequency, periods, samples_per_period=512):
