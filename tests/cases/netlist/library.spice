@@ -1,0 +1,7 @@
+* two-input NAND in the kit's netlist format
+.subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y
+X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X1 VPWR B Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X2 VGND B mid VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X3 mid A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
