@@ -13,6 +13,9 @@ from measure.table import MeasureError, read_columns  # noqa: E402
 
 TONE_HZ = 100e3
 PERIODS = 4
+# The phase is taken from the last period of each window only, because the high-pass start
+# transient decays with about 9 us and Q starts 7.5 us after I (1.9 deg apart at 20 us).
+PHASE_PERIODS = 1
 NOMINAL_DB = {3: 18.0, 2: 12.0, 1: 6.0, 0: 0.0}
 WINDOW_END_S = {3: 60e-6, 2: 120e-6, 1: 180e-6, 0: 240e-6}
 QUADRATURE_DEG = 90.0
@@ -51,7 +54,7 @@ def main():
                 gain = tone_amplitude(time[inside], out[inside], TONE_HZ, PERIODS) / \
                     tone_amplitude(time[inside], source[inside], TONE_HZ, PERIODS)
                 gains[path][code] = 20 * math.log10(gain)
-            phases[code] = phase_between(time[inside], out_i[inside], out_q[inside], TONE_HZ, PERIODS)
+            phases[code] = phase_between(time[inside], out_i[inside], out_q[inside], TONE_HZ, PHASE_PERIODS)
             print(f"function_post: code {code}, I {gains['I'][code]:.3f} dB, Q {gains['Q'][code]:.3f} dB, "
                   f"Q against I {phases[code]:.3f} deg")
 
