@@ -82,7 +82,7 @@ Each entry is a failure met while designing knitpga, with its cause and the fix.
 
 ## Crossings
 
-**gain_ctrl toggling at fast_cold.** The function bench at ff, 1.62 V, -40 C (`make cross`) measured 4.02 dB of gain error, because leg_on0 toggled on clock edges with gain_ctrl's inputs held at code 3. The standalone gain_ctrl deck at that corner showed the same toggling with trapezoidal steps of up to 50 ns, and none with steps of up to 20 ns, with reltol of 1e-4, or with gear integration at 50 ns. The function deck now integrates with gear, which keeps its run time (213 s at tt, unchanged) and gives 0.31 dB at fast_cold. tt and fast_hot moved by under 0.01 dB.
+**gain_ctrl toggling at fast_cold.** The function bench at ff, 1.62 V, -40 C (`make cross`) measured 4.02 dB of gain error, because leg_on0 toggled on clock edges with gain_ctrl's inputs held at code 3. gain_ctrl was then simulated on the kit's standard-cell netlists. The standalone gain_ctrl deck at that corner showed the same toggling with trapezoidal steps of up to 50 ns, and none with steps of up to 20 ns, with reltol of 1e-4, or with gear integration at 50 ns. The function deck was moved to gear integration, which kept its run time (213 s at tt) and gave 0.31 dB at fast_cold. The deck has since returned to the default trapezoidal integration, with gain_ctrl on cells extracted from the kit's layout and 200 ps clock edges (Logic as simulated). gain_ctrl alone on the extracted cells holds every enable at fast_cold with trapezoidal steps of up to 50 ns, with 2 ns and with 200 ps clock edges.
 
 ## Pole placement and corner trim
 
@@ -94,7 +94,7 @@ Each entry is a failure met while designing knitpga, with its cause and the fix.
 
 **Noise bench on a transient operating point.** The noise bench read 7959 uV at fast_low. The .noise analysis solves its operating point again, ran out of its 100 iterations and fell back to a transient operating point without an error. The deck now sets itl1=500, and fast_low reads 56.5 uV on the schematic.
 
-**gain_ctrl dropping a stored 1 at fast_hot.** With the trim added, the function bench read 9.19 dB of gain error at fast_hot. The slave latch of leg_on0's dfrtp dropped its 1 at each falling clock edge, so the gain flipped every cycle with the flop's input held. gain_ctrl alone at that corner showed the same with gear at 20 ns steps and held with trapezoidal steps of 1 ns or with gear at a relative tolerance of 5e-4 or 1e-4, and a single dfrtp with its input tied high held at every setting. The standard cells' netlists carry no junction or wiring capacitance, which leaves the latch nodes nearly without charge. The function deck now integrates with gear at a relative tolerance of 5e-4. It reads 0.18 dB at fast_hot and 0.07 dB at tt on the schematic, and takes 560 s against about 210 s before.
+**gain_ctrl dropping a stored 1 at fast_hot.** With the trim added, the function bench read 9.19 dB of gain error at fast_hot. The slave latch of leg_on0's dfrtp dropped its 1 at each falling clock edge, so the gain flipped every cycle with the flop's input held. The kit's SPICE netlists of the standard cells carry only w and l, with no junction areas and no node capacitance, so a flop's latch nodes hold almost no charge, and the bench's clock edges of 2 ns leave them to lose it. gain_ctrl alone on the kit's netlists at fast_hot, with gear at the default tolerance and 2 ns clock edges, still drops leg_on0's 1 at every falling edge. The cells are now extracted from the kit's layout with their junction areas and capacitance (Logic as simulated), and on them gain_ctrl keeps every stored 1 in the same deck. The earlier fix was a tolerance change only. The function deck integrated with gear at a relative tolerance of 5e-4, which hid the lost bit and made the run take 560 s against about 210 s. That option is gone, and the deck runs at ngspice's default integration and tolerance.
 
 **Real poles pulled down by the drawn Rf strings.** On the extracted block, the sizes chosen on the schematic put the real pole at 366 kHz at 18 dB and 409 kHz at 0 dB, against a pair at 477 kHz (tt). Leaving the wiring capacitance out of the extracted netlist brought them back to 475 kHz, and leaving out only the capacitance of the Rf strings' jumper nodes brought the 18 dB pole to 433 kHz, so most of the shift is the drawn Rf strings' own capacitance, about 100 ns at 18 dB and 55 ns at 0 dB. Leg 0's units were scaled to 0.685 and the units of legs 1 to 3 to 0.865 of their capacitance, and the Sallen-Key capacitors to 1.05, found on a copy of the extracted netlist and then drawn. The fit then reads every real pole within 2.7 % of the pair at tt.
 
@@ -113,3 +113,41 @@ Each entry is a failure met while designing knitpga, with its cause and the fix.
 **The design commands needed the kit's path.** `make sim` in a shell without PDK_ROOT made Magic look for the kit under $HOME, so the layout step wrote no GDS. The Makefile now exports PDK_ROOT.
 
 **Trim inputs taken for outputs.** A set_input_delay on `trim*` in flow/constraint.sdc would also have matched the trim_on outputs. It names `trim[*]`.
+
+## Logic as simulated
+
+**Standard cells without capacitance.** The kit's SPICE netlists of sky130_fd_sc_hd carry only w and l, so gain_ctrl's flops had no junction or node capacitance in any circuit run. `make rtl` now extracts each cell that Yosys maps gain_ctrl to from the kit's layout with Magic (scripts/extract_cells.tcl, into build/rtl/cells), and scripts/netlist_spice.py writes build/rtl/gain_ctrl.spice with the extracted subcircuits under the prefix ext_, so every bench simulates them in place of the kit's copies. The writer stops when a cell's extracted ports, or the model, width and length of its transistors, differ from the kit's netlist. All 11 cells match, and the extraction adds 14.8 fF to a dfrtp_1 and 15.1 fF to a dfstp_1.
+
+**Hold race on slow clock edges.** gain_ctrl alone was simulated at fast_hot and fast_cold on both netlists, with the gain code stepped 3, 2, 1, 0 every 15 us, a 200 fF load on each enable, and every enable read before each clock edge by measure/enables.py (714 samples). The deck was a scratch deck run through `signoff sim`, and is not kept. The results, with 2 ns clock edges as the function bench had and with 200 ps edges, at the default tolerance:
+
+| cells | integration | clock edges | corner | wrong samples | what went wrong |
+| --- | --- | --- | --- | --- | --- |
+| kit | gear | 2 ns | fast_hot | 69 | leg_on0 lost its 1 at every falling edge |
+| kit | gear | 200 ps | fast_hot | 0 | |
+| kit | trapezoidal | 200 ps | fast_hot | 0 | |
+| extracted | gear | 2 ns | fast_hot | 2 | gain0's last flop caught the new output of its sync flop, so code 0 reached leg_on2 one edge early |
+| extracted | gear, trtol 1 | 2 ns | fast_hot | 2 | the same |
+| extracted | trapezoidal, trtol 1 | 2 ns | fast_hot | 2 | the same |
+| extracted | trapezoidal | 2 ns | fast_hot | 20 | every flop fell to 0 at the falling edge at 34.0 us, so gain 0 and trim 0 were loaded for three cycles |
+| extracted | gear | 200 ps | fast_hot | 0 | |
+| extracted | trapezoidal | 200 ps | fast_hot | 0 | |
+| extracted | gear | 2 ns | fast_cold | 0 | |
+| extracted | trapezoidal | 2 ns | fast_cold | 0 | |
+| extracted | trapezoidal | 200 ps | fast_cold | 0 | |
+
+The extracted cells keep leg_on0's 1, but with 2 ns edges the sync flop's output changed while the clock was at 0.7 V and the next flop's master was still open at 1.4 V. A flop's master and slave both conduct for a moment on a slow edge, and 2 ns from rail to rail lies beyond the 1.5 ns largest transition of the kit's Liberty, for which the flow's hold check holds. The function bench now drives clk with 200 ps edges through its 100 ohm source. Note that clk of gain_ctrl must therefore come from a driver with edges well inside the Liberty range, as a clock tree gives.
+
+**Function bench on both paths.** The function bench runs pga_iq with a 100 kHz sine into inp_i and a cosine into inp_q, 20 mV each through its own 10 kohm, both outputs loaded with 2 pF. Its post script reads every enable a 20 ns before each clock edge and voids the run on any wrong level, and prints the worst gain error of both paths and the I/Q phase of each code. A cosine starting at time zero left a high-pass start transient in the Q path that decays with about 9 us and read 90.52 deg at the 18 dB code over the last four periods at tt. Q now starts 7.5 us late from its mean, which reads 90.23 deg over the last four periods, and the phase is taken over each code's last period, where the same run reads 90.02 deg (tt, schematic with gain_ctrl on extracted cells).
+
+The function bench on pga_iq, with stage 1 extracted, the other analog blocks as schematics and gain_ctrl on the extracted cells, at the default integration and tolerance (`signoff sim signoff/knitpga.toml function --corner NAME --samples 0 -j 1` at the corners, `signoff sim records/records.toml function ...` at the crossings). Every run held all 2874 enable samples at their levels. At tt and fast_hot the post script was run again on the run's own waveforms, because its first call found no scipy on PATH. The wall time is one core of a shared machine, with up to six simulations running:
+
+| corner | gain error, worst of both paths (dB) | Q against I at codes 3, 2, 1, 0 (deg) | iq_phase_deg | wall time (s) |
+| --- | --- | --- | --- | --- |
+| tt | 0.0733 | 90.023, 89.999, 90.000, 89.999 | 90.023 | 1009 |
+| slow_cold | 0.0775 | 90.038, 89.999, 89.999, 89.999 | 90.038 | 818 |
+| fast_hot | 0.2019 | 90.013, 90.002, 90.001, 90.001 | 90.013 | 979 |
+| fast_low | 0.2078 | 90.011, 90.000, 89.999, 90.000 | 90.011 | 858 |
+| cross_slow | 0.3078 | 90.006, 89.999, 89.999, 89.999 | 90.006 | 848 |
+| cross_fast | 0.1454 | 90.051, 90.001, 90.001, 90.000 | 90.051 | 796 |
+| cross_fast_low | 0.1241 | 90.050, 90.000, 89.999, 89.999 | 90.050 | 861 |
+| fast_cold | 0.2551 | 90.007, 90.000, 90.000, 90.000 | 90.007 | 965 |
