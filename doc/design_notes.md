@@ -151,3 +151,6 @@ The function bench on pga_iq, with stage 1 extracted, the other analog blocks as
 | cross_fast | 0.1454 | 90.051, 90.001, 90.001, 90.000 | 90.051 | 796 |
 | cross_fast_low | 0.1241 | 90.050, 90.000, 89.999, 89.999 | 90.050 | 861 |
 | fast_cold | 0.2551 | 90.007, 90.000, 90.000, 90.000 | 90.007 | 965 |
+| slow_hot | 0.1117 | 90.044, 90.000, 90.001, 90.000 | 90.044 | 645 |
+
+At tt the deck took 539 s in `time make sim BENCH=function CORNER=tt`, against 519 s in the same command before, when it ran pga_top alone with gear at a relative tolerance of 5e-4 on the kit's netlists and read 0.0733 dB. Both paths now take about the time that one path took at the tighter tolerance. With no mismatch between the paths, the I/Q phase lies within 0.06 deg of 90 deg at every corner, and the gain errors at the crossings match the one-path figures of doc/cross_record.md within 0.001 dB.
