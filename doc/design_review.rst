@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, against the specification and the plan alone. Each finding below was worked as a concrete case, fixed in the design, and is covered by a bench or test of the project. Where the covering run is not built yet, the table says so. DR8 and DR9 come from a second review, of the first circuit as built, with its netlists, benches and waveforms. DR10 to DR16 come from a third review, of the signed-off chain and of the corner trim added to the plan. DR16 concerns the drawing of pga_sk, which is not drawn yet.
+The plan was reviewed before any circuit was designed, against the specification and the plan alone. Each finding below was worked as a concrete case, fixed in the design, and is covered by a bench or test of the project. Where the covering run is not built yet, the table says so. DR8 and DR9 come from a second review, of the first circuit as built, with its netlists, benches and waveforms. DR10 to DR16 come from a third review, of the signed-off chain and of the corner trim added to the plan. DR17 to DR24 come from a fourth review, of the trimmed chain as signed off and of the Q channel and gain-control loop added to the plan. DR16 is superseded by DR18, and DR20 to DR23 concern the gain-control loop, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +88,47 @@ The plan was reviewed before any circuit was designed, against the specification
      - Every synchroniser flop resets to the reset codes (gain 3, trim 3).
      - tb/reset_release_tb.sv in Icarus, on the RTL and the mapped cells (tests/test_gain_ctrl.py), whose failures the logic bench also counts (row logic_bench).
    * - DR16
-     - The plan tied every input pair's n-well to its tail, but opamp_sk's pair has its bulk on vdd, so a drawn pga_sk would fail LVS against its schematic.
+     - The plan tied every input pair's n-well to its tail, but opamp_sk's pair had its bulk on vdd, so a drawn pga_sk would fail LVS against its schematic.
      - Blocks pga_sk's LVS.
-     - Each pair is to be drawn as its schematic has it.
-     - Not built yet: pga_sk is not drawn (signoff/pending).
+     - Superseded by DR18: opamp_sk's pair now has an n-well of its own tied to its tail in the schematic, as the drawn block will have it.
+     - LVS of the drawn pga_sk, not built yet (signoff/pending).
+   * - DR17
+     - gain_ctrl was simulated from the kit's standard-cell netlists, which carry no junction areas and no node capacitance. gain_ctrl alone at fast_hot, with gear at the default tolerance, lost leg_on0's stored 1 at every falling clock edge, and the function bench passed only at a relative tolerance tightened to 5e-4.
+     - The only whole-circuit transient row passed by a tolerance tuned until the simulator stopped losing a bit.
+     - The rtl build step extracts each cell that gain_ctrl maps to from the kit's layout with Magic, and the netlist writer uses those cells. leg_on and trim_on carry estimated wire loads. The function bench runs at ngspice's default tolerance, and its post script checks every leg and trim enable once a clock period.
+     - Function bench at the four corners (rows function and function_tt) and at the five crossings (`make cross`, doc/cross_record.md), failing on a wrong enable.
+   * - DR18
+     - Supply to out - vcm at 18 dB and trim code 3 read -15.4 dB at 470 kHz at tt, almost all of it through the n-well of opamp_sk's input pair, which sat on vdd next to the 400 kohm node n2.
+     - No row covered it, and the chain was a poor neighbour for the 1 MHz logic on its supply.
+     - opamp_sk's pair has an n-well of its own tied to its tail, and C2's fixed unit is retuned for the changed input capacitance.
+     - `make psrr` at the four corners (doc/psrr_record.md, quoted in the datasheet), and the stability rows.
+   * - DR19
+     - At a slow-process pairing inside the specified range, cold, the Sallen-Key margin was 57.3 deg nominal and 51.8 to 62.9 deg over 30 mismatch samples, and 55.0 to 57.9 deg at fast_hot and trim code 7.
+     - Thin margin where the mismatch rows do not look.
+     - opamp_sk is given 60 deg or more at every locked corner and trim code.
+     - The stability rows, and `make stability-mismatch`, the stability bench's 30 mismatch samples at slow_cold and fast_hot (doc/stability_mismatch_record.md).
+   * - DR20
+     - The detector samples with the 1 MHz symbol clock, so at a modulation index of 0.5 the larger of abs(I) and abs(Q) can stay at 0.707 of the envelope for a whole packet, and a loop whose attack threshold is full scale settles up to 3 dB over it.
+     - Breaks the gain-control loop's own promise.
+     - Attack threshold at 0.75 of full scale and decay threshold at an eighth, from a 72-unit divider.
+     - Not built yet: the gain-control loop (agc bench with a 250 kHz tone at the 45 deg sampling phase, and the model record).
+   * - DR21
+     - An agc stimulus 12 dB over full scale leaves out exactly at the attack threshold after two steps, so the settled code depends on the corner's gain error.
+     - The agc bench's main row would pass or fail by chance.
+     - Every stimulus sits at least 2 dB from both thresholds after each step, with the full scale taken from the bench's own vdd.
+     - Not built yet: the agc bench at every corner.
+   * - DR22
+     - The thresholds lie between 0.405 and 0.935 V, and at ss, 1.62 V, -40 C an NMOS pair at 0.40 V passes about 4 nA per um, too little to decide within half a clock period.
+     - The detector fails at the slow corner.
+     - Every comparator pair is pfet_01v8_lvt.
+     - Not built yet: the det bench at every corner.
+   * - DR23
+     - The det and agc benches at every corner could add well over 30 minutes to CI.
+     - CI past its aim.
+     - det ramps only 25 mV about each threshold, and agc runs about 40 us a case, each timed on its first deck.
+     - Not built yet: the CI run time in the README once the benches exist.
+   * - DR24
+     - The I/Q phase match at 470 kHz also rests on the op-amps' bandwidth, and each path's op-amps take their currents from their own mirror devices, so a 1 % current mismatch moves the phase by about 0.06 deg.
+     - The I/Q phase target unmet.
+     - pga_bias's outputs and the op-amps' bias diodes and tails are sized for a current mismatch between the paths under 2.5 % at 1 sigma.
+     - iq_ac bench over 30 mismatch samples at tt (rows iq_gain_mismatch and iq_phase_mismatch of signoff/knitpga.toml).
