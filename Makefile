@@ -205,3 +205,40 @@ model-record: tools rtl layout venv
 	$(PYTHON) scripts/record_model.py build/model_record doc/model_record.md doc/model_record.png \
 		--config signoff/knitpga.toml --corners $(MODEL_CORNERS) --command "make model-record" || exit 1; \
 	echo "make: model-record took $$(( $$(date +%s) - start )) s"
+
+PSRR_CORNERS := tt,slow_cold,fast_hot,fast_low
+MISMATCH_CORNERS := slow_cold,fast_hot
+MISMATCH_SAMPLES := 30
+SIM_JOBS ?= 2
+
+.PHONY: psrr stability-mismatch
+
+# Run the supply-rejection deck at each corner, then write its record and plot.
+psrr: rtl layout venv
+	@rm -rf build/psrr; mkdir -p build; \
+	start=$$(date +%s); \
+	signoff sim signoff/knitpga.toml psrr --corner $(PSRR_CORNERS) --samples 0 -j $(SIM_JOBS) $(SIGNOFF_SIM_FLAGS) \
+		--out build/psrr > build/psrr.log 2>&1; status=$$?; \
+	grep -h "^psrr " build/psrr.log; \
+	[ $$status -le 1 ] || { cat build/psrr.log; exit 2; }; \
+	$(PYTHON) scripts/record_psrr.py build/psrr/spec/psrr doc/psrr_record.md doc/psrr.png \
+		--config signoff/knitpga.toml --corners $(PSRR_CORNERS) --command "$(RECORD_COMMAND)" $(RECORD_NETLIST) || exit 1; \
+	echo "make: psrr took $$(( $$(date +%s) - start )) s"
+
+# Run the stability bench's mismatch samples at the outer corners. Each corner gets a run of its
+# own, because a run over several corners can take its samples at more of them than were asked
+# for; the record script checks that each run holds exactly its own corner's samples.
+stability-mismatch: rtl layout venv
+	@rm -rf build/stability_mismatch; mkdir -p build/stability_mismatch; \
+	start=$$(date +%s); \
+	for corner in $(subst $(comma), ,$(MISMATCH_CORNERS)); do \
+		signoff sim signoff/knitpga.toml stability --corner $$corner --samples $(MISMATCH_SAMPLES) -j $(SIM_JOBS) \
+			$(SIGNOFF_SIM_FLAGS) --out build/stability_mismatch/$$corner > build/stability_mismatch/$$corner.log 2>&1; \
+		status=$$?; \
+		grep -h "^stability " build/stability_mismatch/$$corner.log; \
+		[ $$status -le 1 ] || { cat build/stability_mismatch/$$corner.log; exit 2; }; \
+	done; \
+	$(PYTHON) scripts/record_stability_mismatch.py build/stability_mismatch doc/stability_mismatch_record.md \
+		--samples $(MISMATCH_SAMPLES) --config signoff/knitpga.toml --corners $(MISMATCH_CORNERS) \
+		--command "$(RECORD_COMMAND)" $(RECORD_NETLIST) || exit 1; \
+	echo "make: stability-mismatch took $$(( $$(date +%s) - start )) s"

@@ -114,3 +114,28 @@ def record_arguments(parser):
     args = parser.parse_args()
     netlist = "every block from its schematic" if args.schematic else "stage 1 extracted from its layout"
     return args, args.corners.split(","), netlist
+
+
+def read_samples(bench_folder, corner, names, count):
+    """Figures of each mismatch sample that a bench ran at `corner`, by sample number.
+
+    Exactly samples 1 to `count` must be there, and no sample of another corner, because
+    a run that took its samples elsewhere would otherwise go unnoticed.
+    """
+    folder = pathlib.Path(bench_folder)
+    if not folder.is_dir():
+        raise MeasureError(f"{folder} is not a folder")
+    found = {}
+    for path in folder.iterdir():
+        name, marker, number = path.name.rpartition("_sample_")
+        if not marker:
+            continue
+        if name != corner:
+            raise MeasureError(f"{folder} holds a sample of {name}, not only of {corner}")
+        try:
+            found[int(number)] = path
+        except ValueError as error:
+            raise MeasureError(f"{path} names no sample number") from error
+    if sorted(found) != list(range(1, count + 1)):
+        raise MeasureError(f"{folder} holds {len(found)} samples of {corner}, not samples 1 to {count}")
+    return {number: read_figures(found[number] / "post.log", names) for number in sorted(found)}

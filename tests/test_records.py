@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measure.interferer import compression_limit, gain_change_db, settling, swing, time_near_rails
-from measure.records import corner_settings, describe_corner, read_figures, row_verdicts
+from measure.records import corner_settings, describe_corner, read_figures, read_samples, row_verdicts
 from measure.table import MeasureError
 
 WANTED = 100e3
@@ -239,3 +239,27 @@ def test_row_verdicts_refuse_a_line_over_several_corners():
             "2 values from 342.32 to 637.9, 2 outside\n")
     with pytest.raises(MeasureError, match="cannot read"):
         row_verdicts(line)
+
+
+# mismatch samples of one corner
+
+SAMPLES = "tests/cases/samples"
+
+
+def test_read_samples_by_number():
+    samples = read_samples(f"{SAMPLES}/good", "slow_cold", ["pm_sk_deg", "pm_vcm_deg"], 3)
+    assert sorted(samples) == [1, 2, 3]
+    assert samples[2]["pm_sk_deg"] == 57.25
+    assert samples[3]["pm_vcm_deg"] == 94.5
+
+
+@pytest.mark.parametrize("case, count", [("good", 4), ("good", 2), ("short", 3), ("stray", 2), ("garbled", 1),
+                                         ("missing", 1)])
+def test_read_samples_refuses_a_wrong_set(case, count):
+    with pytest.raises(MeasureError):
+        read_samples(f"{SAMPLES}/{case}", "slow_cold", ["pm_sk_deg", "pm_vcm_deg"], count)
+
+
+def test_read_samples_refuses_another_corner():
+    with pytest.raises(MeasureError):
+        read_samples(f"{SAMPLES}/good", "fast_hot", ["pm_sk_deg"], 3)
