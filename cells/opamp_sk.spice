@@ -20,15 +20,18 @@ XMP1 x1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80
 XMP2 x2 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * mirror load
-* large area for flicker noise and offset
-XMN3 x1 x1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMN4 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* The pair's well on its tail takes away its body effect, so its Vsg is only 0.25 V at
+* fast_low. An lvt mirror at W/L 6 holds x1 near 0.39 V there, and the pair keeps 0.21 V
+* of Vsd with the input at vcm - 0.2 V. Near triode its gate capacitance would swing with
+* the signal at the 400 kohm node and raise THD. Large area for flicker noise and offset.
+XMN3 x1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMN4 x2 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * second stage
-* 7 times the mirror W/L at 7 times its current. Its gate capacitance and Rz make a pole
-* near the crossover, so it is short (l=1.5, 32 um2 of gate against 56 at l=2), which
-* lifts the margin at fast_hot from 59 to 67 deg.
-XMN6 out x2 vss vss sky130_fd_pr__nfet_01v8 w=21 l=1.5 ad=6.09 as=6.09 pd=42.58 ps=42.58
+* W/L 10.5 times the mirror's at l=1 puts x2 at x1 for 7 times the mirror's current, so both
+* halves of the pair keep their room. The short L keeps the gate capacitance that Rz sees
+* small enough for 64 deg of margin at fast_hot.
+XMN6 out x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=63 l=1 ad=18.27 as=18.27 pd=126.58 ps=126.58
 
 * Miller compensation
 * 41 kohm puts the zero near the crossover, where it cancels the output pole
