@@ -11,8 +11,8 @@ XR2 n1 n2 vss sky130_fd_pr__res_high_po_0p35 l=401
 * input capacitance at n2 counted in, and the fixed unit is that much smaller, so the
 * whole node scales with the trim and Q holds from code 0 to 7. The op-amp's input pair
 * has its n-well on its tail, so its gate-bulk capacitance follows n2 and no longer counts.
-* The fixed unit makes up that share (65 fF more), set by the model fit's Q at tt.
-XC2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=11.76 l=11.76
+* The fixed unit makes up that share (56 fF more), which keeps the upper corner and Q at tt.
+XC2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=11.58 l=11.58
 XC2B0 n2 c2b0 sky130_fd_pr__cap_mim_m3_1 w=4.48 l=4.48
 XC2B1 n2 c2b1 sky130_fd_pr__cap_mim_m3_1 w=6.41 l=6.41
 XC2B2 n2 c2b2 sky130_fd_pr__cap_mim_m3_1 w=9.12 l=9.12
