@@ -12,10 +12,10 @@ The specification's mismatch rows run at tt only. This record runs the stability
 | corner | loop | nominal (deg) | lowest sample (deg) | mean (deg) | sigma (deg) | 50 deg limit |
 | --- | --- | --- | --- | --- | --- | --- |
 | slow_cold | stage 1, lowest of four gain codes | 93.7 | 93.0 (sample 6) | 93.6 | 0.26 | met |
-| slow_cold | Sallen-Key | 73.9 | 70.1 (sample 15) | 73.8 | 1.42 | met, 55 deg aim met |
+| slow_cold | Sallen-Key | 64.4 | 60.8 (sample 15) | 64.6 | 2.00 | met, 55 deg aim met |
 | slow_cold | vcm buffer | 95.2 | 94.8 (sample 21) | 95.2 | 0.20 | met |
 | fast_hot | stage 1, lowest of four gain codes | 77.0 | 76.1 (sample 6) | 77.1 | 0.52 | met |
-| fast_hot | Sallen-Key | 67.0 | 66.0 (sample 6) | 67.0 | 0.40 | met, 55 deg aim met |
+| fast_hot | Sallen-Key | 64.4 | 63.3 (sample 6) | 64.5 | 0.65 | met, 55 deg aim met |
 | fast_hot | vcm buffer | 97.0 | 96.6 (sample 21) | 96.9 | 0.17 | met |
 
-The lowest Sallen-Key sample is 70.1 deg at slow_cold, 66.0 deg at fast_hot.
+The lowest Sallen-Key sample is 60.8 deg at slow_cold, 63.3 deg at fast_hot.
