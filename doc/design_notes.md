@@ -113,3 +113,21 @@ Each entry is a failure met while designing knitpga, with its cause and the fix.
 **The design commands needed the kit's path.** `make sim` in a shell without PDK_ROOT made Magic look for the kit under $HOME, so the layout step wrote no GDS. The Makefile now exports PDK_ROOT.
 
 **Trim inputs taken for outputs.** A set_input_delay on `trim*` in flow/constraint.sdc would also have matched the trim_on outputs. It names `trim[*]`.
+
+## Sallen-Key op-amp, supply rejection and margin
+
+The figures in this section come from the chain with stage 1 extracted and every other block from its schematic, through `signoff sim signoff/knitpga.toml BENCH --corner CORNER` (the benches named), unless a scratch deck is named. Scratch decks were run through ngspice on the netlists that `signoff sim` wrote and are not kept.
+
+**Supply ripple through the input pair's well.** With opamp_sk's input pair on vdd as its bulk, a ripple on vdd reached out - vcm at -15.4 dB at 470 kHz at tt (psrr bench on a copy of the previous design, -15.3 to -16.6 dB at the other corners). A scratch copy of the psrr deck that feeds each block from its own supply gave -14.7 dB from the Sallen-Key block's supply alone, because the weak-inversion pair's gate-bulk capacitance ties the 400 kohm node n2 to vdd. The pair now has its bulk on its tail, as in opamp_s1 and ota_vcm, and the Sallen-Key block's own path now reads 44.6 dB of rejection at 470 kHz, where the chain reads 36.7 dB.
+
+**Corner and Q moved by the well tie.** With the well on the tail, the pair's gate-bulk capacitance follows n2 and leaves C2, and the upper corner rose from 461.1 to 500.7 kHz at tt with 0.3 dB more peaking (ac bench, XC2 unchanged). XC2 went from 10.31 to 11.58 um (56 fF more). With the final op-amp the ac bench reads 461.0, 384.0, 571.1 and 569.0 kHz at tt, slow_cold, fast_hot and fast_low, against 461, 385, 569 and 564 kHz before, and the model bench places the pair at 459.5 kHz with a Q of 1.006 and every real pole within 2.8 % of it at tt. On the way, an op-amp whose pair lost its drain room (below) made the fit read every real pole about 3.4 % low with stage 1 unchanged, so the placement is worth checking after any change to this op-amp.
+
+**Input pair in triode at fast_low.** Without body effect the lvt pair's source-gate voltage at fast_low is 0.25 V instead of 0.40 V, so with the input at vcm - 0.2 V its drains kept only 60 to 75 mV against the 0.56 V gate-source voltage of the regular NMOS mirror. The Sallen-Key stage alone at fast_low, 400 mVpp at 50 kHz, read -37.9 dB of THD in a scratch deck, against -64.4 dB for the previous op-amp, and -58.5 dB at fast_hot, where the chain's thd bench read -59.1 dB. The distortion did not move with Cc or Rz, nor with the loop gain, which is the same 45 dB at 50 kHz in every variant, so it comes from the pair's gate capacitance changing near triode at the 400 kohm node, where the loop cannot correct it. The mirror and the second stage are now nfet_01v8_lvt, the mirror at w=12 l=2 and XMN6 at w=63 l=1, which holds both drains near 0.39 V at fast_low and gives the pair 0.21 V of room there. The thd bench reads -72.7, -74.4, -68.2 and -64.7 dB at tt, slow_cold, fast_hot and fast_low, against -67.6, -65.1, -67.0 and -64.2 dB before.
+
+**Sallen-Key margin short of 60 deg.** pm_sk read 60.9, 58.5, 56.3 and 56.6 deg at tt, slow_cold, fast_hot and fast_low in the sign-off run of the previous design. A scratch deck that opens only the Sallen-Key loop at trim codes 0, 3 and 7 showed that the gate of the second stage (w=28 l=2) with Rz made a pole near the 7 to 11 MHz crossover: the bias resize below alone left 58.8 deg at fast_hot, and a second stage of the same W/L at l=1.5 gave 67 deg. A smaller regular mirror (w=3 l=1.5) reached 73 deg but raised the output offset's sigma to 3.99 mV (offset bench, 30 samples at tt), against 3.5 mV in the sign-off run of the previous design, so the mirror kept its area. With the lvt second stage the stability bench reads 68.7, 64.4, 64.4 and 64.5 deg, with the supply current at tt unchanged (43.4 uA in the stability deck, about 14.8 uA of it in each opamp_sk). At tt the 30 mismatch samples read 67.0 to 70.7 deg, and `make stability-mismatch` (574 s with -j 2) reads the lowest of 30 samples at 60.8 deg at slow_cold and 63.3 deg at fast_hot (doc/stability_mismatch_record.md). The offset bench reads -11.4 to +7.5 mV (mean and 3 sigma of 30 samples at tt), against -12.3 to +8.7 mV before. The noise bench reads 52.8, 47.8, 56.0 and 56.4 uV at the four corners, against 53.2, 48.4, 56.2 and 56.7 uV before.
+
+**Bias currents apart between the paths.** The previous diode (w=4 l=2) and sources ran at a gm/Id of 14 at tt and 17 at slow_cold. A scratch deck with two opamp_sk followers fed 1 uA each from separate sources read their tail currents 5.06 % apart at 1 sigma and their output stages 4.23 % (30 samples at tt through `signoff sim --samples`, schematic). XMPB, XMP5 and XMP7 are now w=6, 20.3 and 69.5 at l=12, at a gm/Id near 8, and the same deck reads 1.22 % (tail) and 1.20 % (output stage) at tt and 1.40 and 1.38 % at slow_cold over 30 samples. The 30-sample sigma is itself uncertain by about 13 %, and 200 samples at tt read 0.96 and 0.89 %, close to the 0.89 and 0.81 % that the kit's 5.86 mV um gives for these areas. The diode now takes 1.36 V at slow_cold, which leaves ib_sk at 0.26 V against 0.39 V before, still above the 0.14 V of Vdsat of the pga_bias output. XMP5 keeps 0.21 V of Vsd against 0.18 V of Vdsat with the input at vcm + 0.2 V at slow_cold, and the follower's error moves by 0.004 mV from 0.735 to 0.785 V in a scratch DC sweep of the final op-amp.
+
+**Supply rejection at the low end of the band.** `make psrr` reads its lowest rejection from 18 to 470 kHz at 18 kHz at every corner, 26.6, 28.3, 24.6 and 24.2 dB at tt, slow_cold, fast_hot and fast_low, short of the 30 dB aimed at, while 470 kHz reads 36.7, 40.1, 33.7 and 33.0 dB. A scratch copy of the psrr deck with each block on its own supply puts the divider of pga_vcm first at 18 kHz (26.4 dB, every other path above 59 dB there). vcm is 0.361 of vdd by design, its 110 us filter passes the ripple that is left at 18 kHz, and stage 1 raises the ripple at its + input by its noise gain of 9 against a source that does not follow vdd. Rejection at 18 kHz therefore needs more filtering of vcm, in pga_vcm or in stage 1's vcm filter, and neither was changed here. At 470 kHz stage 1 and gain_ctrl's supply set the figure (37.3 and 39.7 dB at tt).
+
+**Miller fault against the new op-amp.** tests/faults/sk_miller_missing.patch was made again against the new opamp_sk. On a patched copy, `make sim BENCH=stability CORNER=tt` reads pm_sk at -8.6 deg, so the pm_sk row still catches it.
