@@ -20,7 +20,7 @@ XMP1 x1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80
 XMP2 x2 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * mirror load
-* The pair's well on its tail takes away its body effect, so its Vsg is only 0.25 V at
+* The pair's well on its tail takes away its body effect, so its Vsg is only 0.22 V at
 * fast_low. An lvt mirror at W/L 6 holds x1 near 0.39 V there, and the pair keeps 0.21 V
 * of Vsd with the input at vcm - 0.2 V. Near triode its gate capacitance would swing with
 * the signal at the 400 kohm node and raise THD. Large area for flicker noise and offset.

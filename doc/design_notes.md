@@ -122,7 +122,7 @@ The figures in this section come from the chain with stage 1 extracted and every
 
 **Corner and Q moved by the well tie.** With the well on the tail, the pair's gate-bulk capacitance follows n2 and leaves C2, and the upper corner rose from 461.1 to 500.7 kHz at tt with 0.3 dB more peaking (ac bench, XC2 unchanged). XC2 went from 10.31 to 11.58 um (56 fF more). With the final op-amp the ac bench reads 461.0, 384.0, 571.1 and 569.0 kHz at tt, slow_cold, fast_hot and fast_low, against 461, 385, 569 and 564 kHz before, and the model bench places the pair at 459.5 kHz with a Q of 1.006 and every real pole within 2.8 % of it at tt. On the way, an op-amp whose pair lost its drain room (below) made the fit read every real pole about 3.4 % low with stage 1 unchanged, so the placement is worth checking after any change to this op-amp.
 
-**Input pair in triode at fast_low.** Without body effect the lvt pair's source-gate voltage at fast_low is 0.25 V instead of 0.40 V, so with the input at vcm - 0.2 V its drains kept only 60 to 75 mV against the 0.56 V gate-source voltage of the regular NMOS mirror. The Sallen-Key stage alone at fast_low, 400 mVpp at 50 kHz, read -37.9 dB of THD in a scratch deck, against -64.4 dB for the previous op-amp, and -58.5 dB at fast_hot, where the chain's thd bench read -59.1 dB. The distortion did not move with Cc or Rz, nor with the loop gain, which is the same 45 dB at 50 kHz in every variant, so it comes from the pair's gate capacitance changing near triode at the 400 kohm node, where the loop cannot correct it. The mirror and the second stage are now nfet_01v8_lvt, the mirror at w=12 l=2 and XMN6 at w=63 l=1, which holds both drains near 0.39 V at fast_low and gives the pair 0.21 V of room there. The thd bench reads -72.7, -74.4, -68.2 and -64.7 dB at tt, slow_cold, fast_hot and fast_low, against -67.6, -65.1, -67.0 and -64.2 dB before.
+**Input pair in triode at fast_low.** Without body effect the lvt pair's source-gate voltage at fast_low is 0.22 V instead of 0.37 V, so with the input at vcm - 0.2 V its drains kept only 60 to 75 mV against the 0.56 V gate-source voltage of the regular NMOS mirror. The Sallen-Key stage alone at fast_low, 400 mVpp at 50 kHz, read -37.9 dB of THD in a scratch deck, against -64.4 dB for the previous op-amp, and -58.5 dB at fast_hot, where the chain's thd bench read -59.1 dB. The distortion did not move with Cc or Rz, nor with the loop gain, which is the same 45 dB at 50 kHz in every variant, so it comes from the pair's gate capacitance changing near triode at the 400 kohm node, where the loop cannot correct it. The mirror and the second stage are now nfet_01v8_lvt, the mirror at w=12 l=2 and XMN6 at w=63 l=1, which holds both drains near 0.39 V at fast_low and gives the pair 0.21 V of room there. The thd bench reads -72.7, -74.4, -68.2 and -64.7 dB at tt, slow_cold, fast_hot and fast_low, against -67.6, -65.1, -67.0 and -64.2 dB before.
 
 **Sallen-Key margin short of 60 deg.** pm_sk read 60.9, 58.5, 56.3 and 56.6 deg at tt, slow_cold, fast_hot and fast_low in the sign-off run of the previous design. A scratch deck that opens only the Sallen-Key loop at trim codes 0, 3 and 7 showed that the gate of the second stage (w=28 l=2) with Rz made a pole near the 7 to 11 MHz crossover: the bias resize below alone left 58.8 deg at fast_hot, and a second stage of the same W/L at l=1.5 gave 67 deg. A smaller regular mirror (w=3 l=1.5) reached 73 deg but raised the output offset's sigma to 3.99 mV (offset bench, 30 samples at tt), against 3.5 mV in the sign-off run of the previous design, so the mirror kept its area. With the lvt second stage the stability bench reads 68.7, 64.4, 64.4 and 64.5 deg, with the supply current at tt unchanged (43.4 uA in the stability deck, about 14.8 uA of it in each opamp_sk). At tt the 30 mismatch samples read 67.0 to 70.7 deg, and `make stability-mismatch` (574 s with -j 2) reads the lowest of 30 samples at 60.8 deg at slow_cold and 63.3 deg at fast_hot (doc/stability_mismatch_record.md). The offset bench reads -11.4 to +7.5 mV (mean and 3 sigma of 30 samples at tt), against -12.3 to +8.7 mV before. The noise bench reads 52.8, 47.8, 56.0 and 56.4 uV at the four corners, against 53.2, 48.4, 56.2 and 56.7 uV before.
 
