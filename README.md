@@ -135,7 +135,9 @@ With every code's real pole at the pair, the 18 dB real pole sits higher than in
 
 model/pga_model.sv is a real-number SystemVerilog model of the chain for the chip's top-level simulations under Verilator. It has the pins of pga_top (real inp, out and vcm) and runs the real gain_ctrl RTL, whose leg and trim enables select the gain and the corner. The high-pass, the real pole of each gain code and the Sallen-Key pair run as bilinear sections at a 10 ns step, with a seeded input-referred noise source, the output offset and stage 1's clip levels. Each pole is a fixed time plus a part proportional to the trim factor. With no parameter file it is the ideal design. The `model` bench simulates the blocks at the corner (ac at each gain code at trim codes 0, 3 and 7, .noise, a transient for offset and clip levels), fits the parameters with scipy, runs the model with a 100 kHz tone and prints its gain error against the transistors. It also prints the model's upper corner and 2 MHz attenuation against the transistors' at trim codes 0 and 7 (tt: 649.2 against 647.5 kHz and 29.1 against 28.6 dB at code 0, 340.5 against 342.0 kHz and 45.7 against 45.6 dB at code 7). `make model-record` runs a GFSK-like baseband with a 2 MHz interferer 17 dB above it through the fitted model at each corner (doc/model_record.md).
 
-The `logic` bench runs tb/logic_tb.sv under Verilator around the model. It makes skewed gain-pin and trim-pin changes on a running 1 MHz clock and checks that each code reaches the legs and trim switches on the fourth clock edge, never passes through a third code, and sets the model's output gain within 0.5 dB. Its reset tests, tb/reset_tb.sv and tb/reset_release_tb.sv in Icarus, count the outputs of gain_ctrl that stay unknown with the pins unknown and rst_n asserted, and check that leg_on and trim_on hold their reset values for four edges after rst_n is released, on the RTL and on the mapped cells. The `flow` bench runs scripts/flow.sh, which takes gain_ctrl through the OpenROAD flow for sky130hd with a 1 MHz clock, timed at the kit's ss (1.60 V, -40 C) and ff (1.95 V, 100 C) Liberty corners with a 5 % derate. The kit has no Liberty at 1.98 V, so the fast corner is 30 mV short of the supply range.
+The model has one path. In a chip-level run, pga_iq is two instances of pga_model, one for out_i and one for out_q, with the same gain, trim, clk and rst_n pins and the same parameter file. Each instance runs its own copy of gain_ctrl, which is the same logic and, fed the same pins, loads the same codes on the same edge, so the two paths switch together as on the chip. Take vcm from either instance and give each its own `+pga_seed`, so the noise of the two paths is uncorrelated. Two instances with one parameter file have no I/Q mismatch, so add the mismatch from the iq_ac figures below where a receiver simulation needs it.
+
+The `logic` bench runs tb/logic_tb.sv under Verilator around the model. It makes skewed gain-pin and trim-pin changes on a running 1 MHz clock and checks that each code reaches the legs and trim switches on the fourth clock edge, never passes through a third code, and sets the model's output gain within 0.5 dB. Its reset tests, tb/reset_tb.sv and tb/reset_release_tb.sv in Icarus, count the outputs of gain_ctrl that stay unknown with the pins unknown and rst_n asserted, and check that leg_on and trim_on hold their reset values for four edges after rst_n is released, on the RTL and on the mapped cells. In the circuit runs, gain_ctrl is the Yosys netlist on sky130_fd_sc_hd cells that `make rtl` extracts from the kit's layouts with Magic (scripts/extract_cells.tcl), with their junction areas and node capacitance, because the kit's SPICE netlists of the cells carry only w and l. scripts/netlist_spice.py writes the netlist and stops when an extracted cell's ports or transistors differ from the kit's netlist. The `flow` bench runs scripts/flow.sh, which takes gain_ctrl through the OpenROAD flow for sky130hd with a 1 MHz clock, timed at the kit's ss (1.60 V, -40 C) and ff (1.95 V, 100 C) Liberty corners with a 5 % derate. The kit has no Liberty at 1.98 V, so the fast corner is 30 mV short of the supply range.
 
 ## Planted faults
 
@@ -148,6 +150,7 @@ Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of t
 | sk_miller_missing | knitpga | leaves out the Miller capacitor of opamp_sk | Sallen-Key phase margin |
 | leg_on_no_reset | knitpga | leaves the leg_on register of gain_ctrl without its reset | reset test |
 | trim_bits_reversed | knitpga | reverses the order of the trim_on bits in gain_ctrl, so reset selects code 6 | upper -3 dB corner at slow_cold |
+| iq_trim_crossed | knitpga | crosses trim_on0 and trim_on2 on the Q path's stage 1 and Sallen-Key stage in pga_iq, so the Q path sits at code 6 while the I path sits at code 3 | the Q path's upper corner of iq_ac at slow_cold |
 
 ## Running it
 
@@ -160,7 +163,7 @@ make test
 make signoff
 ```
 
-Both make a virtual environment in build/venv from requirements.txt and put it first on PATH, so the bench scripts that `signoff` starts use it too. `make signoff` draws the layout and builds the logic first, then runs every configuration in signoff/. `.ci/run` runs the same two commands. While you design, run one bench at one corner with `make sim BENCH=ac CORNER=tt` (benches: ac, noise, thd, power, stability, offset, function, model, trim, logic, flow), which builds the logic, the layout and the venv first, and add `SIM_FLAGS=--schematic` to leave the layout out (further options of `signoff sim` go in SIM_FLAGS too). `make plots` runs the codes, noise, thd and function benches at tt and redraws the datasheet's plots, and `make codes` prints the upper corner at each gain code and corner. `make cross`, `make interferer` and `make thd-trim` write the corner records above. `make flow` takes gain_ctrl through the OpenROAD flow alone into build/flow (116 s in one run), and `make model-record` fits the model at each corner and records a GFSK-like baseband with a 2 MHz interferer through it (423 s in one run, doc/model_record.md).
+Both make a virtual environment in build/venv from requirements.txt and put it first on PATH, so the bench scripts that `signoff` starts use it too. `make signoff` draws the layout and builds the logic first, then runs every configuration in signoff/. `.ci/run` runs the same two commands. While you design, run one bench at one corner with `make sim BENCH=ac CORNER=tt` (benches: ac, noise, thd, power, stability, offset, function, iq_ac, iq_power, model, trim, psrr, logic, flow), which builds the logic, the layout and the venv first, and add `SIM_FLAGS=--schematic` to leave the layout out (further options of `signoff sim` go in SIM_FLAGS too). `make plots` runs the codes, noise, thd and function benches at tt and redraws the datasheet's plots, and `make codes` prints the upper corner at each gain code and corner. `make cross`, `make interferer` and `make thd-trim` write the corner records above, and `make psrr` and `make stability-mismatch` write the supply-rejection and mismatch-margin records. `make flow` takes gain_ctrl through the OpenROAD flow alone into build/flow (116 s in one run), and `make model-record` fits the model at each corner and records a GFSK-like baseband with a 2 MHz interferer through it (423 s in one run, doc/model_record.md).
 
 ## Pins
 
@@ -176,6 +179,8 @@ Both make a virtual environment in build/venv from requirements.txt and put it f
 | clk | input | 1 MHz receiver symbol clock |
 | rst_n | input | asynchronous reset, active low, selects 18 dB and trim code 3 |
 
+pga_iq has the same pins with two signal paths: inp_i and inp_q in place of inp, and out_i and out_q, each driving 2 pF, in place of out.
+
 | gain code | gain | legs on |
 | --- | --- | --- |
 | 3 | 18 dB | none |
@@ -183,21 +188,22 @@ Both make a virtual environment in build/venv from requirements.txt and put it f
 | 1 | 6 dB | 1 and 2 |
 | 0 | 0 dB | 1, 2 and 3 |
 
-A new gain or trim code reaches the switches on the fourth rising clock edge after the pins change. gain_ctrl loads both codes only when two successive synchronised samples of all five pins agree, so pins that change a few nanoseconds apart never select a third code.
+A new gain or trim code reaches the switches on the fourth rising clock edge after the pins change. Drive clk with edges well inside the 1.5 ns largest transition of the standard cells' Liberty, as a clock buffer gives, because gain_ctrl's synchroniser flops race at fast_hot with 2 ns edges (doc/design_notes.md, Logic as simulated). The function bench drives it with 200 ps edges through 100 ohm. gain_ctrl loads both codes only when two successive synchronised samples of all five pins agree, so pins that change a few nanoseconds apart never select a third code.
 
 ## Design
 
 | block | file | contents |
 | --- | --- | --- |
-| pga_bias | cells/pga_bias.spice | NMOS mirror from the 1 uA reference, one output per amplifier |
+| pga_bias | cells/pga_bias.spice | NMOS mirror from the 1 uA reference, w=4 l=16 units for matching, one output per amplifier of both paths (2 uA to each opamp_s1) |
 | ota_vcm | cells/ota_vcm.spice | folded-cascode OTA, lvt PMOS input |
 | pga_vcm | cells/pga_vcm.spice | 2 Mohm divider, 3 Mohm and 32 pF filter, ota_vcm as follower, 20 pF decoupling |
-| opamp_s1 | cells/opamp_s1.spice, layout/opamp_s1.tcl | two-stage Miller, lvt PMOS pair in weak inversion, nulling resistor |
+| opamp_s1 | cells/opamp_s1.spice, layout/opamp_s1.tcl | two-stage Miller, lvt PMOS pair in weak inversion, bias mirror of w=4 l=6 units in strong inversion, nulling resistor |
 | pga_stage1 | cells/pga_stage1.spice, layout/pga_stage1.tcl | Cin of 24 MIM units (42 pF), Rin 200 kohm, four Rf and Cf legs of 210 kohm units, leg 0's Cf smaller than the other legs' units, trim units and switches, vcm filter of 1 Mohm in five units and 21 pF in twelve |
-| opamp_sk | cells/opamp_sk.spice | two-stage Miller, lvt PMOS pair, nulling resistor |
+| opamp_sk | cells/opamp_sk.spice | two-stage Miller, lvt PMOS pair in an n-well tied to its tail, lvt NMOS mirror and second stage, l=12 bias mirror for matching, nulling resistor |
 | pga_sk | cells/pga_sk.spice | R1 = R2 = 400 kohm, C1 of four units and C2, each with trim units, C1's switched by transmission gates |
 | gain_ctrl | rtl/gain_ctrl.sv | synchroniser on gain and trim, agreement check, thermometer decode, registered leg and trim enables |
 | pga_top | cells/pga_top.spice | the chain |
+| pga_iq | cells/pga_iq.spice | I and Q paths (pga_stage1 and pga_sk each) with one pga_bias, pga_vcm and gain_ctrl |
 
 Every resistor is res_high_po and every capacitor is cap_mim_m3_1. res_high_po gives 200 kohm to 3 Mohm in a small area with a temperature coefficient of only +0.5e-3/K, and cap_mim_m3_1 is linear and matches well, so the filter's shape depends on unit ratios. The op-amps run their input pairs in weak inversion, where gm per unit current is highest, which holds the power near 78 uW.
 

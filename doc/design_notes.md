@@ -159,7 +159,7 @@ At tt the deck took 539 s in `time make sim BENCH=function CORNER=tt`, against 5
 
 **Bias currents of the two paths apart.** The I/Q phase at 470 kHz moves by 0.070 deg for each 1 % of current taken from the Q path's opamp_s1 diode, and by 0.086 deg for each 1 % taken from its opamp_sk diode (iq_ac at tt, stage 1 extracted, on a scratch copy with a small current source beside each diode). The first bias read 6.96 % at 1 sigma for the ratio of the two opamp_s1 tails (a scratch operating-point deck of pga_iq at tt on the schematic, `signoff sim ... --schematic --samples 30`, not kept). Each opamp_s1 mirror unit was w=4 l=2 at 1 uA, with a gm/Id near 16, the schematic's ten tail units were one m=10 device with a single mismatch draw, and each pga_bias output was w=2 l=8. For a given current, the current mismatch of a mirror in strong inversion falls as 1/l, so every opamp_s1 mirror unit is now w=4 l=6 at 2 uA (gm/Id 6.4), with XMB one unit, the tail five separate units and the second stage six. pga_bias gives opamp_s1 two of its units (2 uA), and the diode and each output unit are w=4 l=16. The same scratch deck then read 1.13 % for the tail ratio and 0.73 % between two pga_bias outputs. The drawn mirror row is now fourteen fingers of l=6, with a dummy at each end, inside the cell's old outline, and `signoff run signoff/pga_stage1.toml` ends SIGNOFF PASS. At slow_cold the longer units leave XMT 0.39 V of source-drain voltage against a saturation voltage of 0.23 V, and XMB's gate rests 0.22 V above vss. pga_top draws about 1 uA more (80.1 uW at tt in the power bench, stage 1 extracted).
 
-**I/Q phase at 470 kHz over its target.** The mismatch run of iq_ac at tt (stage 1 extracted, 30 samples, `signoff sim signoff/knitpga.toml iq_ac --corner tt --samples 30 -j 2`) reads the phase difference at 470 kHz at 0.509 deg at 1 sigma with the first bias (1.54 deg at 3 sigma about the mean) and 0.491 deg with the new one (1.56 deg), against 0.5 deg at 3 sigma. The new bias lowered the 100 kHz phase difference from 0.099 to 0.061 deg at 1 sigma and the 470 kHz gain difference from 0.042 to 0.031 dB (3 sigma 0.129 and 0.104 dB against 0.1 dB). The same run with the transistors' mismatch switched off in a scratch copy of the deck reads 0.207 deg at 1 sigma from the passive units alone. Most of it comes from R1 and R2 of pga_sk, because at the pair's frequency the phase moves by 1.15 deg for each 1 % of the pair's time constant and each 400 kohm bar matches to 0.17 % (the kit's 2.06 % um for res_high_po at w=0.35). Of the 0.45 deg that the transistors give, opamp_s1's tail accounts for about 0.08 deg, and opamp_sk's bias, whose tail ratio reads 3.83 % at 1 sigma in the scratch deck, for about 0.33 deg. pga_sk and opamp_sk are unchanged here, so iq_phase_mismatch_470k and iq_gain_mismatch_470k stay unmet.
+**I/Q phase at 470 kHz over its target.** The mismatch run of iq_ac at tt (stage 1 extracted, 30 samples, `signoff sim signoff/knitpga.toml iq_ac --corner tt --samples 30 -j 2`) reads the phase difference at 470 kHz at 0.509 deg at 1 sigma with the first bias (1.54 deg at 3 sigma about the mean) and 0.491 deg with the new one (1.56 deg), against 0.5 deg at 3 sigma. The new bias lowered the 100 kHz phase difference from 0.099 to 0.061 deg at 1 sigma and the 470 kHz gain difference from 0.042 to 0.031 dB (3 sigma 0.129 and 0.104 dB against 0.1 dB). The same run with the transistors' mismatch switched off in a scratch copy of the deck reads 0.207 deg at 1 sigma from the passive units alone. Most of it comes from R1 and R2 of pga_sk, because at the pair's frequency the phase moves by 1.15 deg for each 1 % of the pair's time constant and each 400 kohm bar matches to 0.17 % (the kit's 2.06 % um for res_high_po at w=0.35). Of the 0.45 deg that the transistors give, opamp_s1's tail accounts for about 0.08 deg, and opamp_sk's bias, whose tail ratio reads 3.83 % at 1 sigma in the scratch deck, for about 0.33 deg. With opamp_sk's bias sized for matching as well (Sallen-Key op-amp, below), the same run reads 0.324 deg at 1 sigma at 470 kHz (1.03 deg at 3 sigma about the mean) and 0.107 dB for the gain difference there, while the 100 kHz rows read 0.18 deg and 0.067 dB. That leaves about 0.25 deg at 1 sigma from the transistors, more than the op-amps' tails account for, and 0.207 deg from the passive units, which alone exceed the target at 3 sigma. Meeting the rows needs larger resistor and capacitor units at the same values in pga_sk and in stage 1's Cf legs, which changes the drawn stage 1 and the Sallen-Key sizing, so after these three attempts iq_phase_mismatch_470k and iq_gain_mismatch_470k stay unmet and are listed in signoff/pending.
 
 **I path figures lost in the iq_ac deck.** The first iq_ac deck measured the I path, then ran the Q path's .ac and printed both at the end. Each .ac makes a new plot, so the I path's measures were gone and every run was voided. The deck now prints the I path's figures before the second run, and takes the I/Q ratio from the first plot by name.
 

@@ -6,10 +6,10 @@ The chain runs at the 18 dB code and the reset trim code 3, with the 1 uA refere
 
 | corner | process, supply, temperature | 1 kHz | 10 kHz | 18 kHz | 100 kHz | 470 kHz | 1000 kHz | 2000 kHz | lowest in the band (dB at kHz) | 30 dB aim |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | tt, 1.8 V, 27 C | 20.2 | 21.1 | 26.6 | 50.6 | 36.7 | 41.7 | 48.8 | 26.6 at 18.0 | missed |
-| slow_cold | ss, 1.62 V, -40 C, res and cap high | 19.3 | 22.4 | 28.3 | 53.7 | 40.1 | 45.9 | 51.4 | 28.3 at 18.0 | missed |
-| fast_hot | ff, 1.98 V, 85 C, res and cap low | 21.5 | 19.7 | 24.6 | 48.2 | 33.7 | 35.8 | 43.1 | 24.6 at 18.0 | missed |
-| fast_low | ff, 1.62 V, 85 C, res and cap low | 21.2 | 19.4 | 24.2 | 50.1 | 33.0 | 35.3 | 42.7 | 24.2 at 18.0 | missed |
+| tt | tt, 1.8 V, 27 C | 20.2 | 21.1 | 26.6 | 51.6 | 36.4 | 43.0 | 52.5 | 26.6 at 18.0 | missed |
+| slow_cold | ss, 1.62 V, -40 C, res and cap high | 19.3 | 22.4 | 28.3 | 49.1 | 33.2 | 41.4 | 50.8 | 28.3 at 18.0 | missed |
+| fast_hot | ff, 1.98 V, 85 C, res and cap low | 21.5 | 19.7 | 24.6 | 49.3 | 34.5 | 38.4 | 47.7 | 24.6 at 18.0 | missed |
+| fast_low | ff, 1.62 V, 85 C, res and cap low | 21.2 | 19.4 | 24.2 | 52.1 | 32.0 | 36.4 | 46.3 | 24.2 at 18.0 | missed |
 
 The lowest rejection in the band is 24.2 dB, at fast_low and 18.0 kHz.
 
