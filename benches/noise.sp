@@ -27,8 +27,10 @@ xdut vdd 0 inp out vcm ibias gain0 gain1 trim0 trim1 trim2 clk rst_n pga_top
 
 * The noise analysis solves the operating point again. At fast_low it needs more than the
 * default 100 iterations, and without them falls back on a transient operating point that
-* leaves the chain wrong, so allow 500.
-.option itl1=500
+* leaves the chain wrong, so allow 500. With gain_ctrl's extracted cells that second solve
+* also fails its gmin and source stepping at fast_hot and fast_low unless gmin is raised
+* to 1e-10 S, which is 10 Gohm beside each junction and moves nothing at these impedances.
+.option itl1=500 gmin=1e-10
 
 .control
 set num_threads=1
