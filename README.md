@@ -45,16 +45,16 @@ Every figure below comes from `signoff run signoff/knitpga.toml`, with stage 1 (
 
 The mismatch rows run at tt only, and so do the logic and flow rows, which have no transistor corner. The model row compares the real-number model, with its parameters fitted to the transistors at that corner by the same bench, against the transistors' own 100 kHz gain. Both configurations end SIGNOFF PASS, and every planted fault is caught. `signoff/pending`, which CI prints, lists the untrimmed upper corner at three crossings that are not corners of the specification, and the two blocks that are not drawn yet (pga_sk and pga_vcm). In one run of `.ci/run` from a fresh clone on 8 cores, the knitpga sign-off took 887 s with its four faults, pga_stage1's 62 s, and the whole job 17 min 34 s. The function bench is the longest, because it integrates at a relative tolerance of 5e-4 (doc/design_notes.md).
 
-The schematic-only figures are not repeated here for this design. The Cf and Sallen-Key capacitors were sized on the extracted block, because the drawn Rf strings add about 100 ns to the 18 dB time constant, so the schematic alone reads the upper corner 5 % higher at tt, 484 against 461 kHz, with 0.6 dB of peaking (`signoff sim signoff/knitpga.toml ac --corner tt --schematic`, doc/design_notes.md).
+The schematic-only figures are not repeated here for this design. The Cf and Sallen-Key capacitors were sized on the extracted block, because the drawn Rf strings add about 100 ns to the 18 dB time constant, so the schematic alone reads the upper corner 5 % higher at tt, 483 against 461 kHz, with 0.6 dB of peaking (`signoff sim signoff/knitpga.toml ac --corner tt --schematic`, doc/design_notes.md).
 
 With every code's real pole at the pair, the upper corner hardly moves with the gain code. `make codes` records it with stage 1 extracted:
 
 | gain code | tt (kHz) | slow_cold (kHz) | fast_hot (kHz) | fast_low (kHz) |
 | --- | --- | --- | --- | --- |
-| 3 (18 dB) | 461 | 385 | 569 | 564 |
-| 2 (12 dB) | 459 | 382 | 569 | 565 |
-| 1 (6 dB) | 458 | 380 | 569 | 565 |
-| 0 (0 dB) | 462 | 382 | 576 | 572 |
+| 3 (18 dB) | 461 | 384 | 572 | 570 |
+| 2 (12 dB) | 459 | 381 | 571 | 570 |
+| 1 (6 dB) | 458 | 379 | 571 | 570 |
+| 0 (0 dB) | 462 | 382 | 577 | 577 |
 
 ![Frequency response at 18 dB](doc/response.png)
 

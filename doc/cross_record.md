@@ -6,24 +6,24 @@ The ac, stability and function benches run unchanged, with no mismatch samples, 
 
 | row | limit | cross_slow (ss, 1.62 V, -40 C, res and cap low) | cross_fast (ff, 1.98 V, 85 C, res and cap high) | cross_fast_low (ff, 1.62 V, 85 C, res and cap high) | fast_cold (ff, 1.62 V, -40 C, res and cap low) | slow_hot (ss, 1.62 V, 85 C, res and cap high) |
 | --- | --- | --- | --- | --- | --- | --- |
-| upper -3 dB corner at the reset trim code (kHz) | at least 350, at most 620 | 638.2, missed | 342.0, missed | 339.9, missed | 602.5, met | 361.9, met |
-| trim code nearest 470 kHz | 0 to 7 | 7 | 0 | 0 | 6 | 1 |
-| upper -3 dB corner at the trim code nearest 470 kHz (kHz) | at least 350, at most 620 | 478.6, met | 486.9, met | 482.7, met | 483.2, met | 446.0, met |
-| lower -3 dB corner (kHz) | at least 12, at most 26 | 24.27, met | 13.35, met | 13.29, met | 22.79, met | 14.21, met |
-| lower -3 dB corner at the trimmed code (kHz) | at least 12, at most 26 | 24.90, met | 13.86, met | 13.76, met | 23.71, met | 14.30, met |
-| gain at 100 kHz (dB) | at least 17, at most 19 | 17.75, met | 18.17, met | 18.15, met | 17.81, met | 18.13, met |
-| gain at 100 kHz at the trimmed code (dB) | at least 17, at most 19 | 17.80, met | 18.15, met | 18.13, met | 17.86, met | 18.11, met |
-| attenuation at 2 MHz (dB) | at least 25 | 29.00, met | 46.25, met | 46.44, met | 30.58, met | 44.60, met |
-| attenuation at 2 MHz at the trimmed code (dB) | at least 25 | 36.35, met | 36.57, met | 36.84, met | 36.06, met | 39.02, met |
-| stage 1 phase margin, lowest of four codes (deg) | at least 50 | 80.86, met | 91.18, met | 92.31, met | 83.49, met | 88.72, met |
-| Sallen-Key phase margin (deg) | at least 50 | 57.91, met | 59.71, met | 60.49, met | 57.31, met | 61.57, met |
-| vcm buffer phase margin (deg) | at least 50 | 96.87, met | 95.22, met | 95.37, met | 96.28, met | 95.84, met |
-| gain error over the four codes, whole circuit in transient (dB) | at most 1 | 0.3077, met | 0.1453, met | 0.1242, met | 0.2550, met | 0.1118, met |
+| upper -3 dB corner at the reset trim code (kHz) | at least 350, at most 620 | 650.4, missed | 337.2, missed | 336.3, missed | 611.1, met | 359.2, met |
+| trim code nearest 470 kHz | 0 to 7 | 7 | 0 | 0 | 7 | 1 |
+| upper -3 dB corner at the trim code nearest 470 kHz (kHz) | at least 350, at most 620 | 484.6, met | 477.9, met | 476.1, met | 454.4, met | 442.2, met |
+| lower -3 dB corner (kHz) | at least 12, at most 26 | 24.53, met | 13.37, met | 13.32, met | 23.00, met | 14.26, met |
+| lower -3 dB corner at the trimmed code (kHz) | at least 12, at most 26 | 25.14, met | 13.88, met | 13.81, met | 23.57, met | 14.36, met |
+| gain at 100 kHz (dB) | at least 17, at most 19 | 17.76, met | 18.17, met | 18.16, met | 17.81, met | 18.14, met |
+| gain at 100 kHz at the trimmed code (dB) | at least 17, at most 19 | 17.80, met | 18.15, met | 18.14, met | 17.86, met | 18.11, met |
+| attenuation at 2 MHz (dB) | at least 25 | 28.86, met | 46.66, met | 46.80, met | 30.51, met | 44.90, met |
+| attenuation at 2 MHz at the trimmed code (dB) | at least 25 | 36.27, met | 37.11, met | 37.31, met | 37.98, met | 39.37, met |
+| stage 1 phase margin, lowest of four codes (deg) | at least 50 | 80.43, met | 91.17, met | 92.28, met | 83.32, met | 88.62, met |
+| Sallen-Key phase margin (deg) | at least 50 | 65.08, met | 67.68, met | 68.27, met | 64.64, met | 69.61, met |
+| vcm buffer phase margin (deg) | at least 50 | 96.87, met | 95.21, met | 95.36, met | 96.28, met | 95.84, met |
+| gain error over the four codes, whole circuit in transient (dB) | at most 1 | 0.3071, met | 0.1500, met | 0.1308, met | 0.2540, met | 0.1166, met |
 
-At cross_slow the upper -3 dB corner at the reset trim code reads 638.2 kHz, which misses its limit (at least 350, at most 620).
+At cross_slow the upper -3 dB corner at the reset trim code reads 650.4 kHz, which misses its limit (at least 350, at most 620).
 
-At cross_fast the upper -3 dB corner at the reset trim code reads 342.0 kHz, which misses its limit (at least 350, at most 620).
+At cross_fast the upper -3 dB corner at the reset trim code reads 337.2 kHz, which misses its limit (at least 350, at most 620).
 
-At cross_fast_low the upper -3 dB corner at the reset trim code reads 339.9 kHz, which misses its limit (at least 350, at most 620).
+At cross_fast_low the upper -3 dB corner at the reset trim code reads 336.3 kHz, which misses its limit (at least 350, at most 620).
 
 Every row at the trimmed code is met at every crossing.

@@ -11,11 +11,11 @@ The specification's mismatch rows run at tt only. This record runs the stability
 
 | corner | loop | nominal (deg) | lowest sample (deg) | mean (deg) | sigma (deg) | 50 deg limit |
 | --- | --- | --- | --- | --- | --- | --- |
-| slow_cold | stage 1, lowest of four gain codes | 93.7 | 93.0 (sample 6) | 93.6 | 0.26 | met |
-| slow_cold | Sallen-Key | 64.4 | 60.8 (sample 15) | 64.6 | 2.00 | met, 55 deg aim met |
-| slow_cold | vcm buffer | 95.2 | 94.8 (sample 21) | 95.2 | 0.20 | met |
-| fast_hot | stage 1, lowest of four gain codes | 77.0 | 76.1 (sample 6) | 77.1 | 0.52 | met |
-| fast_hot | Sallen-Key | 64.4 | 63.3 (sample 6) | 64.5 | 0.65 | met, 55 deg aim met |
-| fast_hot | vcm buffer | 97.0 | 96.6 (sample 21) | 96.9 | 0.17 | met |
+| slow_cold | stage 1, lowest of four gain codes | 92.7 | 92.4 (sample 3) | 92.6 | 0.12 | met |
+| slow_cold | Sallen-Key | 64.5 | 58.0 (sample 15) | 63.9 | 2.09 | met, 55 deg aim met |
+| slow_cold | vcm buffer | 95.2 | 94.9 (sample 4) | 95.2 | 0.19 | met |
+| fast_hot | stage 1, lowest of four gain codes | 77.1 | 76.5 (sample 9) | 77.0 | 0.29 | met |
+| fast_hot | Sallen-Key | 64.4 | 61.7 (sample 15) | 64.1 | 0.82 | met, 55 deg aim met |
+| fast_hot | vcm buffer | 96.9 | 96.7 (sample 4) | 97.0 | 0.17 | met |
 
-The lowest Sallen-Key sample is 60.8 deg at slow_cold, 63.3 deg at fast_hot.
+The lowest Sallen-Key sample is 58.0 deg at slow_cold, 61.7 deg at fast_hot.

@@ -6,9 +6,9 @@ Every trim unit of C1 in the Sallen-Key stage hangs from the output through its 
 
 | corner | process, supply, temperature | trim code | out (mVpp) | THD (dB) |
 | --- | --- | --- | --- | --- |
-| slow_cold | ss, 1.62 V, -40 C, res and cap high | 3 | 399.9 | -51.1 |
-| slow_cold | ss, 1.62 V, -40 C, res and cap high | 7 | 399.5 | -54.0 |
-| cross_slow | ss, 1.62 V, -40 C, res and cap low | 3 | 400.0 | -51.0 |
-| cross_slow | ss, 1.62 V, -40 C, res and cap low | 7 | 399.9 | -50.9 |
+| slow_cold | ss, 1.62 V, -40 C, res and cap high | 3 | 399.9 | -60.2 |
+| slow_cold | ss, 1.62 V, -40 C, res and cap high | 7 | 399.5 | -64.1 |
+| cross_slow | ss, 1.62 V, -40 C, res and cap low | 3 | 400.0 | -59.5 |
+| cross_slow | ss, 1.62 V, -40 C, res and cap low | 7 | 399.9 | -59.7 |
 
-The highest THD is -50.9 dB, at cross_slow with trim code 7, against the -40 dB that the specification sets for a 50 kHz tone.
+The highest THD is -59.5 dB, at cross_slow with trim code 3, against the -40 dB that the specification sets for a 50 kHz tone.
