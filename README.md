@@ -20,30 +20,30 @@ The chain has two op-amp stages. The first is an inverting amplifier whose input
 
 ## Results
 
-Every figure below comes from `signoff run signoff/knitpga.toml`, with stage 1 (pga_stage1, with opamp_s1 and its trim units inside it) drawn and extracted with capacitance only. The other blocks are simulated from their schematics (transistors, junction areas and estimated wire loads), and gain_ctrl as the kit's standard-cell transistors. Gain is measured from the source EMF at the 18 dB code and the reset trim code 3.
+Every figure below comes from `signoff run signoff/knitpga.toml` in one run of `.ci/run` from a fresh clone, with stage 1 (pga_stage1, with opamp_s1 and its trim units inside it) drawn and extracted with capacitance only. The other analog blocks are simulated from their schematics (transistors, junction areas and estimated wire loads), and gain_ctrl as the kit's standard cells extracted from their layouts. Gain is measured from the source EMF at the 18 dB code and the reset trim code 3. Every row runs on pga_top, the one-path chain, except the two function rows, which run the whole pga_iq.
 
 | row | limit | tt | slow_cold | fast_hot | fast_low | status |
 | --- | --- | --- | --- | --- | --- | --- |
 | gain at 100 kHz (dB) | 17 to 19 | 18.00 | 18.09 | 17.87 | 17.85 | met |
-| lower -3 dB corner (kHz) | 12 to 26 | 17.8 | 15.1 | 21.5 | 21.4 | met |
-| upper -3 dB corner (kHz) | 350 to 620 | 461 | 385 | 569 | 564 | met |
-| attenuation at 2 MHz (dB) | 25 or more | 37.9 | 42.7 | 32.3 | 32.5 | met |
-| input noise, 18 to 470 kHz, from .noise (uV rms) | 100 or less | 53.2 | 48.4 | 56.2 | 56.7 | met |
-| THD, 50 kHz at 400 mVpp out (dB) | -40 or less | -67.6 | -65.1 | -67.0 | -64.2 | met |
-| power (uW) | 180 or less (100 stretch) | 78.5 |  |  |  | met |
-| gain error over the four codes, whole circuit in transient (dB) | 1 or less | 0.07 | 0.08 | 0.20 | 0.21 | met |
-| stage 1 phase margin, lowest of four gain codes and trim codes 0, 3 and 7 (deg) | 50 or more | 86.6 | 93.7 | 77.0 | 77.8 | met |
-| Sallen-Key phase margin, lowest of trim codes 0, 3 and 7 (deg) | 50 or more | 60.9 | 58.5 | 56.3 | 56.6 | met |
-| vcm buffer phase margin (deg) | 50 or more | 96.0 | 95.2 | 97.0 | 97.1 | met |
-| stage 1 phase margin, lowest of 30 mismatch samples (deg) | 50 or more | 85.1 | | | | met |
-| Sallen-Key phase margin, lowest of 30 mismatch samples (deg) | 50 or more | 58.4 | | | | met |
-| vcm buffer phase margin, lowest of 30 mismatch samples (deg) | 50 or more | 95.5 | | | | met |
-| output offset against vcm, mean and 3 sigma of 30 samples (mV) | 15 or less (stretch) | -12.3 to +8.7 | | | | met |
-| model gain at 100 kHz against the transistors, worst of four codes (dB) | 0.5 or less | 0.063 | 0.053 | 0.062 | 0.064 | met |
+| lower -3 dB corner (kHz) | 12 to 26 | 17.9 | 15.1 | 21.7 | 21.6 | met |
+| upper -3 dB corner (kHz) | 350 to 620 | 461 | 384 | 571 | 569 | met |
+| attenuation at 2 MHz (dB) | 25 or more | 38.1 | 42.8 | 32.5 | 32.6 | met |
+| input noise, 18 to 470 kHz, from .noise (uV rms) | 100 or less | @NOISE@ | met |
+| THD, 50 kHz at 400 mVpp out (dB) | -40 or less | -72.6 | -74.4 | -68.2 | -64.7 | met |
+| power (uW) | 180 or less (100 stretch) | 80.7 |  |  |  | met |
+| gain error over the four codes, whole pga_iq in transient, worst of both paths (dB) | 1 or less | 0.07 | 0.08 | 0.20 | 0.20 | met |
+| stage 1 phase margin, lowest of four gain codes and trim codes 0, 3 and 7 (deg) | 50 or more | 86.6 | 92.7 | 77.1 | 77.9 | met |
+| Sallen-Key phase margin, lowest of trim codes 0, 3 and 7 (deg) | 50 or more | 68.7 | 64.5 | 64.4 | 64.5 | met |
+| vcm buffer phase margin (deg) | 50 or more | 96.0 | 95.2 | 96.9 | 97.1 | met |
+| stage 1 phase margin, lowest of 30 mismatch samples (deg) | 50 or more | 86.0 | | | | met |
+| Sallen-Key phase margin, lowest of 30 mismatch samples (deg) | 50 or more | 64.8 | | | | met |
+| vcm buffer phase margin, lowest of 30 mismatch samples (deg) | 50 or more | 95.7 | | | | met |
+| output offset against vcm, mean and 3 sigma of 30 samples (mV) | 15 or less (stretch) | -11.1 to +10.1 | | | | met |
+| model gain at 100 kHz against the transistors, worst of four codes (dB) | 0.5 or less | @MODEL@ | met |
 | logic bench failures, reset test unknowns | 0 | 0, 0 | | | | met |
 | flow setup and hold slack (ns), route violations | 0 or more, 0 | 976.06 and 0.108, 0 | | | | met |
 
-The mismatch rows run at tt only, and so do the logic and flow rows, which have no transistor corner. The model row compares the real-number model, with its parameters fitted to the transistors at that corner by the same bench, against the transistors' own 100 kHz gain. Both configurations end SIGNOFF PASS, and every planted fault is caught. `signoff/pending`, which CI prints, lists the untrimmed upper corner at three crossings that are not corners of the specification, and the two blocks that are not drawn yet (pga_sk and pga_vcm). In one run of `.ci/run` from a fresh clone on 8 cores, the knitpga sign-off took 887 s with its four faults, pga_stage1's 62 s, and the whole job 17 min 34 s. The function bench is the longest, because it integrates at a relative tolerance of 5e-4 (doc/design_notes.md).
+The mismatch rows run at tt only, and so do the logic and flow rows, which have no transistor corner. The model row compares the real-number model, with its parameters fitted to the transistors at that corner by the same bench, against the transistors' own 100 kHz gain. @VERDICT@
 
 The schematic-only figures are not repeated here for this design. The Cf and Sallen-Key capacitors were sized on the extracted block, because the drawn Rf strings add about 100 ns to the 18 dB time constant, so the schematic alone reads the upper corner 5 % higher at tt, 483 against 461 kHz, with 0.6 dB of peaking (`signoff sim signoff/knitpga.toml ac --corner tt --schematic`, doc/design_notes.md).
 
@@ -58,15 +58,46 @@ With every code's real pole at the pair, the upper corner hardly moves with the 
 
 ![Frequency response at 18 dB](doc/response.png)
 
+## I and Q channels
+
+pga_iq (cells/pga_iq.spice) is knitpga as a receiver instantiates it: an I path and a Q path, each a pga_stage1 followed by a pga_sk, with one pga_bias, one pga_vcm and one gain_ctrl between them. Both paths take the same leg_on and trim_on, so their gains and corners move together, and their match rests on the matching of their resistor and capacitor units and of their op-amps' bias currents. pga_bias has a separate output device for each amplifier, and each op-amp's bias diode and tail are long devices in strong inversion, so the current of one path's op-amps matches the other's within about 1.2 % at 1 sigma (scratch mismatch decks, doc/design_notes.md).
+
+```
+ inp_i --(10 kohm)--> pga_stage1 --> pga_sk --> out_i (2 pF)
+ inp_q --(10 kohm)--> pga_stage1 --> pga_sk --> out_q (2 pF)
+                          ^ leg_on[2:0], trim_on[2:0], vcm and bias, shared
+ gain[1:0], trim[2:0], clk, rst_n --> gain_ctrl
+ vdd --> pga_vcm --> vcm
+ ibias (1 uA) --> pga_bias --> opamp_s1 and opamp_sk of each path, ota_vcm
+```
+
+These rows are the project's own, in signoff/knitpga.toml, from the same sign-off run with stage 1 extracted. The iq_ac bench drives both inputs through 10 kohm, loads both outputs with 2 pF, and feeds the supply through 2 ohm and 2 nH, about 2 mm of bond wire with its pad and the shared rail. The mismatch figures are I minus Q.
+
+| row | limit | tt | slow_cold | fast_hot | fast_low | status |
+| --- | --- | --- | --- | --- | --- | --- |
+| gain at 100 kHz, each path (dB) | 17 to 19 | 18.00 | 18.09 | 17.87 | 17.85 | met |
+| lower -3 dB corner, each path (kHz) | 12 to 26 | 17.9 | 15.1 | 21.7 | 21.6 | met |
+| upper -3 dB corner, each path (kHz) | 350 to 620 | 461 | 384 | 571 | 569 | met |
+| attenuation at 2 MHz, each path (dB) | 25 or more | 38.1 | 42.8 | 32.5 | 32.6 | met |
+| crosstalk at 100 kHz, out_q against out_i and the other way, worse of the two (dB) | -60 or less | -125.5 | -129.9 | -118.6 | -118.0 | met |
+| phase of out_q against out_i, function bench, farthest from 90 over the four codes (deg) | 88 to 92 | 90.02 | 90.04 | 90.01 | 90.01 | met |
+| I/Q gain mismatch at 100 kHz, mean and 3 sigma of 30 samples (dB) | 0.1 or less | -0.067 to +0.067 | | | | met |
+| I/Q phase mismatch at 100 kHz, mean and 3 sigma of 30 samples (deg) | 0.5 or less | -0.18 to +0.15 | | | | met |
+| I/Q gain mismatch at 470 kHz, mean and 3 sigma of 30 samples (dB) | 0.1 or less | -0.107 to +0.096 | | | | missed, pending |
+| I/Q phase mismatch at 470 kHz, mean and 3 sigma of 30 samples (deg) | 0.5 or less | -1.03 to +0.92 | | | | missed, pending |
+| power of pga_iq, clock running, reference included (uW) | 180 or less (155 stretch) | 150.2 | | | | met |
+
+Each path reads exactly as pga_top does at every corner, because the two paths are the same netlist and share their bias and common mode. The I/Q mismatch at 470 kHz misses its target after three recorded attempts (1.54, 1.56 and 1.03 deg at 3 sigma, signoff/pending). The resistor and capacitor units alone give 0.207 deg at 1 sigma there, most of it from the 400 kohm bars of pga_sk and the small Cf and C2 units, so the target needs larger units at the same values. The transistors give the rest, about 0.25 deg, more than the op-amps' bias currents alone account for. With the same mismatch at 100 kHz, where the poles are far away, both rows are met.
+
 ## Drawn first stage
 
-pga_stage1 is drawn in Magic from the kit's device generators by two Tcl scripts, layout/opamp_s1.tcl and layout/pga_stage1.tcl, which `make layout` runs into build/layout. The block is 260 by 294 um. The Cin and vcm-filter capacitors are arrays of 29.4 um MIM units, and the 22 Rf units of the four legs lie in one interleaved row with dummies at both ends. The Cf array holds eight columns in the leg order 3 2 3 1 0 3 2 3, each with its fixed Cf unit and its three trim units, inside a ring of dummies, and the twelve trim switches sit beside the leg switches on the summing-node side. The op-amp's input pair is drawn common-centroid in two rows with dummies, in an n-well of its own tied to the tail.
+pga_stage1 is drawn in Magic from the kit's device generators by two Tcl scripts, layout/opamp_s1.tcl and layout/pga_stage1.tcl, which `make layout` runs into build/layout. The block is 260 by 294 um. The Cin and vcm-filter capacitors are arrays of 29.4 um MIM units, and the 22 Rf units of the four legs lie in one interleaved row with dummies at both ends. The Cf array holds eight columns in the leg order 3 2 3 1 0 3 2 3, each with its fixed Cf unit and its three trim units, inside a ring of dummies, and the twelve trim switches sit beside the leg switches on the summing-node side. The op-amp's input pair is drawn common-centroid in two rows with dummies, in an n-well of its own tied to the tail, and its bias mirror is one row of fourteen w=4 l=6 fingers (the diode, five tail units, six second-stage units and a dummy at each end).
 
-`signoff run signoff/pga_stage1.toml` checks the block alone. It ends SIGNOFF PASS, with no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match in netgen (121 devices), and the stage-1 loop margin of the extracted block at its real load (pga_sk, pga_bias, pga_vcm and the 10 kohm source), lowest of the four gain codes and the trim codes 0, 3 and 7:
+`signoff run signoff/pga_stage1.toml` checks the block alone. It ends SIGNOFF PASS, with no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match in netgen (130 devices), and the stage-1 loop margin of the extracted block at its real load (pga_sk, pga_bias, pga_vcm and the 10 kohm source), lowest of the four gain codes and the trim codes 0, 3 and 7:
 
 | corner | tt | slow_cold | fast_hot | fast_low |
 | --- | --- | --- | --- | --- |
-| stage 1 phase margin, extracted (deg) | 86.6 | 93.7 | 77.0 | 77.8 |
+| stage 1 phase margin, extracted (deg) | 86.6 | 92.7 | 77.1 | 77.9 |
 
 Its planted layout fault, the fixed Cf unit of one leg-3 column left without its via, is caught by LVS. `make layout-plot` draws doc/layout.png with KLayout.
 
