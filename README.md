@@ -128,23 +128,23 @@ On a chip, measure the upper corner once in production at code 3 and take the co
 
 Three make targets record cases that are not rows of the specification. They run the chain with stage 1 extracted and write the tables quoted here, failures included.
 
-`make cross` (doc/cross_record.md, 1121 s on 8 cores) runs the ac, stability, function and trim benches, with no mismatch samples, at five crossings of the specification's ranges that are not its corners. The verdicts are those that `signoff sim` prints against the specification's rows and against the trimmed rows of records/records.toml (RC is the resistor and capacitor corner):
+`make cross` (doc/cross_record.md, 1445 s on 8 cores shared with the sign-off run) runs the ac, stability, function and trim benches, with no mismatch samples, at five crossings of the specification's ranges that are not its corners. The verdicts are those that `signoff sim` prints against the specification's rows and against the trimmed rows of records/records.toml (RC is the resistor and capacitor corner):
 
 | row | limit | cross_slow (ss, 1.62 V, -40 C, res and cap low) | cross_fast (ff, 1.98 V, 85 C, res and cap high) | cross_fast_low (ff, 1.62 V, 85 C, res and cap high) | fast_cold (ff, 1.62 V, -40 C, res and cap low) | slow_hot (ss, 1.62 V, 85 C, res and cap high) |
 | --- | --- | --- | --- | --- | --- | --- |
-| upper -3 dB corner at the reset trim code (kHz) | at least 350, at most 620 | 638.2, missed | 342.0, missed | 339.9, missed | 602.5, met | 361.9, met |
-| trim code nearest 470 kHz | 0 to 7 | 7 | 0 | 0 | 6 | 1 |
-| upper -3 dB corner at the trim code nearest 470 kHz (kHz) | at least 350, at most 620 | 478.6, met | 486.9, met | 482.7, met | 483.2, met | 446.0, met |
-| lower -3 dB corner (kHz) | at least 12, at most 26 | 24.27, met | 13.35, met | 13.29, met | 22.79, met | 14.21, met |
-| lower -3 dB corner at the trimmed code (kHz) | at least 12, at most 26 | 24.90, met | 13.86, met | 13.76, met | 23.71, met | 14.30, met |
-| gain at 100 kHz (dB) | at least 17, at most 19 | 17.75, met | 18.17, met | 18.15, met | 17.81, met | 18.13, met |
-| gain at 100 kHz at the trimmed code (dB) | at least 17, at most 19 | 17.80, met | 18.15, met | 18.13, met | 17.86, met | 18.11, met |
-| attenuation at 2 MHz (dB) | at least 25 | 29.00, met | 46.25, met | 46.44, met | 30.58, met | 44.60, met |
-| attenuation at 2 MHz at the trimmed code (dB) | at least 25 | 36.35, met | 36.57, met | 36.84, met | 36.06, met | 39.02, met |
-| stage 1 phase margin, lowest of four codes (deg) | at least 50 | 80.86, met | 91.18, met | 92.31, met | 83.49, met | 88.72, met |
-| Sallen-Key phase margin (deg) | at least 50 | 57.91, met | 59.71, met | 60.49, met | 57.31, met | 61.57, met |
-| vcm buffer phase margin (deg) | at least 50 | 96.87, met | 95.22, met | 95.37, met | 96.28, met | 95.84, met |
-| gain error over the four codes, whole circuit in transient (dB) | at most 1 | 0.3077, met | 0.1453, met | 0.1242, met | 0.2550, met | 0.1118, met |
+| upper -3 dB corner at the reset trim code (kHz) | at least 350, at most 620 | 650.4, missed | 337.2, missed | 336.3, missed | 611.1, met | 359.2, met |
+| trim code nearest 470 kHz | 0 to 7 | 7 | 0 | 0 | 7 | 1 |
+| upper -3 dB corner at the trim code nearest 470 kHz (kHz) | at least 350, at most 620 | 484.6, met | 477.9, met | 476.1, met | 454.4, met | 442.2, met |
+| lower -3 dB corner (kHz) | at least 12, at most 26 | 24.53, met | 13.37, met | 13.32, met | 23.00, met | 14.26, met |
+| lower -3 dB corner at the trimmed code (kHz) | at least 12, at most 26 | 25.14, met | 13.88, met | 13.81, met | 23.57, met | 14.36, met |
+| gain at 100 kHz (dB) | at least 17, at most 19 | 17.76, met | 18.17, met | 18.16, met | 17.81, met | 18.14, met |
+| gain at 100 kHz at the trimmed code (dB) | at least 17, at most 19 | 17.80, met | 18.15, met | 18.14, met | 17.86, met | 18.11, met |
+| attenuation at 2 MHz (dB) | at least 25 | 28.86, met | 46.66, met | 46.80, met | 30.51, met | 44.90, met |
+| attenuation at 2 MHz at the trimmed code (dB) | at least 25 | 36.27, met | 37.11, met | 37.31, met | 37.98, met | 39.37, met |
+| stage 1 phase margin, lowest of four codes (deg) | at least 50 | 80.43, met | 91.17, met | 92.28, met | 83.32, met | 88.62, met |
+| Sallen-Key phase margin (deg) | at least 50 | 65.08, met | 67.68, met | 68.27, met | 64.64, met | 69.61, met |
+| vcm buffer phase margin (deg) | at least 50 | 96.87, met | 95.21, met | 95.36, met | 96.28, met | 95.84, met |
+| gain error over the four codes, whole circuit in transient (dB) | at most 1 | 0.3071, met | 0.1500, met | 0.1308, met | 0.2540, met | 0.1166, met |
 
 Untrimmed, the upper corner misses at the three crossings that pair the resistor and capacitor spread against process and temperature, where the RC product is 0.735 and 1.31 times nominal (worked from the kit's corner values, not simulated). At the code that the trim bench picks, every row holds at every crossing. signoff/pending lists the untrimmed miss.
 
@@ -160,7 +160,7 @@ Untrimmed, the upper corner misses at the three crossings that pair the resistor
 
 With every code's real pole at the pair, the 18 dB real pole sits higher than in the first design, so stage 1 passes more of the interferer. At the reset code the full scale with the interferer is 400 mVpp at fast_low and fast_cold, where stage 1 comes within 17 and 4 mV of vss at 400 mVpp and the wanted tone's THD rises to -36.8 and -38.3 dB. The code that the trim bench picks there lowers the pole again and gives 500 mVpp. At slow_cold the picked code 1 raises the pole and lowers the full scale from 700 to 600 mVpp. Five runs at fast_cold, all past the 1 dB point of their case, were voided by the bench's settling check and are listed in the record.
 
-`make thd-trim` (doc/thd_trim_record.md) runs a 250 kHz tone at 400 mVpp at out at the 18 dB code, at slow_cold and cross_slow and trim codes 3 and 7, where the C1 trim switches are weakest. The THD reads -51.1 and -54.0 dB at slow_cold and -51.0 and -50.9 dB at cross_slow, at codes 3 and 7.
+`make thd-trim` (doc/thd_trim_record.md) runs a 250 kHz tone at 400 mVpp at out at the 18 dB code, at slow_cold and cross_slow and trim codes 3 and 7, where the C1 trim switches are weakest. The THD reads -60.2 and -64.1 dB at slow_cold and -59.5 and -59.7 dB at cross_slow, at codes 3 and 7 (126 s).
 
 ## Model and logic
 
