@@ -96,17 +96,17 @@ The plan was reviewed before any circuit was designed, against the specification
      - gain_ctrl was simulated from the kit's standard-cell netlists, which carry no junction areas and no node capacitance. gain_ctrl alone at fast_hot, with gear at the default tolerance, lost leg_on0's stored 1 at every falling clock edge, and the function bench passed only at a relative tolerance tightened to 5e-4.
      - The only whole-circuit transient row passed by a tolerance tuned until the simulator stopped losing a bit.
      - The rtl build step extracts each cell that gain_ctrl maps to from the kit's layout with Magic, and the netlist writer uses those cells. leg_on and trim_on carry estimated wire loads. The function bench runs at ngspice's default tolerance, and its post script checks every leg and trim enable once a clock period.
-     - Function bench at the four corners (rows function and function_tt) and at the five crossings (`make cross`, doc/cross_record.md), failing on a wrong enable.
+     - Function bench at the four corners (rows function and function_tt, 0.07 to 0.20 dB) and at the five crossings (`make cross`, doc/cross_record.md, 0.12 to 0.31 dB), failing on a wrong enable. gain_ctrl alone on the extracted cells still raced at fast_hot with 2 ns clock edges, so the bench drives clk with 200 ps edges and the datasheet asks for edges inside the Liberty range (doc/design_notes.md).
    * - DR18
      - Supply to out - vcm at 18 dB and trim code 3 read -15.4 dB at 470 kHz at tt, almost all of it through the n-well of opamp_sk's input pair, which sat on vdd next to the 400 kohm node n2.
      - No row covered it, and the chain was a poor neighbour for the 1 MHz logic on its supply.
      - opamp_sk's pair has an n-well of its own tied to its tail, and C2's fixed unit is retuned for the changed input capacitance.
-     - `make psrr` at the four corners (doc/psrr_record.md, quoted in the datasheet), and the stability rows.
+     - `make psrr` at the four corners (doc/psrr_record.md, quoted in the datasheet): 32.0 to 36.4 dB of rejection at 470 kHz. It falls to 24.2 to 28.3 dB at 18 kHz, through the vcm divider, short of the 30 dB aimed at. The stability rows.
    * - DR19
      - At a slow-process pairing inside the specified range, cold, the Sallen-Key margin was 57.3 deg nominal and 51.8 to 62.9 deg over 30 mismatch samples, and 55.0 to 57.9 deg at fast_hot and trim code 7.
      - Thin margin where the mismatch rows do not look.
      - opamp_sk is given 60 deg or more at every locked corner and trim code.
-     - The stability rows, and `make stability-mismatch`, the stability bench's 30 mismatch samples at slow_cold and fast_hot (doc/stability_mismatch_record.md).
+     - The stability rows (pm_sk 64.4 deg or more at every locked corner and trim code), and `make stability-mismatch`, the stability bench's 30 mismatch samples at slow_cold and fast_hot (doc/stability_mismatch_record.md).
    * - DR20
      - The detector samples with the 1 MHz symbol clock, so at a modulation index of 0.5 the larger of abs(I) and abs(Q) can stay at 0.707 of the envelope for a whole packet, and a loop whose attack threshold is full scale settles up to 3 dB over it.
      - Breaks the gain-control loop's own promise.
@@ -131,4 +131,4 @@ The plan was reviewed before any circuit was designed, against the specification
      - The I/Q phase match at 470 kHz also rests on the op-amps' bandwidth, and each path's op-amps take their currents from their own mirror devices, so a 1 % current mismatch moves the phase by about 0.06 deg.
      - The I/Q phase target unmet.
      - pga_bias's outputs and the op-amps' bias diodes and tails are sized for a current mismatch between the paths under 2.5 % at 1 sigma.
-     - iq_ac bench over 30 mismatch samples at tt (rows iq_gain_mismatch and iq_phase_mismatch of signoff/knitpga.toml).
+     - iq_ac bench over 30 mismatch samples at tt (rows iq_gain_mismatch_100k, iq_gain_mismatch_470k, iq_phase_mismatch_100k and iq_phase_mismatch_470k of signoff/knitpga.toml). The 100 kHz rows are met. The 470 kHz rows miss after three attempts (1.03 deg and 0.107 dB at 3 sigma), because the passive units alone spend more than the target, and are listed in signoff/pending.
