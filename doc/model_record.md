@@ -8,12 +8,12 @@ The SNR is the power of the clean record (no interferer and no noise) at out ove
 
 | corner | process, supply, temperature | model gain error at 100 kHz (dB) | wanted at out (mVpp) | SNR with noise (dB) | SNR with noise and interferer (dB) | same, 2 MHz tone fitted out (dB) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | tt, 1.8 V, 27 C | 0.063 | 427 | 47.9 | 20.1 | 47.9 |
-| slow_cold | ss, 1.62 V, -40 C, res and cap high | 0.053 | 419 | 49.4 | 24.6 | 49.4 |
-| fast_hot | ff, 1.98 V, 85 C, res and cap low | 0.062 | 425 | 46.5 | 14.6 | 46.5 |
-| fast_low | ff, 1.62 V, 85 C, res and cap low | 0.064 | 424 | 46.5 | 14.8 | 46.5 |
+| tt | tt, 1.8 V, 27 C | 0.065 | 428 | 48.0 | 20.2 | 48.0 |
+| slow_cold | ss, 1.62 V, -40 C, res and cap high | 0.054 | 419 | 49.5 | 24.7 | 49.5 |
+| fast_hot | ff, 1.98 V, 85 C, res and cap low | 0.066 | 426 | 46.5 | 14.8 | 46.5 |
+| fast_low | ff, 1.62 V, 85 C, res and cap low | 0.068 | 425 | 46.5 | 14.9 | 46.5 |
 
-The lowest SNR with the interferer is 14.6 dB, at fast_hot. With the 2 MHz tone fitted out, the lowest is 46.5 dB, at fast_low. At every corner the SNR with the interferer is set by the 2 MHz tone that the filter leaves at out. With the tone fitted out, every corner comes within 0.1 dB of its noise column, so the interferer drives no stage 1 clipping in the model at this level. Note that the model clips stage 1 hard at its fitted levels and has no softer distortion ahead of them, so it does not show the THD rise that the transistors show near the rail at fast_low (doc/interferer_record.md).
+The lowest SNR with the interferer is 14.8 dB, at fast_hot. With the 2 MHz tone fitted out, the lowest is 46.5 dB, at fast_low. At every corner the SNR with the interferer is set by the 2 MHz tone that the filter leaves at out. With the tone fitted out, every corner comes within 0.1 dB of its noise column, so the interferer drives no stage 1 clipping in the model at this level. Note that the model clips stage 1 hard at its fitted levels and has no softer distortion ahead of them, so it does not show the THD rise that the transistors show near the rail at fast_low (doc/interferer_record.md).
 
 ## Fitted parameters
 
@@ -21,9 +21,9 @@ The gain is the fitted factor G of the 18 dB code, ahead of the high-pass and th
 
 | corner | G at 18 dB (dB) | high-pass (kHz) | real pole (kHz) | pair (kHz) | Q | noise (nV/rtHz) | offset (mV) | stage 1 clip levels (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 18.15 | 17.4 | 504 | 458 | 0.992 | 79.1 | -1.13 | 0.002 and 1.797 |
-| slow_cold | 18.18 | 14.7 | 427 | 382 | 1.000 | 72.0 | -0.55 | 0.001 and 1.618 |
-| fast_hot | 18.10 | 21.4 | 615 | 568 | 0.984 | 83.7 | -1.81 | 0.003 and 1.975 |
-| fast_low | 18.09 | 21.4 | 603 | 566 | 0.982 | 84.3 | -3.28 | 0.004 and 1.616 |
+| tt | 18.16 | 17.5 | 495 | 458 | 1.004 | 78.4 | -1.17 | 0.002 and 1.794 |
+| slow_cold | 18.19 | 14.7 | 420 | 381 | 1.007 | 71.0 | -0.49 | 0.001 and 1.616 |
+| fast_hot | 18.11 | 21.4 | 601 | 569 | 1.004 | 83.2 | -1.96 | 0.003 and 1.971 |
+| fast_low | 18.10 | 21.4 | 591 | 569 | 1.005 | 83.8 | -3.41 | 0.004 and 1.613 |
 
 ![Spectra of the model with the interferer](model_record.png)
