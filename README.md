@@ -112,21 +112,21 @@ The corner at each code at tt, from the trim bench at tt (stage 1 extracted, `ma
 | trim code | 0 | 1 | 2 | 3 (reset) | 4 | 5 | 6 | 7 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | capacitance factor | 0.70 | 0.80 | 0.90 | 1.00 | 1.10 | 1.20 | 1.30 | 1.40 |
-| upper -3 dB corner at tt (kHz) | 647.5 | 565.8 | 509.5 | 461.0 | 429.6 | 393.0 | 367.9 | 342.0 |
+| upper -3 dB corner at tt (kHz) | 647.4 | 565.9 | 509.5 | 461.0 | 429.4 | 392.9 | 367.8 | 341.9 |
 
 The code that the trim bench picks, and the upper corner there and at the reset code (stage 1 extracted, `make interferer` and `make cross`):
 
 | corner | tt | slow_cold | fast_hot | fast_low | fast_cold | cross_slow | cross_fast | cross_fast_low | slow_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| picked code | 3 | 1 | 6 | 5 | 6 | 7 | 0 | 0 | 1 |
-| upper corner there (kHz) | 461.0 | 474.6 | 455.9 | 482.7 | 483.2 | 478.6 | 486.9 | 482.7 | 446.0 |
-| upper corner at code 3 (kHz) | 461.0 | 384.8 | 569.2 | 564.2 | 602.5 | 638.1 | 341.9 | 340.0 | 361.9 |
+| picked code | 3 | 1 | 6 | 6 | 7 | 7 | 0 | 0 | 1 |
+| upper corner there (kHz) | 461.0 | 473.4 | 457.0 | 455.5 | 454.4 | 484.6 | 477.9 | 476.1 | 442.2 |
+| upper corner at code 3 (kHz) | 461.0 | 384.0 | 571.2 | 569.4 | 610.9 | 650.4 | 337.2 | 336.3 | 359.2 |
 
 On a chip, measure the upper corner once in production at code 3 and take the code that the steps of the first table bring nearest 470 kHz, or read the code from the second table when the process corner and the temperature are known.
 
 ## Corner records
 
-Three make targets record cases that are not rows of the specification. They run the chain with stage 1 extracted and write the tables quoted here, failures included.
+Five make targets record cases that are not rows of the specification. They run the chain with stage 1 extracted and write the tables quoted here, failures included.
 
 `make cross` (doc/cross_record.md, 1445 s on 8 cores shared with the sign-off run) runs the ac, stability, function and trim benches, with no mismatch samples, at five crossings of the specification's ranges that are not its corners. The verdicts are those that `signoff sim` prints against the specification's rows and against the trimmed rows of records/records.toml (RC is the resistor and capacitor corner):
 
@@ -148,19 +148,34 @@ Three make targets record cases that are not rows of the specification. They run
 
 Untrimmed, the upper corner misses at the three crossings that pair the resistor and capacitor spread against process and temperature, where the RC product is 0.735 and 1.31 times nominal (worked from the kit's corner values, not simulated). At the code that the trim bench picks, every row holds at every crossing. signoff/pending lists the untrimmed miss.
 
-`make interferer` (doc/interferer_record.md, 779 s on 8 cores) drives the 18 dB code from the 10 kohm source with a 100 kHz wanted tone and a 2 MHz tone 17 dB larger, and sweeps the wanted level. It runs each corner at the reset trim code 3 and at the code that the trim bench picks there. The full scale with an adjacent-channel interferer is the largest wanted output at which the wanted tone's gain moves by 1 dB or less against the same run without the interferer:
+`make interferer` drives the 18 dB code from the 10 kohm source with a 100 kHz wanted tone and a 2 MHz tone 17 dB larger, and sweeps the wanted level from 200 to 1000 mVpp. It runs each corner at the reset trim code 3 and at the code that the trim bench picks there. The full scale with an adjacent-channel interferer is the largest wanted output at which the wanted tone's gain moves by 1 dB or less against the same run without the interferer. For the current design the sweep ran to the end, but its record script stopped before writing, because the bench's settling check voided the runs at 700 and 800 mVpp at slow_cold and the picked code 1, and the script refuses a voided run that may lie under a case's 1 dB point. doc/interferer_record.md therefore still holds the record of the design before the Sallen-Key and bias changes, and the table below is read from the sweep's own run logs (build/interferer/CORNER.log of that `make interferer` run, stage 1 extracted):
 
 | corner | full scale at code 3 (mVpp) | stage 1 at 400 mVpp, code 3, lowest above vss (mV) | picked code | full scale there (mVpp) | stage 1 at 400 mVpp there, lowest above vss (mV) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 600 | 88 | 3 | 600 | 88 |
-| slow_cold | 700 | 76 | 1 | 600 | 22 |
-| fast_hot | 600 | 83 | 6 | 600 | 132 |
-| fast_low | 400 | 17 | 5 | 500 | 30 |
-| fast_cold (ff, 1.62 V, -40 C, res and cap low, not a corner of the specification) | 400 | 4 | 6 | 500 | 10 |
+| tt | 600 | 90 | 3 | 600 | 90 |
+| slow_cold | 700 | 77 | 1 | 600 or more, the 700 and 800 mVpp runs voided | 22 |
+| fast_hot | 600 | 85 | 6 | 600 | 134 |
+| fast_low | 400 | 17 | 6 | 500 | 33 |
+| fast_cold (ff, 1.62 V, -40 C, res and cap low, not a corner of the specification) | 400 | 4 | 7 | 500 | 22 |
 
-With every code's real pole at the pair, the 18 dB real pole sits higher than in the first design, so stage 1 passes more of the interferer. At the reset code the full scale with the interferer is 400 mVpp at fast_low and fast_cold, where stage 1 comes within 17 and 4 mV of vss at 400 mVpp and the wanted tone's THD rises to -36.8 and -38.3 dB. The code that the trim bench picks there lowers the pole again and gives 500 mVpp. At slow_cold the picked code 1 raises the pole and lowers the full scale from 700 to 600 mVpp. Five runs at fast_cold, all past the 1 dB point of their case, were voided by the bench's settling check and are listed in the record.
+With every code's real pole at the pair, the 18 dB real pole sits higher than in the first design, so stage 1 passes more of the interferer. At the reset code the full scale with the interferer is 400 mVpp at fast_low and fast_cold, where stage 1 comes within 17 and 4 mV of vss at 400 mVpp and the wanted tone's THD rises to -37.4 and -38.4 dB. The code that the trim bench picks there lowers the pole again and gives 500 mVpp. At slow_cold the picked code 1 raises the pole, and its full scale is at least 600 mVpp. Runs past the 1 dB point at fast_cold (900 and 1000 mVpp at code 7) were voided by the same settling check.
 
 `make thd-trim` (doc/thd_trim_record.md) runs a 250 kHz tone at 400 mVpp at out at the 18 dB code, at slow_cold and cross_slow and trim codes 3 and 7, where the C1 trim switches are weakest. The THD reads -60.2 and -64.1 dB at slow_cold and -59.5 and -59.7 dB at cross_slow, at codes 3 and 7 (126 s).
+
+`make psrr` (doc/psrr_record.md, 75 s) puts a ripple on vdd, with the 1 uA reference drawn from vdd, and records the rejection to out - vcm at the 18 dB code and trim code 3 at the four corners:
+
+| corner | process, supply, temperature | 1 kHz | 10 kHz | 18 kHz | 100 kHz | 470 kHz | 1000 kHz | 2000 kHz | lowest in the band (dB at kHz) | 30 dB aim |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | tt, 1.8 V, 27 C | 20.2 | 21.1 | 26.6 | 51.6 | 36.4 | 43.0 | 52.5 | 26.6 at 18.0 | missed |
+| slow_cold | ss, 1.62 V, -40 C, res and cap high | 19.3 | 22.4 | 28.3 | 49.1 | 33.2 | 41.4 | 50.8 | 28.3 at 18.0 | missed |
+| fast_hot | ff, 1.98 V, 85 C, res and cap low | 21.5 | 19.7 | 24.6 | 49.3 | 34.5 | 38.4 | 47.7 | 24.6 at 18.0 | missed |
+| fast_low | ff, 1.62 V, 85 C, res and cap low | 21.2 | 19.4 | 24.2 | 52.1 | 32.0 | 36.4 | 46.3 | 24.2 at 18.0 | missed |
+
+At 470 kHz the rejection is 32.0 to 36.4 dB, where the first trimmed design read 15.4 dB at tt, because opamp_sk's input pair now has an n-well of its own tied to its tail and no longer couples the ripple into the 400 kohm node n2. At the low end of the band it falls short of the 30 dB aimed at, 24.2 to 28.3 dB at 18 kHz. A scratch copy of the deck with each block on its own supply puts that path in pga_vcm's divider: vcm is 0.361 vdd by design, its 110 us filter leaves the ripple at 18 kHz, and stage 1 lifts what reaches its + input by its noise gain of 9. More rejection there needs more filtering of vcm, which is not built (doc/design_notes.md).
+
+![Supply rejection](doc/psrr.png)
+
+`make stability-mismatch` (doc/stability_mismatch_record.md, 1135 s with two cores while other runs shared the machine) runs the stability bench's 30 mismatch samples at slow_cold and at fast_hot, where the specification's mismatch rows do not look. The lowest Sallen-Key sample is 58.0 deg at slow_cold and 61.7 deg at fast_hot, the lowest stage-1 sample 92.4 and 76.5 deg, and the lowest vcm-buffer sample 94.9 and 96.7 deg.
 
 ## Model and logic
 
