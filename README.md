@@ -1,6 +1,6 @@
 # knitpga
 
-knitpga is the baseband channel filter and programmable-gain amplifier of one I or Q path of a Bluetooth Low Energy back-channel (wake-up) receiver on SKY130. It is a third-order Butterworth low-pass at 470 kHz with an 18 kHz high-pass, and its gain is 0, 6, 12 or 18 dB. A three-bit corner trim moves the low-pass corner to correct for the resistor and capacitor spread. It runs from 1.62 to 1.98 V over -40 to 85 C and draws 78.5 uW at typical (43.6 uA with the 1 uA reference, in the power bench of the sign-off run below).
+knitpga is the baseband channel filter and programmable-gain amplifier of one I or Q path of a Bluetooth Low Energy back-channel (wake-up) receiver on SKY130. It is a third-order Butterworth low-pass at 470 kHz with an 18 kHz high-pass, and its gain is 0, 6, 12 or 18 dB. A three-bit corner trim moves the low-pass corner to correct for the resistor and capacitor spread. It runs from 1.62 to 1.98 V over -40 to 85 C and draws 80.7 uW at typical (44.3 uA with the 1 uA reference at the operating point, power bench of the sign-off run below, stage 1 extracted). pga_iq, the I and Q paths with their shared bias, common mode and logic, draws 150.2 uW (iq_power bench of the same run).
 
 The user guide, with the pins, gain and trim codes, results, plots and the reasons for each design choice, is [doc/datasheet.md](doc/datasheet.md).
 
@@ -28,7 +28,7 @@ Every figure below comes from `signoff run signoff/knitpga.toml` in one run of `
 | lower -3 dB corner (kHz) | 12 to 26 | 17.9 | 15.1 | 21.7 | 21.6 | met |
 | upper -3 dB corner (kHz) | 350 to 620 | 461 | 384 | 571 | 569 | met |
 | attenuation at 2 MHz (dB) | 25 or more | 38.1 | 42.8 | 32.5 | 32.6 | met |
-| input noise, 18 to 470 kHz, from .noise (uV rms) | 100 or less | @NOISE@ | met |
+| input noise, 18 to 470 kHz, from .noise (uV rms) | 100 or less | 52.7 | 47.7 | 56.0 | 56.3 | met |
 | THD, 50 kHz at 400 mVpp out (dB) | -40 or less | -72.6 | -74.4 | -68.2 | -64.7 | met |
 | power (uW) | 180 or less (100 stretch) | 80.7 |  |  |  | met |
 | gain error over the four codes, whole pga_iq in transient, worst of both paths (dB) | 1 or less | 0.07 | 0.08 | 0.20 | 0.20 | met |
@@ -39,11 +39,11 @@ Every figure below comes from `signoff run signoff/knitpga.toml` in one run of `
 | Sallen-Key phase margin, lowest of 30 mismatch samples (deg) | 50 or more | 64.8 | | | | met |
 | vcm buffer phase margin, lowest of 30 mismatch samples (deg) | 50 or more | 95.7 | | | | met |
 | output offset against vcm, mean and 3 sigma of 30 samples (mV) | 15 or less (stretch) | -11.1 to +10.1 | | | | met |
-| model gain at 100 kHz against the transistors, worst of four codes (dB) | 0.5 or less | @MODEL@ | met |
+| model gain at 100 kHz against the transistors, worst of four codes (dB) | 0.5 or less | 0.065 | 0.054 | 0.066 | 0.068 | met |
 | logic bench failures, reset test unknowns | 0 | 0, 0 | | | | met |
 | flow setup and hold slack (ns), route violations | 0 or more, 0 | 976.06 and 0.108, 0 | | | | met |
 
-The mismatch rows run at tt only, and so do the logic and flow rows, which have no transistor corner. The model row compares the real-number model, with its parameters fitted to the transistors at that corner by the same bench, against the transistors' own 100 kHz gain. @VERDICT@
+The mismatch rows run at tt only, and so do the logic and flow rows, which have no transistor corner. The model row compares the real-number model, with its parameters fitted to the transistors at that corner by the same bench, against the transistors' own 100 kHz gain. signoff/knitpga.toml ends SIGNOFF OPEN, because its two I/Q mismatch rows at 470 kHz (below) are unmet and listed in signoff/pending, and signoff/pga_stage1.toml ends SIGNOFF PASS. Every planted fault is caught. `signoff/pending`, which CI prints, also lists the untrimmed upper corner at three crossings that are not corners of the specification, and the two blocks that are not drawn yet (pga_sk and pga_vcm). In one run of `.ci/run` from a fresh clone on 8 cores, which shared the machine with the corner records, the knitpga sign-off took 1949 s with its five faults, pga_stage1's 49 s, and the whole job 35 min 20 s. The function bench is the longest. It ran both paths of pga_iq in 539 s at tt at ngspice's default tolerance (`time make sim BENCH=function CORNER=tt`, on a shared machine), against 519 s in the same command for the one-path chain when it integrated with gear at a relative tolerance of 5e-4 on the kit's unextracted cells.
 
 The schematic-only figures are not repeated here for this design. The Cf and Sallen-Key capacitors were sized on the extracted block, because the drawn Rf strings add about 100 ns to the 18 dB time constant, so the schematic alone reads the upper corner 5 % higher at tt, 483 against 461 kHz, with 0.6 dB of peaking (`signoff sim signoff/knitpga.toml ac --corner tt --schematic`, doc/design_notes.md).
 
@@ -179,7 +179,7 @@ At 470 kHz the rejection is 32.0 to 36.4 dB, where the first trimmed design read
 
 ## Model and logic
 
-model/pga_model.sv is a real-number SystemVerilog model of the chain for the chip's top-level simulations under Verilator. It has the pins of pga_top (real inp, out and vcm) and runs the real gain_ctrl RTL, whose leg and trim enables select the gain and the corner. The high-pass, the real pole of each gain code and the Sallen-Key pair run as bilinear sections at a 10 ns step, with a seeded input-referred noise source, the output offset and stage 1's clip levels. Each pole is a fixed time plus a part proportional to the trim factor. With no parameter file it is the ideal design. The `model` bench simulates the blocks at the corner (ac at each gain code at trim codes 0, 3 and 7, .noise, a transient for offset and clip levels), fits the parameters with scipy, runs the model with a 100 kHz tone and prints its gain error against the transistors. It also prints the model's upper corner and 2 MHz attenuation against the transistors' at trim codes 0 and 7 (tt: 649.2 against 647.5 kHz and 29.1 against 28.6 dB at code 0, 340.5 against 342.0 kHz and 45.7 against 45.6 dB at code 7). `make model-record` runs a GFSK-like baseband with a 2 MHz interferer 17 dB above it through the fitted model at each corner (doc/model_record.md).
+model/pga_model.sv is a real-number SystemVerilog model of the chain for the chip's top-level simulations under Verilator. It has the pins of pga_top (real inp, out and vcm) and runs the real gain_ctrl RTL, whose leg and trim enables select the gain and the corner. The high-pass, the real pole of each gain code and the Sallen-Key pair run as bilinear sections at a 10 ns step, with a seeded input-referred noise source, the output offset and stage 1's clip levels. Each pole is a fixed time plus a part proportional to the trim factor. With no parameter file it is the ideal design. The `model` bench simulates the blocks at the corner (ac at each gain code at trim codes 0, 3 and 7, .noise, a transient for offset and clip levels), fits the parameters with scipy, runs the model with a 100 kHz tone and prints its gain error against the transistors. It also prints the model's upper corner and 2 MHz attenuation against the transistors' at trim codes 0 and 7 (tt, sign-off run: 648.8 against 647.4 kHz and 29.3 against 28.8 dB at code 0, 341.5 against 341.9 kHz and 45.9 against 45.7 dB at code 7). `make model-record` runs a GFSK-like baseband with a 2 MHz interferer 17 dB above it through the fitted model at each corner (doc/model_record.md).
 
 The model has one path. In a chip-level run, pga_iq is two instances of pga_model, one for out_i and one for out_q, with the same gain, trim, clk and rst_n pins and the same parameter file. Each instance runs its own copy of gain_ctrl, which is the same logic and, fed the same pins, loads the same codes on the same edge, so the two paths switch together as on the chip. Take vcm from either instance and give each its own `+pga_seed`, so the noise of the two paths is uncorrelated. Two instances with one parameter file have no I/Q mismatch, so add the mismatch from the iq_ac figures below where a receiver simulation needs it.
 
@@ -251,9 +251,9 @@ A new gain or trim code reaches the switches on the fourth rising clock edge aft
 | pga_top | cells/pga_top.spice | the chain |
 | pga_iq | cells/pga_iq.spice | I and Q paths (pga_stage1 and pga_sk each) with one pga_bias, pga_vcm and gain_ctrl |
 
-Every resistor is res_high_po and every capacitor is cap_mim_m3_1. res_high_po gives 200 kohm to 3 Mohm in a small area with a temperature coefficient of only +0.5e-3/K, and cap_mim_m3_1 is linear and matches well, so the filter's shape depends on unit ratios. The op-amps run their input pairs in weak inversion, where gm per unit current is highest, which holds the power near 78 uW.
+Every resistor is res_high_po and every capacitor is cap_mim_m3_1. res_high_po gives 200 kohm to 3 Mohm in a small area with a temperature coefficient of only +0.5e-3/K, and cap_mim_m3_1 is linear and matches well, so the filter's shape depends on unit ratios. The op-amps run their input pairs in weak inversion, where gm per unit current is highest, which holds the power near 81 uW.
 
-The real pole of stage 1 and the Sallen-Key pair are placed at the same frequency at every gain code, which gives the third-order Butterworth response. The op-amps' finite bandwidth and the drawn Rf strings' own capacitance add to the real pole, most at 18 dB, so leg 0's Cf unit is smaller than the other legs' units and the capacitors were sized on the extracted block. At tt the reset-code fit of the model bench places every real pole within 2.7 % of the pair (460 kHz, Q 0.995), and the slow_cold and fast_hot upper corners sit in log about 468 kHz, near the middle of the 350 to 620 kHz window.
+The real pole of stage 1 and the Sallen-Key pair are placed at the same frequency at every gain code, which gives the third-order Butterworth response. The op-amps' finite bandwidth and the drawn Rf strings' own capacitance add to the real pole, most at 18 dB, so leg 0's Cf unit is smaller than the other legs' units and the capacitors were sized on the extracted block. At tt the reset-code fit of the model bench in the sign-off run places every real pole within 3.1 % of the pair (459.8 kHz, Q 1.008), and the slow_cold and fast_hot upper corners (384 and 571 kHz) sit in log about 468 kHz, near the middle of the 350 to 620 kHz window. C2's fixed unit was retuned when opamp_sk's pair moved into its own n-well, whose gate-bulk capacitance no longer loads n2 (doc/design_notes.md).
 
 The benches feed the input from a 10 kohm source, load the output with 2 pF and take the 1 uA reference from vdd. Each bench checks its own operating point (supply current, vcm against 0.361 vdd, the output against vcm, the leg enables at a rail) and voids its run when one is wrong.
 
