@@ -209,7 +209,7 @@ make test
 make signoff
 ```
 
-Both make a virtual environment in build/venv from requirements.txt and put it first on PATH, so the bench scripts that `signoff` starts use it too. `make signoff` draws the layout and builds the logic first, then runs every configuration in signoff/. `.ci/run` runs the same two commands. While you design, run one bench at one corner with `make sim BENCH=ac CORNER=tt` (benches: ac, noise, thd, power, stability, offset, function, iq_ac, iq_power, model, trim, psrr, logic, flow), which builds the logic, the layout and the venv first, and add `SIM_FLAGS=--schematic` to leave the layout out (further options of `signoff sim` go in SIM_FLAGS too). `make plots` runs the codes, noise, thd and function benches at tt and redraws the datasheet's plots, and `make codes` prints the upper corner at each gain code and corner. `make cross`, `make interferer` and `make thd-trim` write the corner records above, and `make psrr` and `make stability-mismatch` write the supply-rejection and mismatch-margin records. `make flow` takes gain_ctrl through the OpenROAD flow alone into build/flow (116 s in one run), and `make model-record` fits the model at each corner and records a GFSK-like baseband with a 2 MHz interferer through it (423 s in one run, doc/model_record.md).
+Both make a virtual environment in build/venv from requirements.txt and put it first on PATH, so the bench scripts that `signoff` starts use it too. `make signoff` draws the layout and builds the logic first, then runs every configuration in signoff/. `.ci/run` runs the same two commands. While you design, run one bench at one corner with `make sim BENCH=ac CORNER=tt` (benches: ac, noise, thd, power, stability, offset, function, iq_ac, iq_power, model, trim, psrr, logic, flow), which builds the logic, the layout and the venv first, and add `SIM_FLAGS=--schematic` to leave the layout out (further options of `signoff sim` go in SIM_FLAGS too). `make plots` runs the codes, noise, thd and function benches at tt and redraws the datasheet's plots, and `make codes` prints the upper corner at each gain code and corner. `make cross`, `make interferer` and `make thd-trim` write the corner records above, and `make psrr` and `make stability-mismatch` write the supply-rejection and mismatch-margin records. `make flow` takes gain_ctrl through the OpenROAD flow alone into build/flow (116 s in one run), and `make model-record` fits the model at each corner and records a GFSK-like baseband with a 2 MHz interferer through it (1386 s in one run that shared the machine with the sign-off run, doc/model_record.md).
 
 ## Pins
 

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while designing knitpga, with its cause and the fix. Every figure comes from the schematic. Those of the block sections were read from block-level tuning decks run with `signoff sim` while each block was designed, with ideal sources and loads around the block; those decks are not kept in the project. Figures that name a bench or a make target come from that bench of the project, at tt unless a corner is named.
+Each entry is a failure met while designing knitpga, with its cause and the fix. Figures up to the layout of pga_stage1 come from the schematic, and later ones say whether stage 1 was extracted. Those of the block sections were read from block-level tuning decks run with `signoff sim` while each block was designed, with ideal sources and loads around the block; those decks are not kept in the project. Figures that name a bench or a make target come from that bench of the project, at tt unless a corner is named.
 
 ## opamp_s1
 
