@@ -180,3 +180,9 @@ The figures in this section come from the chain with stage 1 extracted and every
 **Supply rejection at the low end of the band.** `make psrr` reads its lowest rejection from 18 to 470 kHz at 18 kHz at every corner, 26.6, 28.3, 24.6 and 24.2 dB at tt, slow_cold, fast_hot and fast_low, short of the 30 dB aimed at, while 470 kHz reads 36.7, 40.1, 33.7 and 33.0 dB. A scratch copy of the psrr deck with each block on its own supply puts the divider of pga_vcm first at 18 kHz (26.4 dB, every other path above 59 dB there). vcm is 0.361 of vdd by design, its 110 us filter passes the ripple that is left at 18 kHz, and stage 1 raises the ripple at its + input by its noise gain of 9 against a source that does not follow vdd. Rejection at 18 kHz therefore needs more filtering of vcm, in pga_vcm or in stage 1's vcm filter, and neither was changed here. At 470 kHz stage 1 and gain_ctrl's supply set the figure (37.3 and 39.7 dB at tt).
 
 **Miller fault against the new op-amp.** tests/faults/sk_miller_missing.patch was made again against the new opamp_sk. On a patched copy, `make sim BENCH=stability CORNER=tt` reads pm_sk at -8.6 deg, so the pm_sk row still catches it.
+
+## Sign-off of the I and Q paths
+
+**Noise read on a transient operating point again.** The first sign-off run with gain_ctrl on the extracted cells read 19332 uV of input noise at fast_hot and 9152 uV at fast_low, and the model row, whose fit takes the noise deck, read 1.33 and 0.68 dB there. The deck's own `op` converged with dynamic gmin stepping, but the second operating-point solve that .noise makes failed its gmin and source stepping and fell back on a transient operating point. Raising itl1 to 5000, gminsteps and srcsteps to 100, or noopiter did not help, while gmin of 1e-10 S or rshunt of 1 Gohm did (scratch copies of the deck at fast_hot, stage 1 extracted). The deck now sets gmin=1e-10, which reads 52.7, 47.7, 56.0 and 56.3 uV at the four corners in the next sign-off run, within 0.01 uV of the earlier tt and slow_cold figures.
+
+**Interferer record stopped at slow_cold.** `make interferer` on the current design ran its whole sweep, but the bench's settling check voided the runs at 700 and 800 mVpp at slow_cold and the picked trim code 1, and the record script stops on a voided run that may lie under a case's 1 dB point, so doc/interferer_record.md was not rewritten. The README and the datasheet give the full scale read from that sweep's run logs, with 600 mVpp or more at slow_cold and code 1. A longer settling time for clipped runs in the interferer bench would let the record decide that case; it was not tried.
