@@ -43,7 +43,7 @@ Every figure below comes from `signoff run signoff/knitpga.toml` in one run of `
 | logic bench failures, reset test unknowns | 0 | 0, 0 | | | | met |
 | flow setup and hold slack (ns), route violations | 0 or more, 0 | 976.06 and 0.108, 0 | | | | met |
 
-The mismatch rows run at tt only, and so do the logic and flow rows, which have no transistor corner. The model row compares the real-number model, with its parameters fitted to the transistors at that corner by the same bench, against the transistors' own 100 kHz gain. signoff/knitpga.toml ends SIGNOFF OPEN, because its two I/Q mismatch rows at 470 kHz (below) are unmet and listed in signoff/pending, and signoff/pga_stage1.toml ends SIGNOFF PASS. Every planted fault is caught. `signoff/pending`, which CI prints, also lists the untrimmed upper corner at three crossings that are not corners of the specification, and the two blocks that are not drawn yet (pga_sk and pga_vcm). In one run of `.ci/run` from a fresh clone on 8 cores, which shared the machine with the corner records, the knitpga sign-off took 1949 s with its five faults, pga_stage1's 49 s, and the whole job 35 min 20 s. The function bench is the longest. It ran both paths of pga_iq in 539 s at tt at ngspice's default tolerance (`time make sim BENCH=function CORNER=tt`, on a shared machine), against 519 s in the same command for the one-path chain when it integrated with gear at a relative tolerance of 5e-4 on the kit's unextracted cells.
+The mismatch rows run at tt only, and so do the logic and flow rows, which have no transistor corner. The model row compares the real-number model, with its parameters fitted to the transistors at that corner by the same bench, against the transistors' own 100 kHz gain. signoff/knitpga.toml ends SIGNOFF OPEN, because its two I/Q mismatch rows at 470 kHz (below) are unmet and listed in signoff/pending, and signoff/pga_stage1.toml ends SIGNOFF PASS. Every planted fault is caught. `signoff/pending`, which CI prints, also lists the untrimmed upper corner at three crossings that are not corners of the specification, and the two blocks that are not drawn yet (pga_sk and pga_vcm). In one run of `.ci/run` from a fresh clone on 8 cores with the machine otherwise idle, the knitpga sign-off took 1180 s with its five faults, pga_stage1's 53 s, and the whole job 22 min 4 s, with the same figures as the run quoted here. The function bench is the longest. It ran both paths of pga_iq in 539 s at tt at ngspice's default tolerance (`time make sim BENCH=function CORNER=tt`, on a shared machine), against 519 s in the same command for the one-path chain when it integrated with gear at a relative tolerance of 5e-4 on the kit's unextracted cells.
 
 The schematic-only figures are not repeated here for this design. The Cf and Sallen-Key capacitors were sized on the extracted block, because the drawn Rf strings add about 100 ns to the 18 dB time constant, so the schematic alone reads the upper corner 5 % higher at tt, 483 against 461 kHz, with 0.6 dB of peaking (`signoff sim signoff/knitpga.toml ac --corner tt --schematic`, doc/design_notes.md).
 
