@@ -5,11 +5,8 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from measure.psrr import read_ripple, rejection_at, rejection_db, worst_rejection  # noqa: E402
+from measure.psrr import BAND_HZ, POINTS_HZ, read_ripple, rejection_at, rejection_db, worst_rejection  # noqa: E402
 from measure.table import MeasureError  # noqa: E402
-
-FREQUENCIES = {"1k": 1e3, "10k": 10e3, "18k": 18e3, "100k": 100e3, "470k": 470e3, "1m": 1e6, "2m": 2e6}
-BAND = (18e3, 470e3)
 
 
 def main():
@@ -17,9 +14,9 @@ def main():
     try:
         frequency, ripple = read_ripple(run / "psrr.txt")
         rejection = rejection_db(ripple)
-        for name, at in FREQUENCIES.items():
+        for name, at in POINTS_HZ.items():
             print(f"psrr_{name}_db = {rejection_at(frequency, rejection, at):.2f}")
-        worst_at, worst = worst_rejection(frequency, rejection, *BAND)
+        worst_at, worst = worst_rejection(frequency, rejection, *BAND_HZ)
     except MeasureError as error:
         sys.exit(f"psrr_post: {error}")
     print(f"psrr_post: lowest rejection in the band at {worst_at / 1e3:.1f} kHz")

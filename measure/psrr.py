@@ -3,6 +3,10 @@ import numpy as np
 
 from .table import MeasureError, read_columns, rising_pair
 
+# figures printed by the psrr deck and recorded by make psrr
+POINTS_HZ = {"1k": 1e3, "10k": 10e3, "18k": 18e3, "100k": 100e3, "470k": 470e3, "1m": 1e6, "2m": 2e6}
+BAND_HZ = (18e3, 470e3)
+
 
 def read_ripple(path):
     """Frequency and complex ripple from wrdata's frequency, real, imaginary columns."""

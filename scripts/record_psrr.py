@@ -6,13 +6,11 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from measure.psrr import read_ripple, rejection_at, rejection_db, worst_rejection  # noqa: E402
+from measure.psrr import BAND_HZ, POINTS_HZ, read_ripple, rejection_at, rejection_db, worst_rejection  # noqa: E402
 from measure.records import corner_settings, describe_corner, record_arguments  # noqa: E402
 from measure.table import MeasureError  # noqa: E402
 from plotting import new_figure, save_figure  # noqa: E402
 
-FREQUENCIES = [1e3, 10e3, 18e3, 100e3, 470e3, 1e6, 2e6]
-BAND = (18e3, 470e3)
 AIM_DB = 30
 
 
@@ -37,8 +35,8 @@ def main():
             results[corner] = {
                 "frequency": frequency,
                 "rejection": rejection,
-                "points": [rejection_at(frequency, rejection, at) for at in FREQUENCIES],
-                "worst": worst_rejection(frequency, rejection, *BAND),
+                "points": [rejection_at(frequency, rejection, at) for at in POINTS_HZ.values()],
+                "worst": worst_rejection(frequency, rejection, *BAND_HZ),
             }
             worst_at, worst = results[corner]["worst"]
             print(f"record_psrr: {corner}, lowest {worst:.1f} dB at {khz(worst_at)} kHz in the band")
@@ -46,7 +44,7 @@ def main():
         sys.exit(f"record_psrr: {error}")
 
     # tabulate
-    header = " | ".join(f"{khz(at)} kHz" for at in FREQUENCIES)
+    header = " | ".join(f"{khz(at)} kHz" for at in POINTS_HZ.values())
     rows = []
     for corner in corners:
         result = results[corner]
@@ -66,11 +64,11 @@ def main():
         "The chain runs at the 18 dB code and the reset trim code 3, with the 1 uA reference drawn from vdd, "
         "a 1 V ac ripple on vdd, and the source held at its DC level. The rejection is the ripple on vdd "
         "over the ripple that reaches out against vcm, in dB, so a larger figure is better. "
-        f"The aim is {AIM_DB} dB or more from {khz(BAND[0])} to {khz(BAND[1])} kHz.",
+        f"The aim is {AIM_DB} dB or more from {khz(BAND_HZ[0])} to {khz(BAND_HZ[1])} kHz.",
         "",
         f"| corner | process, supply, temperature | {header} | lowest in the band (dB at kHz) | "
         f"{AIM_DB} dB aim |",
-        "| --- | --- | " + " | ".join("---" for _ in FREQUENCIES) + " | --- | --- |",
+        "| --- | --- | " + " | ".join("---" for _ in POINTS_HZ.values()) + " | --- | --- |",
         *rows,
         "",
         f"The lowest rejection in the band is {lowest:.1f} dB, at {lowest_corner} and {lowest_at / 1e3:.1f} kHz.",
@@ -85,7 +83,7 @@ def main():
     figure, axes = new_figure()
     for corner in corners:
         axes.semilogx(results[corner]["frequency"], results[corner]["rejection"], label=corner)
-    axes.axvspan(*BAND, color="0.93")
+    axes.axvspan(*BAND_HZ, color="0.93")
     axes.axhline(AIM_DB, color="0.5", linestyle="--", linewidth=0.8)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("rejection, vdd to out - vcm (dB)")
