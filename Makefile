@@ -53,15 +53,23 @@ build/rtl/gain_ctrl.spice: build/rtl/gain_ctrl.json scripts/netlist_spice.py scr
 	$(PYTHON) scripts/netlist_spice.py $< gain_ctrl --library $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice \
 		--extracted build/rtl/cells --output $@
 
-# Draw opamp_s1, then pga_stage1 around it, in Magic's batch mode.
-layout: build/layout/pga_stage1.gds
+# Draw each block in Magic's batch mode, its op-amp first, then the block around it. Each block's
+# script writes its GDS and its LEF beside it in build/layout.
+LAYOUT_BLOCKS := pga_stage1
+layout: $(foreach block,$(LAYOUT_BLOCKS),build/layout/$(block).gds)
+
+# magic_draw SCRIPT: run one layout script in build/layout, its log beside it
+define magic_draw
+cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$(1).tcl < /dev/null > $(1).log 2>&1 \
+	|| { cat $(1).log; exit 1; }
+endef
 
 build/layout/pga_stage1.gds: layout/opamp_s1.tcl layout/pga_stage1.tcl
-	rm -rf build/layout
 	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/opamp_s1.tcl > opamp_s1.log 2>&1 || { cat opamp_s1.log; exit 1; }
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pga_stage1.tcl > pga_stage1.log 2>&1 || { cat pga_stage1.log; exit 1; }
-	test -s $@
+	rm -f build/layout/opamp_s1* build/layout/pga_stage1*
+	$(call magic_draw,opamp_s1)
+	$(call magic_draw,pga_stage1)
+	test -s $@ && test -s build/layout/pga_stage1.lef
 
 # Draw the layout picture for the README.
 layout-plot: layout

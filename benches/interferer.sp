@@ -30,7 +30,7 @@ vtrim2 trim_on2 0 dc {vdd*floor(trim/4)}
 
 * blocks as in pga_top
 xbias vdd 0 ibias ib_s1 ib_sk ib_vcm ib_s1_q ib_sk_q pga_bias
-xvcm vdd 0 ib_vcm vcm vcm pga_vcm
+xvcm vdd 0 ib_vcm vcm vcm trip_lo low_lo low_hi trip_hi pga_vcm
 xstage1 vdd 0 inp vcm ib_s1 leg_on0 leg_on1 leg_on2 trim_on0 trim_on1 trim_on2 s1_out s1_out pga_stage1
 xsk vdd 0 s1_out ib_sk trim_on0 trim_on1 trim_on2 out out pga_sk
 

@@ -25,7 +25,7 @@ vtrim2 trim_on2 0 dc 0
 
 * stage 1 between its bias, common mode and the Sallen-Key stage
 xbias vdd 0 ibias ib_s1 ib_sk ib_vcm ib_s1_q ib_sk_q pga_bias
-xvcm vdd 0 ib_vcm vcm vcm pga_vcm
+xvcm vdd 0 ib_vcm vcm vcm trip_lo low_lo low_hi trip_hi pga_vcm
 xstage1 vdd 0 inp vcm ib_s1 leg_on0 leg_on1 leg_on2 trim_on0 trim_on1 trim_on2 s1_drive s1_return pga_stage1
 xsk vdd 0 s1_drive ib_sk trim_on0 trim_on1 trim_on2 out out pga_sk
 cload out 0 2p

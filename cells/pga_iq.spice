@@ -3,7 +3,7 @@
 
 * shared bias and common mode
 xbias vdd vss ibias ib_s1_i ib_sk_i ib_vcm ib_s1_q ib_sk_q pga_bias
-xvcm vdd vss ib_vcm vcm vcm pga_vcm
+xvcm vdd vss ib_vcm vcm vcm trip_lo low_lo low_hi trip_hi pga_vcm
 
 * shared gain legs and corner trim
 xlogic vdd vss clk rst_n gain0 gain1 trim0 trim1 trim2 leg_on0 leg_on1 leg_on2 trim_on0 trim_on1 trim_on2 gain_ctrl

@@ -698,4 +698,9 @@ puts [format "pga_stage1: extent %.2f x %.2f um" [expr {($x2 - $x1) * 0.005}] [e
 save pga_stage1
 gds write pga_stage1.gds
 puts "pga_stage1: wrote pga_stage1.gds"
+
+# Write the abstract view for a floorplan: the block's outline, its port labels as pins and
+# every other shape as one obstruction
+lef write pga_stage1.lef -hide
+puts "pga_stage1: wrote pga_stage1.lef"
 quit -noprompt
