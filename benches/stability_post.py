@@ -14,6 +14,8 @@ SK_LOOPS = [f"sk_trim{trim}" for trim in TRIMS]
 FIGURES = {
     "stability": {"pm_stage1_deg": STAGE1_LOOPS, "pm_sk_deg": SK_LOOPS, "pm_vcm_deg": ["vcm"]},
     "stage1_loop": {"pm_deg": STAGE1_LOOPS},
+    "sk_loop": {"pm_deg": SK_LOOPS},
+    "vcm_loop": {"pm_deg": ["vcm"]},
 }
 
 
