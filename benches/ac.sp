@@ -1,6 +1,4 @@
 knitpga ac response at 18 dB
-.include cells/pga_sk.spice
-.include cells/pga_vcm.spice
 .include cells/pga_top.spice
 
 * supply and reference

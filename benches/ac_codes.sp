@@ -1,6 +1,4 @@
 knitpga upper corner at each gain code
-.include cells/pga_sk.spice
-.include cells/pga_vcm.spice
 
 * supply and reference
 vdd vdd 0 {vdd}

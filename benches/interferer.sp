@@ -1,6 +1,4 @@
 knitpga wanted tone under a 2 MHz interferer at 18 dB
-.include cells/pga_sk.spice
-.include cells/pga_vcm.spice
 
 * wanted level at out in mVpp and trim code, swept by signoff sim --at level=... --at trim=...
 .param level=400

@@ -1,6 +1,4 @@
 knitpga I and Q ac response at 18 dB
-.include cells/pga_sk.spice
-.include cells/pga_vcm.spice
 .include cells/pga_iq.spice
 
 * supply through the package and the grid

@@ -1,6 +1,4 @@
 knitpga I and Q supply power, clock running
-.include cells/pga_sk.spice
-.include cells/pga_vcm.spice
 .include cells/pga_iq.spice
 
 * supply and reference

@@ -17,7 +17,7 @@ from measure.spectrum import worst_gain_error  # noqa: E402
 from measure.table import MeasureError, read_columns  # noqa: E402
 from spice_command import BenchError, environment, run_ngspice  # noqa: E402
 
-LEVELS = ["cells/pga_sk.spice", "cells/pga_vcm.spice", "cells/pga_top.spice"]
+LEVELS = ["cells/pga_top.spice"]
 MODEL_SOURCES = ["model/pga_model.sv", "rtl/gain_ctrl.sv", "model/wave_tb.sv"]
 SPICE_INIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
 VERILATOR_LOWEST = (5, 46)

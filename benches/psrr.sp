@@ -1,6 +1,4 @@
 knitpga supply rejection at 18 dB
-.include cells/pga_sk.spice
-.include cells/pga_vcm.spice
 .include cells/pga_top.spice
 
 * supply with the ripple, reference from it

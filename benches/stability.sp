@@ -1,6 +1,4 @@
 knitpga loop stability of the three amplifiers
-.include cells/pga_sk.spice
-.include cells/pga_vcm.spice
 
 * supply and reference
 vdd vdd 0 {vdd}

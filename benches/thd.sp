@@ -1,6 +1,4 @@
 knitpga THD of a 50 kHz tone at 400 mVpp
-.include cells/pga_sk.spice
-.include cells/pga_vcm.spice
 .include cells/pga_top.spice
 
 * supply and reference

@@ -1,6 +1,4 @@
 knitpga THD of a 250 kHz tone at 400 mVpp against the trim code
-.include cells/pga_sk.spice
-.include cells/pga_vcm.spice
 
 * trim code, swept by signoff sim --at trim=...
 .param trim=3

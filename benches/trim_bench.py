@@ -13,7 +13,7 @@ from measure.response import TARGET_CORNER_HZ, magnitude_db, nearest_code, respo
 from measure.table import MeasureError, read_columns  # noqa: E402
 from spice_command import BenchError, environment, run_ngspice  # noqa: E402
 
-LEVELS = ["cells/pga_sk.spice", "cells/pga_vcm.spice"]
+LEVELS = []
 SPICE_INIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
 TRIM_CODES = range(8)
 REPORTED_CODES = (0, 3, 7)
