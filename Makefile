@@ -71,10 +71,13 @@ build/layout/pga_stage1.gds: layout/opamp_s1.tcl layout/pga_stage1.tcl
 	$(call magic_draw,pga_stage1)
 	test -s $@ && test -s build/layout/pga_stage1.lef
 
-# Draw the layout picture for the README.
+# Draw each block's layout picture for the README.
 layout-plot: layout
-	klayout -zz -r scripts/plot_layout.py -rd gds=build/layout/pga_stage1.gds -rd cell=pga_stage1 \
-		-rd png=doc/layout.png -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+	@for block in $(LAYOUT_BLOCKS); do \
+		klayout -zz -r scripts/plot_layout.py -rd gds=build/layout/$$block.gds -rd cell=$$block \
+			-rd png=doc/layout_$$block.png -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
+			|| exit 1; \
+	done
 
 test: tools rtl $(VENV)/ready
 	$(PYTHON) -m pytest -v tests
@@ -259,3 +262,25 @@ stability-mismatch: rtl layout venv
 		--samples $(MISMATCH_SAMPLES) --config signoff/knitpga.toml --corners $(MISMATCH_CORNERS) \
 		--command "$(RECORD_COMMAND)" $(RECORD_NETLIST) || exit 1; \
 	echo "make: stability-mismatch took $$(( $$(date +%s) - start )) s"
+
+EXTRACTION_BENCHES := ac noise thd power stability
+EXTRACTION_CORNERS := tt,slow_cold,fast_hot,fast_low
+
+.PHONY: extraction-record
+
+# Run the chain's main benches twice, with the drawn blocks extracted and with every block from its
+# schematic, and set their figures side by side.
+extraction-record: rtl layout venv
+	@rm -rf build/extraction; mkdir -p build/extraction; \
+	start=$$(date +%s); \
+	for netlist in extracted schematic; do \
+		flags=$$([ $$netlist = schematic ] && echo --schematic); \
+		signoff sim signoff/knitpga.toml $(EXTRACTION_BENCHES) --corner $(EXTRACTION_CORNERS) --samples 0 \
+			-j $(SIM_JOBS) $$flags --out build/extraction/$$netlist > build/extraction/$$netlist.log 2>&1; \
+		status=$$?; \
+		[ $$status -le 1 ] || { cat build/extraction/$$netlist.log; exit 2; }; \
+	done; \
+	$(PYTHON) scripts/record_extraction.py build/extraction/extracted.log build/extraction/schematic.log \
+		doc/extraction_record.md --config signoff/knitpga.toml --corners $(EXTRACTION_CORNERS) \
+		--command "make extraction-record" || exit 1; \
+	echo "make: extraction-record took $$(( $$(date +%s) - start )) s"

@@ -99,9 +99,9 @@ pga_stage1 is drawn in Magic from the kit's device generators by two Tcl scripts
 | --- | --- | --- | --- | --- |
 | stage 1 phase margin, extracted (deg) | 86.6 | 92.7 | 77.1 | 77.9 |
 
-Its planted layout fault, the fixed Cf unit of one leg-3 column left without its via, is caught by LVS. `make layout-plot` draws doc/layout.png with KLayout.
+Its planted layout fault, the fixed Cf unit of one leg-3 column left without its via, is caught by LVS. `make layout-plot` draws doc/layout_pga_stage1.png with KLayout.
 
-![pga_stage1 layout](doc/layout.png)
+![pga_stage1 layout](doc/layout_pga_stage1.png)
 
 ## Corner trim
 

@@ -274,7 +274,7 @@ pga_stage1 is drawn in Magic from the kit's device generators (layout/opamp_s1.t
 | --- | --- | --- | --- | --- |
 | stage 1 phase margin, extracted (deg) | 86.6 | 92.7 | 77.1 | 77.9 |
 
-![pga_stage1 layout](layout.png)
+![pga_stage1 layout](layout_pga_stage1.png)
 
 *pga_stage1 as drawn (`make layout-plot`, from the GDS that `make layout` writes).*
 
