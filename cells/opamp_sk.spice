@@ -10,8 +10,9 @@ XMPB ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=
 * 3.1 uA. With the input at vcm + 0.2 V at slow_cold it keeps 0.21 V of Vsd against its
 * 0.18 V of Vdsat, and the follower's error moves by under 0.1 mV there.
 XMP5 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=20.3 l=12 ad=5.887 as=5.887 pd=41.18 ps=41.18
-* 10.7 uA for the output stage
-XMP7 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=69.5 l=12 ad=20.155 as=20.155 pd=139.58 ps=139.58
+* 10.7 uA for the output stage. Four 17.38 um fingers, because 17.375 puts the
+* drawn gate pads off the grid.
+XMP7 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=69.52 l=12 ad=20.161 as=20.161 pd=139.62 ps=139.62
 
 * input pair
 * lvt for headroom, weak inversion, area for offset. The n-well is tied to the tail, so

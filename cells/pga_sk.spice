@@ -2,9 +2,17 @@
 .subckt pga_sk vdd vss in ib trim_on0 trim_on1 trim_on2 out fb
 
 * filter resistors
-* 400 kohm each, keeps C1 small
-XR1 in n1 vss sky130_fd_pr__res_high_po_0p35 l=401
-XR2 n1 n2 vss sky130_fd_pr__res_high_po_0p35 l=401
+* 400 kohm each, keeps C1 small. Each is four straight units in series, as drawn.
+* A unit is 99.855 um, not 401 / 4, so that the three extra end resistances keep
+* the total of one 401 um bar.
+XR1A in r1a vss sky130_fd_pr__res_high_po_0p35 l=99.855
+XR1B r1a r1b vss sky130_fd_pr__res_high_po_0p35 l=99.855
+XR1C r1b r1c vss sky130_fd_pr__res_high_po_0p35 l=99.855
+XR1D r1c n1 vss sky130_fd_pr__res_high_po_0p35 l=99.855
+XR2A n1 r2a vss sky130_fd_pr__res_high_po_0p35 l=99.855
+XR2B r2a r2b vss sky130_fd_pr__res_high_po_0p35 l=99.855
+XR2C r2b r2c vss sky130_fd_pr__res_high_po_0p35 l=99.855
+XR2D r2c n2 vss sky130_fd_pr__res_high_po_0p35 l=99.855
 
 * ground capacitor
 * The trim units are 0.1, 0.2 and 0.4 of C2 with the wiring, resistor body and op-amp
@@ -63,10 +71,5 @@ XIP2 trim_off2 trim_on2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 
 
 * follower
 XA vdd vss n2 fb out ib opamp_sk
-
-* wire loads
-Cw_n1 n1 vss 15f
-Cw_n2 n2 vss 15f
-Cw_out out vss 20f
 
 .ends pga_sk
