@@ -186,3 +186,21 @@ The figures in this section come from the chain with stage 1 extracted and every
 **Noise read on a transient operating point again.** The first sign-off run with gain_ctrl on the extracted cells read 19332 uV of input noise at fast_hot and 9152 uV at fast_low, and the model row, whose fit takes the noise deck, read 1.33 and 0.68 dB there. The deck's own `op` converged with dynamic gmin stepping, but the second operating-point solve that .noise makes failed its gmin and source stepping and fell back on a transient operating point. Raising itl1 to 5000, gminsteps and srcsteps to 100, or noopiter did not help, while gmin of 1e-10 S or rshunt of 1 Gohm did (scratch copies of the deck at fast_hot, stage 1 extracted). The deck now sets gmin=1e-10, which reads 52.7, 47.7, 56.0 and 56.3 uV at the four corners in the next sign-off run, within 0.01 uV of the earlier tt and slow_cold figures.
 
 **Interferer record stopped at slow_cold.** `make interferer` on the current design ran its whole sweep, but the bench's settling check voided the runs at 700 and 800 mVpp at slow_cold and the picked trim code 1, and the record script stops on a voided run that may lie under a case's 1 dB point, so doc/interferer_record.md was not rewritten. The README and the datasheet give the full scale read from that sweep's run logs, with 600 mVpp or more at slow_cold and code 1. A longer settling time for clipped runs in the interferer bench would let the record decide that case; it was not tried.
+
+## pga_sk drawn
+
+pga_sk is drawn by layout/pga_sk.tcl around opamp_sk (layout/opamp_sk.tcl), 147.5 by 177.1 um. The figures here come from `signoff run signoff/pga_sk.toml` unless a scratch copy is named.
+
+**Old cell reloaded by Magic.** A bare Magic run of a layout script in build/layout loads the .mag that an earlier run saved, and paints over it. The DRC of opamp_sk then showed errors of geometry that the script no longer drew. The Makefile rule removes the block's own files before drawing, and so must any run by hand.
+
+**Bias row wells too close.** XMPB, XMP5 and XMP7 each came with their own n-well on vdd, 0.8 to 1 um apart, under the 1.27 um of nwell.2a. One n-well rectangle now joins the three.
+
+**XMP7 fingers off the grid.** Four fingers of 17.375 um put the gate pads on half of the 5 nm grid, which left metal1 notches under 0.14 um. The fingers are 17.38 um, and the schematic's XMP7 is w=69.52 to match.
+
+**Bottom plate vias near the next column.** The vias that take each row's bottom plates down to metal2 sat 0.72 um from the caps of the next column, under the 1.34 um of capm.11. They moved to keep 1.34 um on both sides.
+
+**Switch vias against the guard ring.** On the 0.15 um switches, a strip's via steps 0.12 um outward to clear the other strip, which left 0.135 um to the guard ring's metal1. The step is 0.1 um.
+
+**Bit 2 switch drawn at half width.** LVS read XTP1B2 as 6 um against 12 um in the schematic, because the layout's table held the per-finger width. The table now holds 12 um, drawn as two fingers of 6 um.
+
+The drawn block passes DRC, LVS (53 devices and 9 ports) and the LEF check. sk_loop reads 69.0, 69.7, 63.7 and 63.9 deg at tt, slow_cold, fast_hot and fast_low, lowest at trim code 7 at every corner, and 906.5 fF of wiring is extracted. With tests/faults/sk_miller_missing.patch applied to a scratch copy, LVS still matches and sk_loop reads -7.4 deg at tt.
