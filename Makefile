@@ -55,7 +55,7 @@ build/rtl/gain_ctrl.spice: build/rtl/gain_ctrl.json scripts/netlist_spice.py scr
 
 # Draw each block in Magic's batch mode, its op-amp first, then the block around it. Each block's
 # script writes its GDS and its LEF beside it in build/layout.
-LAYOUT_BLOCKS := pga_stage1
+LAYOUT_BLOCKS := pga_stage1 pga_vcm
 layout: $(foreach block,$(LAYOUT_BLOCKS),build/layout/$(block).gds)
 
 # magic_draw SCRIPT: run one layout script in build/layout, its log beside it
@@ -70,6 +70,13 @@ build/layout/pga_stage1.gds: layout/opamp_s1.tcl layout/pga_stage1.tcl
 	$(call magic_draw,opamp_s1)
 	$(call magic_draw,pga_stage1)
 	test -s $@ && test -s build/layout/pga_stage1.lef
+
+build/layout/pga_vcm.gds: layout/ota_vcm.tcl layout/pga_vcm.tcl
+	mkdir -p build/layout
+	rm -f build/layout/ota_vcm* build/layout/pga_vcm*
+	$(call magic_draw,ota_vcm)
+	$(call magic_draw,pga_vcm)
+	test -s $@ && test -s build/layout/pga_vcm.lef
 
 # Draw the layout picture for the README.
 layout-plot: layout

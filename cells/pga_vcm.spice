@@ -81,20 +81,79 @@ XRd2 d2 d1 vss sky130_fd_pr__res_high_po_0p35 l=25
 XRd1 d1 vss vss sky130_fd_pr__res_high_po_0p35 l=25
 
 * divider filter
-XRf tap filt vss sky130_fd_pr__res_high_po_0p35 l=2700 ; 3 Mohm with 32 pF, about 110 us
-XCf1 filt vss sky130_fd_pr__cap_mim_m3_1 w=50 l=80
-XCf2 filt vss sky130_fd_pr__cap_mim_m3_1 w=50 l=80
-XCf3 filt vss sky130_fd_pr__cap_mim_m3_1 w=50 l=80
-XCf4 filt vss sky130_fd_pr__cap_mim_m3_1 w=50 l=80
+* Rf is 36 straight units in series, as much as one l=2700 bar once each unit's 194.8 ohm of
+* terminals is counted, so the time constant stays near 110 us.
+XRf1 tap f1 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf2 f1 f2 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf3 f2 f3 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf4 f3 f4 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf5 f4 f5 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf6 f5 f6 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf7 f6 f7 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf8 f7 f8 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf9 f8 f9 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf10 f9 f10 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf11 f10 f11 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf12 f11 f12 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf13 f12 f13 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf14 f13 f14 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf15 f14 f15 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf16 f15 f16 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf17 f16 f17 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf18 f17 f18 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf19 f18 f19 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf20 f19 f20 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf21 f20 f21 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf22 f21 f22 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf23 f22 f23 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf24 f23 f24 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf25 f24 f25 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf26 f25 f26 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf27 f26 f27 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf28 f27 f28 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf29 f28 f29 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf30 f29 f30 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf31 f30 f31 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf32 f31 f32 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf33 f32 f33 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf34 f33 f34 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf35 f34 f35 vss sky130_fd_pr__res_high_po_0p35 l=74.79
+XRf36 f35 filt vss sky130_fd_pr__res_high_po_0p35 l=74.79
+* Cf is 18 MIM units of 1.777 pF (2 fF/um2 and 0.19 fF/um of edge), 32.0 pF in all
+XCf1 filt vss sky130_fd_pr__cap_mim_m3_1 w=29.62 l=29.62
+XCf2 filt vss sky130_fd_pr__cap_mim_m3_1 w=29.62 l=29.62
+XCf3 filt vss sky130_fd_pr__cap_mim_m3_1 w=29.62 l=29.62
+XCf4 filt vss sky130_fd_pr__cap_mim_m3_1 w=29.62 l=29.62
+XCf5 filt vss sky130_fd_pr__cap_mim_m3_1 w=29.62 l=29.62
+XCf6 filt vss sky130_fd_pr__cap_mim_m3_1 w=29.62 l=29.62
+XCf7 filt vss sky130_fd_pr__cap_mim_m3_1 w=29.62 l=29.62
+XCf8 filt vss sky130_fd_pr__cap_mim_m3_1 w=29.62 l=29.62
+XCf9 filt vss sky130_fd_pr__cap_mim_m3_1 w=29.62 l=29.62
+XCf10 filt vss sky130_fd_pr__cap_mim_m3_1 w=29.62 l=29.62
+XCf11 filt vss sky130_fd_pr__cap_mim_m3_1 w=29.62 l=29.62
+XCf12 filt vss sky130_fd_pr__cap_mim_m3_1 w=29.62 l=29.62
+XCf13 filt vss sky130_fd_pr__cap_mim_m3_1 w=29.62 l=29.62
+XCf14 filt vss sky130_fd_pr__cap_mim_m3_1 w=29.62 l=29.62
+XCf15 filt vss sky130_fd_pr__cap_mim_m3_1 w=29.62 l=29.62
+XCf16 filt vss sky130_fd_pr__cap_mim_m3_1 w=29.62 l=29.62
+XCf17 filt vss sky130_fd_pr__cap_mim_m3_1 w=29.62 l=29.62
+XCf18 filt vss sky130_fd_pr__cap_mim_m3_1 w=29.62 l=29.62
 
 * follower
 Xbuffer vdd vss filt fb out ib ota_vcm
 
 * decoupling
-XCd1 out vss sky130_fd_pr__cap_mim_m3_1 w=50 l=100 ; 20 pF in all, unity gain near 64 kHz
-XCd2 out vss sky130_fd_pr__cap_mim_m3_1 w=50 l=100
-
-* wire loads
-Cw_tap tap vss 15f
-Cw_out out vss 20f
+* 12 MIM units of 1.667 pF, 20.0 pF in all, unity gain near 64 kHz
+XCd1 out vss sky130_fd_pr__cap_mim_m3_1 w=28.68 l=28.68
+XCd2 out vss sky130_fd_pr__cap_mim_m3_1 w=28.68 l=28.68
+XCd3 out vss sky130_fd_pr__cap_mim_m3_1 w=28.68 l=28.68
+XCd4 out vss sky130_fd_pr__cap_mim_m3_1 w=28.68 l=28.68
+XCd5 out vss sky130_fd_pr__cap_mim_m3_1 w=28.68 l=28.68
+XCd6 out vss sky130_fd_pr__cap_mim_m3_1 w=28.68 l=28.68
+XCd7 out vss sky130_fd_pr__cap_mim_m3_1 w=28.68 l=28.68
+XCd8 out vss sky130_fd_pr__cap_mim_m3_1 w=28.68 l=28.68
+XCd9 out vss sky130_fd_pr__cap_mim_m3_1 w=28.68 l=28.68
+XCd10 out vss sky130_fd_pr__cap_mim_m3_1 w=28.68 l=28.68
+XCd11 out vss sky130_fd_pr__cap_mim_m3_1 w=28.68 l=28.68
+XCd12 out vss sky130_fd_pr__cap_mim_m3_1 w=28.68 l=28.68
 .ends pga_vcm
