@@ -186,3 +186,17 @@ The figures in this section come from the chain with stage 1 extracted and every
 **Noise read on a transient operating point again.** The first sign-off run with gain_ctrl on the extracted cells read 19332 uV of input noise at fast_hot and 9152 uV at fast_low, and the model row, whose fit takes the noise deck, read 1.33 and 0.68 dB there. The deck's own `op` converged with dynamic gmin stepping, but the second operating-point solve that .noise makes failed its gmin and source stepping and fell back on a transient operating point. Raising itl1 to 5000, gminsteps and srcsteps to 100, or noopiter did not help, while gmin of 1e-10 S or rshunt of 1 Gohm did (scratch copies of the deck at fast_hot, stage 1 extracted). The deck now sets gmin=1e-10, which reads 52.7, 47.7, 56.0 and 56.3 uV at the four corners in the next sign-off run, within 0.01 uV of the earlier tt and slow_cold figures.
 
 **Interferer record stopped at slow_cold.** `make interferer` on the current design ran its whole sweep, but the bench's settling check voided the runs at 700 and 800 mVpp at slow_cold and the picked trim code 1, and the record script stops on a voided run that may lie under a case's 1 dB point, so doc/interferer_record.md was not rewritten. The README and the datasheet give the full scale read from that sweep's run logs, with 600 mVpp or more at slow_cold and code 1. A longer settling time for clipped runs in the interferer bench would let the record decide that case; it was not tried.
+
+## pga_vcm drawn
+
+The figures in this section come from `signoff run signoff/pga_vcm.toml` on the drawn block, extracted with capacitance only, unless a scratch deck is named.
+
+**Metal1 enclosure of the drop vias.** ota_vcm's contact strips run straight down in metal1 to the metal2 buses below each row, with the gate contacts on top only. Magic's full rules first read 364 errors (via.4a and via.5a), because each 0.23 um drop ended flush with its 0.26 by 0.4 um via1 and was narrower than it. Each drop now ends in a metal1 pad of 0.26 by 0.5 um around its via, and ota_vcm reads no errors.
+
+**Diode tie beside a single gate.** The cascode bias diode XMbt is a single finger, so the metal1 that ties its drain strip to the gate bar came 0.05 um from the bar's end (met1.2). The bar is now widened over the strip. A bus that started right of the guard ring's drop via left that via without metal2 enclosure (met2.5), and every bus now starts at the ring.
+
+**No dummy between two nets.** A dummy finger is dropped by LVS only when its gate, source and drain are all on one net, so a dummy between two drain strips would count as a device. The PMOS mirror row is therefore six 1 um fingers (XMs1, XMd, XMd, XMt, XMt, XMs2) with the single-finger XMs1 and XMs2 at its ends, and XMb stands apart. The input pair's end dummies sit on tail on both sides.
+
+**Rf a little higher than one long bar.** Rf is 36 units of l=74.79 in series, sized on the generator's 194.8 ohm of terminals a unit. The kit's model counts more for each unit's ends, so a scratch deck at tt reads 2.714 Mohm for the 36 units against 2.687 Mohm for one l=2700 bar, which puts the filter's time constant 1 % higher. It was left so, because the filter only has to be slow.
+
+**Pending row left in place.** With the block drawn, `signoff run signoff/pga_vcm.toml` passes drc, lvs, pex, lef and the fault, and the bench reads 102.2, 100.7, 104.3 and 104.6 deg at tt, slow_cold, fast_hot and fast_low. The run still ends SIGNOFF FAIL, because signoff/pending holds the row pga_vcm:spec:pm_vcm_drawn (and the entry pga_vcm) from before the block was drawn, and nothing fails under it any more.
