@@ -204,3 +204,17 @@ pga_sk is drawn by layout/pga_sk.tcl around opamp_sk (layout/opamp_sk.tcl), 147.
 **Bit 2 switch drawn at half width.** LVS read XTP1B2 as 6 um against 12 um in the schematic, because the layout's table held the per-finger width. The table now holds 12 um, drawn as two fingers of 6 um.
 
 The drawn block passes DRC, LVS (53 devices and 9 ports) and the LEF check. sk_loop reads 69.0, 69.7, 63.7 and 63.9 deg at tt, slow_cold, fast_hot and fast_low, lowest at trim code 7 at every corner, and 906.5 fF of wiring is extracted. With tests/faults/sk_miller_missing.patch applied to a scratch copy, LVS still matches and sk_loop reads -7.4 deg at tt.
+
+## pga_vcm drawn
+
+The figures in this section come from `signoff run signoff/pga_vcm.toml` on the drawn block, extracted with capacitance only, unless a scratch deck is named.
+
+**Metal1 enclosure of the drop vias.** ota_vcm's contact strips run straight down in metal1 to the metal2 buses below each row, with the gate contacts on top only. Magic's full rules first read 364 errors (via.4a and via.5a), because each 0.23 um drop ended flush with its 0.26 by 0.4 um via1 and was narrower than it. Each drop now ends in a metal1 pad of 0.26 by 0.5 um around its via, and ota_vcm reads no errors.
+
+**Diode tie beside a single gate.** The cascode bias diode XMbt is a single finger, so the metal1 that ties its drain strip to the gate bar came 0.05 um from the bar's end (met1.2). The bar is now widened over the strip. A bus that started right of the guard ring's drop via left that via without metal2 enclosure (met2.5), and every bus now starts at the ring.
+
+**No dummy between two nets.** A dummy finger is dropped by LVS only when its gate, source and drain are all on one net, so a dummy between two drain strips would count as a device. The PMOS mirror row is therefore six 1 um fingers (XMs1, XMd, XMd, XMt, XMt, XMs2) with the single-finger XMs1 and XMs2 at its ends, and XMb stands apart. The input pair's end dummies sit on tail on both sides.
+
+**Rf a little higher than one long bar.** Rf is 36 units of l=74.79 in series, sized on the generator's 194.8 ohm of terminals a unit. The kit's model counts more for each unit's ends, so a scratch deck at tt reads 2.714 Mohm for the 36 units against 2.687 Mohm for one l=2700 bar, which puts the filter's time constant 1 % higher. It was left so, because the filter only has to be slow.
+
+**Pending row left in place.** With the block drawn, `signoff run signoff/pga_vcm.toml` passes drc, lvs, pex, lef and the fault, and the bench reads 102.2, 100.7, 104.3 and 104.6 deg at tt, slow_cold, fast_hot and fast_low. The run still ends SIGNOFF FAIL, because signoff/pending holds the row pga_vcm:spec:pm_vcm_drawn (and the entry pga_vcm) from before the block was drawn, and nothing fails under it any more.
