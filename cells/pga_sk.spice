@@ -19,8 +19,10 @@ XR2D r2c n2 vss sky130_fd_pr__res_high_po_0p35 l=99.855
 * input capacitance at n2 counted in, and the fixed unit is that much smaller, so the
 * whole node scales with the trim and Q holds from code 0 to 7. The op-amp's input pair
 * has its n-well on its tail, so its gate-bulk capacitance follows n2 and no longer counts.
-* The fixed unit makes up that share (56 fF more), which keeps the upper corner and Q at tt.
-XC2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=11.58 l=11.58
+* The fixed units of C2 and C1 were sized on the extraction, whose wiring adds about 30 fF
+* at n2, 46 fF from n1 to vss and 55 fF across C1. Together they had lowered the pair from
+* 433 to 396 kHz and its Q from 0.99 to 0.94 at tt.
+XC2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=10.07 l=10.07
 XC2B0 n2 c2b0 sky130_fd_pr__cap_mim_m3_1 w=4.48 l=4.48
 XC2B1 n2 c2b1 sky130_fd_pr__cap_mim_m3_1 w=6.41 l=6.41
 XC2B2 n2 c2b2 sky130_fd_pr__cap_mim_m3_1 w=9.12 l=9.12
@@ -30,10 +32,10 @@ XTC2B2 c2b2 trim_on2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 
 
 * feedback capacitor
 * four units, each with its trim units, bottom plates toward fb
-XC1A n1 fb sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8
-XC1B n1 fb sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8
-XC1C n1 fb sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8
-XC1D n1 fb sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8
+XC1A n1 fb sky130_fd_pr__cap_mim_m3_1 w=11.45 l=11.45
+XC1B n1 fb sky130_fd_pr__cap_mim_m3_1 w=11.45 l=11.45
+XC1C n1 fb sky130_fd_pr__cap_mim_m3_1 w=11.45 l=11.45
+XC1D n1 fb sky130_fd_pr__cap_mim_m3_1 w=11.45 l=11.45
 XC1AB0 n1 c1b0 sky130_fd_pr__cap_mim_m3_1 w=4.37 l=4.37
 XC1BB0 n1 c1b0 sky130_fd_pr__cap_mim_m3_1 w=4.37 l=4.37
 XC1CB0 n1 c1b0 sky130_fd_pr__cap_mim_m3_1 w=4.37 l=4.37

@@ -3,8 +3,8 @@
 # Set the unit sizes
 # MIM sides and switch widths in um, as the schematic has them. Row 1 of the
 # array holds the fixed units, rows 2 to 4 the trim units of bits 0 to 2.
-set c1_unit {11.8 4.37 6.23 8.88}
-set c2_unit {11.58 4.48 6.41 9.12}
+set c1_unit {11.45 4.37 6.23 8.88}
+set c2_unit {10.07 4.48 6.41 9.12}
 set dummy_unit 11.8
 set c2_switch {1 2 4}
 set c1_nswitch {1 1.5 3}
