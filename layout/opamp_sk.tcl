@@ -16,6 +16,7 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # side of each contact as Magic draws it, then each metal with its margin
+set contact(mcon) {0.17 locali 0.10 metal1 0.10}
 set contact(via1) {0.26 metal1 0.07 metal2 0.07}
 set contact(via2) {0.28 metal2 0.06 metal3 0.11}
 set contact(via3) {0.32 metal3 0.09 metal4 0.09}
@@ -279,6 +280,10 @@ set rz_cz [expr {$ry + 21.0}]
 via via1 $rx $rz_x2
 hwire metal2 $rz_x2 [expr {$col_x2 - 0.4}] [expr {$rx + 0.3}]
 via via2 $col_x2 $rz_x2
+
+# Tie the guard ring's left side to the vss track
+# The ring's contacts lie 0.74 um from the middle of the bar.
+stack [expr {$rx - 0.74}] $n_vss {mcon via1}
 
 # Draw the Miller capacitor, cz on the metal4 top plate and out on metal3
 # The top plate is centred 0.73 um left of the unit.

@@ -295,6 +295,14 @@ proc gate_up {x pad_y track_y} {
     via via1 $x $track_y
 }
 
+# Drop the right side of an NMOS guard ring to the vss track
+# The via stands 0.1 um outside the ring to clear the strip stub beside it.
+proc ring_down {x ring bottom track_y} {
+    set side [expr {$x + $ring}]
+    rect metal1 [expr {$side - 0.115}] [expr {$track_y - 0.2}] [expr {$side + 0.115}] $bottom
+    via via1 [expr {$side + 0.1}] $track_y
+}
+
 # Draw one bank device with its diffusion bottom at y
 # The generator leaves out the lower gate pads, which moves the diffusion
 # down by 0.155 um (nfet) or 0.18 um (pfet) from its origin.
@@ -342,12 +350,14 @@ for {set bit 0} {$bit < 3} {incr bit} {
     lassign [bank_device nfet_01v8 [dict get $bank_x c2] $bottom [lindex $c2_switch $bit] 0.15 1] strips pad ring
     strip_down [lindex $strips 0] -0.1 $bottom $track(c2b)
     strip_down [lindex $strips 1] 0.1 $bottom $track(vss)
+    ring_down [dict get $bank_x c2] $ring $bottom $track(vss)
     gate_up [dict get $bank_x c2] $pad $on_y
 
     # Draw the C1 transmission gate, c1b to fb
     lassign [bank_device nfet_01v8 [dict get $bank_x ntg] $bottom [lindex $c1_nswitch $bit] 0.15 1] strips pad ring
     strip_down [lindex $strips 0] -0.1 $bottom $track(c1b)
     strip_down [lindex $strips 1] 0.1 $bottom $track(fb)
+    ring_down [dict get $bank_x ntg] $ring $bottom $track(vss)
     gate_up [dict get $bank_x ntg] $pad $on_y
     set fingers [lindex $c1_pfingers $bit]
     set width [expr {[lindex $c1_pswitch $bit] / double($fingers)}]
@@ -368,6 +378,7 @@ for {set bit 0} {$bit < 3} {incr bit} {
     lassign [bank_device nfet_01v8 [dict get $bank_x ninv] $bottom 0.42 0.15 1] strips pad ring
     strip_down [lindex $strips 0] -0.1 $bottom $track(off)
     strip_down [lindex $strips 1] 0.1 $bottom $track(vss)
+    ring_down [dict get $bank_x ninv] $ring $bottom $track(vss)
     gate_up [dict get $bank_x ninv] $pad $on_y
     set x [dict get $bank_x pinv]
     lassign [bank_device pfet_01v8 $x $bottom 0.84 0.15 1] strips pad ring
@@ -406,6 +417,12 @@ set ring_x [column_x 6]
 via via2 $ring_x $exit_y
 hwire metal2 $exit_y [expr {$ring_x - 0.2}] [expr {$lane(vss) + 0.2}]
 via via2 $lane(vss) $exit_y
+
+# Take the resistor guard ring to the vss lane
+# The top dummy's tie is carried on in metal1, above the string ends' vias.
+set y [bar_y 9]
+hwire metal1 $y [bar_x 1 2.5] [expr {$lane(vss) + 0.2}] 0.3
+stack $lane(vss) $y {via1 via2}
 
 # Place the op-amp
 box 0um 0um 0um 0um
