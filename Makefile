@@ -121,7 +121,7 @@ sim: tools rtl layout $(VENV)/ready
 	signoff sim signoff/knitpga.toml $(BENCH) --corner $(CORNER) $(SIM_FLAGS)
 
 PLOTS_RUN := build/plots
-PLOTS_LABEL := tt, stage 1 extracted, signoff sim signoff/knitpga.toml codes noise thd function --corner tt
+PLOTS_LABEL := tt, three blocks extracted, signoff sim signoff/knitpga.toml codes noise thd function --corner tt
 
 # Run the datasheet's benches at tt, then draw each plot from that run.
 plots: doc/response.png rtl layout $(VENV)/ready
@@ -140,7 +140,7 @@ codes: rtl layout $(VENV)/ready
 
 # The venv is order-only because a rebuilt venv must not ask for a sign-off run that is not there.
 doc/response.png: scripts/plot_response.py | $(VENV)/ready
-	$(PYTHON) scripts/plot_response.py build/signoff/knitpga/spec/ac $@ --label "stage 1 extracted, signoff run signoff/knitpga.toml"
+	$(PYTHON) scripts/plot_response.py build/signoff/knitpga/spec/ac $@ --label "three blocks extracted, signoff run signoff/knitpga.toml"
 
 clean:
 	rm -rf build

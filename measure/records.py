@@ -112,7 +112,7 @@ def record_arguments(parser):
     parser.add_argument("--command", required=True, help="the command named at the top of the record")
     parser.add_argument("--schematic", action="store_true", help="the runs used the schematics")
     args = parser.parse_args()
-    netlist = "every block from its schematic" if args.schematic else "stage 1 extracted from its layout"
+    netlist = "every block from its schematic" if args.schematic else "pga_stage1, pga_sk and pga_vcm extracted from their layouts"
     return args, args.corners.split(","), netlist
 
 
