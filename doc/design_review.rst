@@ -90,8 +90,8 @@ The plan was reviewed before any circuit was designed, against the specification
    * - DR16
      - The plan tied every input pair's n-well to its tail, but opamp_sk's pair had its bulk on vdd, so a drawn pga_sk would fail LVS against its schematic.
      - Blocks pga_sk's LVS.
-     - Superseded by DR18: opamp_sk's pair now has an n-well of its own tied to its tail in the schematic, as the drawn block will have it.
-     - LVS of the drawn pga_sk, not built yet (signoff/pending).
+     - Superseded by DR18: opamp_sk's pair has an n-well of its own tied to its tail in the schematic and in the drawn block.
+     - LVS of the drawn pga_sk in `signoff run signoff/pga_sk.toml` (53 devices and 9 ports match, the pair's bulk on its tail), whose planted fault sk_pair_unit_swapped, one pair unit drawn as the other device, LVS catches.
    * - DR17
      - gain_ctrl was simulated from the kit's standard-cell netlists, which carry no junction areas and no node capacitance. gain_ctrl alone at fast_hot, with gear at the default tolerance, lost leg_on0's stored 1 at every falling clock edge, and the function bench passed only at a relative tolerance tightened to 5e-4.
      - The only whole-circuit transient row passed by a tolerance tuned until the simulator stopped losing a bit.
