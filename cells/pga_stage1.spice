@@ -27,7 +27,12 @@ XCIN21 cin inp sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
 XCIN22 cin inp sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
 XCIN23 cin inp sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
 XCIN24 cin inp sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
-XRIN cin sum vss sky130_fd_pr__res_high_po_0p35 l=200 $ 200 kohm
+* Rin is four units, two strings of two in parallel, to halve the mismatch of a single
+* bar at the same 200 kohm
+XRIN1 cin rin1 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRIN2 rin1 sum vss sky130_fd_pr__res_high_po_0p35 l=200
+XRIN3 cin rin2 vss sky130_fd_pr__res_high_po_0p35 l=200
+XRIN4 rin2 sum vss sky130_fd_pr__res_high_po_0p35 l=200
 
 * common-mode filter
 * 1 Mohm in five units, 21 pF in twelve units

@@ -295,7 +295,7 @@ set upper [expr {max($cf_top, $bank_top + 3.0)}]
 set cin_bottom [expr {$upper + 40.8}]
 
 # Draw the resistor rows
-set rin_row [resistor_row 200 3 143.05 [expr {$upper + 5.3}]]
+set rin_row [resistor_row 200 6 143.05 [expr {$upper + 4.6}]]
 set rf_row [resistor_row 210.1 24 138.0 [expr {$upper + 18.5}]]
 set rcm_row [resistor_row 200.8 7 143.05 [expr {$upper + 33.7}]]
 
@@ -388,15 +388,32 @@ foreach index $rf_ends {
     set fb_top [expr {max($fb_top, [bar_y $rf_row $index] + 0.2)}]
 }
 
-# Wire Rin, cin on the left and sum on the right
+# Wire Rin
+# Two strings of two units in parallel, in bars 1 4 and 2 3, so both strings share
+# the row's centroid. Each string turns on the left, which puts both of its ends on
+# the right. sum leaves bars 1 and 2 for the hub, and cin enters bars 3 and 4.
 foreach side {1 -1} {
     bar_to_guard $rin_row 0 $side
-    bar_to_guard $rin_row 2 $side
+    bar_to_guard $rin_row 5 $side
 }
+draw_jumpers $rin_row {{1 4 -1} {2 3 -1}} -1 0
 bar_to_track $rin_row 1 1 $hub_x(sum)
+bar_to_track $rin_row 2 1 $hub_x(sum)
+
+# Bring cin across the row
+# cin rises to the Cin bus from the left end, where the metal4 tracks are clear, and
+# runs to the right on metal1 along the top of the row, over the guard ring. It drops
+# onto bar 4 short of the top dummy's end.
 set cin_x [bar_x $rin_row -1 1.08]
-set cin_y [bar_y $rin_row 1]
+set cin_y [bar_y $rin_row 6]
 stack $cin_x $cin_y {via1 via2 via3}
+set cin_drop [bar_x $rin_row 1 -1.0]
+set cin_bar_y [bar_y $rin_row 4]
+hline metal1 [expr {$cin_x - 0.2}] [expr {$cin_drop + 0.15}] $cin_y 0.3
+vline metal1 $cin_drop $cin_bar_y [expr {$cin_y + 0.15}] 0.3
+hline metal1 [expr {$cin_drop - 0.15}] [bar_x $rin_row 1 1.2] $cin_bar_y 0.3
+rect metal1 [bar_x $rin_row 1 0.6] [expr {[bar_y $rin_row 3] - 0.155}] \
+    [bar_x $rin_row 1 1.2] [expr {$cin_bar_y + 0.155}]
 
 # Wire the vcm filter resistors, vcm on the right and pos on the left
 foreach side {1 -1} {

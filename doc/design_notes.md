@@ -218,3 +218,28 @@ The figures in this section come from `signoff run signoff/pga_vcm.toml` on the 
 **Rf a little higher than one long bar.** Rf is 36 units of l=74.79 in series, sized on the generator's 194.8 ohm of terminals a unit. The kit's model counts more for each unit's ends, so a scratch deck at tt reads 2.714 Mohm for the 36 units against 2.687 Mohm for one l=2700 bar, which puts the filter's time constant 1 % higher. It was left so, because the filter only has to be slow.
 
 **Pending row left in place.** With the block drawn, `signoff run signoff/pga_vcm.toml` passes drc, lvs, pex, lef and the fault, and the bench reads 102.2, 100.7, 104.3 and 104.6 deg at tt, slow_cold, fast_hot and fast_low. The run still ends SIGNOFF FAIL, because signoff/pending holds the row pga_vcm:spec:pm_vcm_drawn (and the entry pga_vcm) from before the block was drawn, and nothing fails under it any more.
+
+## Rin in four units
+
+Rin is drawn as four units of the l=200 bar, in two strings of two that are placed in parallel (XRIN1 and XRIN2, XRIN3 and XRIN4). The network keeps the single bar's 200 kohm, end resistance included, and halves its mismatch, from about 0.25 % to 0.125 % at 1 sigma. The units take bars 1 to 4 of the Rin row in the order A B B A, between the row's two dummies, so both strings have their centroid in the middle of the row. The row now holds six bars and is centred 0.7 um lower than before, so it still clears the Rf row and the block keeps its extent.
+
+A string of two straight bars has both its ends on one side. Each string therefore turns on the left, on metal2 jumpers, and both cin and sum reach the row on the right. sum leaves bars 1 and 2 on short metal1 runs to its existing hub track. cin still rises to the Cin bus at the left end of the row, because the metal4 tracks leave only that end clear, and it crosses the row on metal1 along the top guard ring before it drops onto bars 3 and 4.
+
+No check failed during the change. DRC, LVS and the planted fault passed on the first run, and both fault patches still apply unchanged (cf_via_missing at an offset of 17 lines).
+
+The figures below come from `signoff run signoff/pga_stage1.toml`, `signoff extract signoff/pga_stage1.toml pga_stage1` (the sum of the capacitors that touch each net) and `signoff sim signoff/knitpga.toml ac stability --corner tt --samples 0`.
+
+| Figure | One bar | Four units |
+|---|---|---|
+| Extent | 260 x 293.6 um | 260 x 293.6 um |
+| Area | 76336 um2 | 76336 um2 |
+| LVS | 130 devices, 13 ports | 133 devices, 13 ports |
+| Wiring capacitance on sum | 79.34 fF | 79.36 fF |
+| Wiring capacitance on cin | 1942.50 fF | 1969.57 fF |
+| Wiring capacitance on fb | 237.64 fF | 237.69 fF |
+| stage1_loop pm_deg at tt, slow_cold, fast_hot, fast_low | 86.63, 92.76, 77.10, 77.96 | 86.48, 92.60, 77.00, 77.86 |
+| Chain gain_100k_db at tt | 17.998 | 17.988 |
+| Chain f_low_khz and f_high_khz at tt | 17.846, 460.74 | 17.829, 460.81 |
+| Chain pm_stage1, pm_sk, pm_vcm at tt | 86.52, 69.96, 95.72 deg | 86.38, 69.96, 95.72 deg |
+
+The small shifts come from capacitance to vss, not from the resistance. Every unit carries the kit model's own body capacitance, about 14 fF at each end at tt, so cin and sum each gain one unit end, and the cin crossing adds 24 fF of wiring to vss. Against the 42 pF of Cin the added load on cin lowers the gain by 0.01 dB in every path alike. The added unit end on sum costs the stage's loop 0.1 to 0.16 deg.
