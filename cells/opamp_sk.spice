@@ -4,15 +4,21 @@
 * bias diode and sources
 * The two paths' op-amps must draw currents that match within about 1 % at 1 sigma, so all
 * three run in strong inversion (gm/Id near 8 at tt) at one length, with areas from the
-* kit's 5.86 mV um of PMOS threshold mismatch. The diode's 1.36 V of Vsg at slow_cold
-* leaves ib 0.26 V above vss, where the bias mirror's output needs 0.14 V.
-XMPB ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 3.1 uA. With the input at vcm + 0.2 V at slow_cold it keeps 0.21 V of Vsd against its
-* 0.18 V of Vdsat, and the follower's error moves by under 0.1 mV there.
-XMP5 tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=20.3 l=12 ad=5.887 as=5.887 pd=41.18 ps=41.18
-* 10.7 uA for the output stage. Four 17.38 um fingers, because 17.375 puts the
-* drawn gate pads off the grid.
-XMP7 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=69.52 l=12 ad=20.161 as=20.161 pd=139.62 ps=139.62
+* kit's 5.86 mV um of PMOS threshold mismatch. The diode's 1.34 V of Vsg at slow_cold
+* leaves ib 0.28 V above vss, where the bias mirror's output needs 0.14 V. Each device is
+* named finger by finger as drawn, because the kit's models bin the 3, 10.15 and 17.38 um
+* fingers apart, and the sources give about 11 % less than their width ratios.
+XMPBA ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPBB ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 2.8 uA, 2.7 uA at slow_cold, where it keeps 0.22 V of Vsd with the input at vcm + 0.2 V
+XMP5A tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=10.15 l=12 ad=2.9435 as=2.9435 pd=20.88 ps=20.88
+XMP5B tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=10.15 l=12 ad=2.9435 as=2.9435 pd=20.88 ps=20.88
+* 9.4 uA for the output stage. Fingers of 17.38 um, because 17.375 puts the drawn gate
+* pads off the grid.
+XMP7A out ib vdd vdd sky130_fd_pr__pfet_01v8 w=17.38 l=12 ad=5.0402 as=5.0402 pd=35.34 ps=35.34
+XMP7B out ib vdd vdd sky130_fd_pr__pfet_01v8 w=17.38 l=12 ad=5.0402 as=5.0402 pd=35.34 ps=35.34
+XMP7C out ib vdd vdd sky130_fd_pr__pfet_01v8 w=17.38 l=12 ad=5.0402 as=5.0402 pd=35.34 ps=35.34
+XMP7D out ib vdd vdd sky130_fd_pr__pfet_01v8 w=17.38 l=12 ad=5.0402 as=5.0402 pd=35.34 ps=35.34
 
 * input pair
 * lvt for headroom, weak inversion, area for offset. The n-well is tied to the tail, so

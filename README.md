@@ -193,14 +193,16 @@ Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of t
 | --- | --- | --- | --- |
 | cf_via_missing | pga_stage1 | leaves out the via of one leg-3 Cf unit in the layout | LVS |
 | cf31_on_leg0 | knitpga | wires the first fixed Cf unit of leg 3 to the summing node, in the schematic and the layout alike | upper -3 dB corner, as the 18 dB real pole moves far down (327 kHz at slow_cold) |
-| sk_miller_missing | knitpga | leaves out the Miller capacitor of opamp_sk | Sallen-Key phase margin |
+| sk_miller_missing | knitpga | leaves out the Miller capacitor of opamp_sk, in the schematic and the layout alike | Sallen-Key phase margin |
+| sk_pair_unit_swapped | pga_sk | draws one unit of opamp_sk's lower input-pair row as the other device (B A B B in place of B A A B) | LVS (30 against 40 um) |
+| low_lo_on_low_hi | pga_vcm | puts the low_lo port label on the low_hi tap's track | LVS (two ports shorted) |
 | leg_on_no_reset | knitpga | leaves the leg_on register of gain_ctrl without its reset | reset test |
 | trim_bits_reversed | knitpga | reverses the order of the trim_on bits in gain_ctrl, so reset selects code 6 | upper -3 dB corner at slow_cold |
 | iq_trim_crossed | knitpga | crosses trim_on0 and trim_on2 on the Q path's stage 1 and Sallen-Key stage in pga_iq, so the Q path sits at code 6 while the I path sits at code 3 | the Q path's upper corner of iq_ac at slow_cold |
 
 ## Running it
 
-You need the SKY130 PDK under `PDK_ROOT`, ngspice, Magic, netgen, KLayout, Yosys with read_slang, Icarus Verilog 12 or later, Verilator 5.046 or later with a C++ compiler (`make test` and `make signoff` stop with the version needed when an older one comes first on PATH), OpenROAD with its flow scripts under `FLOW_HOME` (default /opt/orfs/flow), Python 3 with its venv module, and `signoff`, the sign-off command that judges the design against `signoff/knitpga.limits.toml` and `signoff/pga_stage1.limits.toml` (signoff/pga_sk.limits.toml and signoff/pga_vcm.limits.toml are held for the two blocks still to be drawn). The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need the SKY130 PDK under `PDK_ROOT`, ngspice, Magic, netgen, KLayout, Yosys with read_slang, Icarus Verilog 12 or later, Verilator 5.046 or later with a C++ compiler (`make test` and `make signoff` stop with the version needed when an older one comes first on PATH), OpenROAD with its flow scripts under `FLOW_HOME` (default /opt/orfs/flow), Python 3 with its venv module, and `signoff`, the sign-off command that judges the design against `signoff/knitpga.limits.toml` and the limits of the three drawn blocks, `signoff/pga_stage1.limits.toml`, `signoff/pga_sk.limits.toml` and `signoff/pga_vcm.limits.toml`. The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 On a fresh machine, these two commands do all the set-up, the first running the tests and the second the sign-off:
 
@@ -241,12 +243,12 @@ A new gain or trim code reaches the switches on the fourth rising clock edge aft
 | block | file | contents |
 | --- | --- | --- |
 | pga_bias | cells/pga_bias.spice | NMOS mirror from the 1 uA reference, w=4 l=16 units for matching, one output per amplifier of both paths (2 uA to each opamp_s1) |
-| ota_vcm | cells/ota_vcm.spice | folded-cascode OTA, lvt PMOS input |
-| pga_vcm | cells/pga_vcm.spice | 2 Mohm divider, 3 Mohm and 32 pF filter, ota_vcm as follower, 20 pF decoupling |
+| ota_vcm | cells/ota_vcm.spice, layout/ota_vcm.tcl | folded-cascode OTA, lvt PMOS input in an n-well tied to its tail |
+| pga_vcm | cells/pga_vcm.spice, layout/pga_vcm.tcl | divider of 72 half units (1.66 Mohm) with vcm at 26 of 72 and the gain-control thresholds at 20, 25, 27 and 32 of 72 as ports, 3 Mohm filter in 36 units and 32 pF in 18 MIM units, ota_vcm as follower, 20 pF decoupling in 12 MIM units |
 | opamp_s1 | cells/opamp_s1.spice, layout/opamp_s1.tcl | two-stage Miller, lvt PMOS pair in weak inversion, bias mirror of w=4 l=6 units in strong inversion, nulling resistor |
-| pga_stage1 | cells/pga_stage1.spice, layout/pga_stage1.tcl | Cin of 24 MIM units (42 pF), Rin 200 kohm, four Rf and Cf legs of 210 kohm units, leg 0's Cf smaller than the other legs' units, trim units and switches, vcm filter of 1 Mohm in five units and 21 pF in twelve |
-| opamp_sk | cells/opamp_sk.spice | two-stage Miller, lvt PMOS pair in an n-well tied to its tail, lvt NMOS mirror and second stage, l=12 bias mirror for matching, nulling resistor |
-| pga_sk | cells/pga_sk.spice | R1 = R2 = 400 kohm, C1 of four units and C2, each with trim units, C1's switched by transmission gates |
+| pga_stage1 | cells/pga_stage1.spice, layout/pga_stage1.tcl | Cin of 24 MIM units (42 pF), Rin 200 kohm in four units (two strings of two in parallel), four Rf and Cf legs of 210 kohm units, leg 0's Cf smaller than the other legs' units, trim units and switches, vcm filter of 1 Mohm in five units and 21 pF in twelve |
+| opamp_sk | cells/opamp_sk.spice, layout/opamp_sk.tcl | two-stage Miller, lvt PMOS pair in an n-well tied to its tail, lvt NMOS mirror and second stage, l=12 bias mirror for matching, nulling resistor |
+| pga_sk | cells/pga_sk.spice, layout/pga_sk.tcl | R1 = R2 = 400 kohm, each four straight units in one interleaved row, C1 of four units and C2, each with trim units in one MIM array, C1's switched by transmission gates |
 | gain_ctrl | rtl/gain_ctrl.sv | synchroniser on gain and trim, agreement check, thermometer decode, registered leg and trim enables |
 | pga_top | cells/pga_top.spice | the chain |
 | pga_iq | cells/pga_iq.spice | I and Q paths (pga_stage1 and pga_sk each) with one pga_bias, pga_vcm and gain_ctrl |
@@ -262,7 +264,7 @@ The benches feed the input from a 10 kohm source, load the output with 2 pF and 
 | folder | contents |
 | --- | --- |
 | cells/ | one SPICE subcircuit per block |
-| layout/ | Magic Tcl scripts that draw opamp_s1 and pga_stage1 |
+| layout/ | Magic Tcl scripts that draw the op-amps and the three drawn blocks |
 | rtl/ | gain_ctrl and its Yosys script |
 | model/ | real-number SystemVerilog model of the chain, and its file-driven testbench |
 | tb/ | Icarus testbenches for gain_ctrl (skew, reset) and the Verilator bench around the model |

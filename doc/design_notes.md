@@ -203,7 +203,9 @@ pga_sk is drawn by layout/pga_sk.tcl around opamp_sk (layout/opamp_sk.tcl), 147.
 
 **Bit 2 switch drawn at half width.** LVS read XTP1B2 as 6 um against 12 um in the schematic, because the layout's table held the per-finger width. The table now holds 12 um, drawn as two fingers of 6 um.
 
-The drawn block passes DRC, LVS (53 devices and 9 ports) and the LEF check. sk_loop reads 69.0, 69.7, 63.7 and 63.9 deg at tt, slow_cold, fast_hot and fast_low, lowest at trim code 7 at every corner, and 906.5 fF of wiring is extracted. With tests/faults/sk_miller_missing.patch applied to a scratch copy, LVS still matches and sk_loop reads -7.4 deg at tt.
+The drawn block passes DRC, LVS (53 devices and 9 ports) and the LEF check. With tests/faults/sk_miller_missing.patch applied to a scratch copy, LVS still matches and sk_loop reads -7.4 deg at tt. After C1 and C2 were resized on the extraction (below) and the guard rings tied in metal, sk_loop reads 69.95, 70.56, 64.90 and 65.05 deg at tt, slow_cold, fast_hot and fast_low, lowest at trim code 7 at every corner, with 900.9 fF of wiring.
+
+**Guard rings on the substrate only.** The resistor row's guard ring, the nine NMOS rings of the trim switch bank and inverters, and the ring of opamp_sk's nulling resistor reached vss only through the substrate, which LVS accepts because Magic joins every p-tap through it. Each ring now has a metal path to vss. The extraction's device lines did not change, and fb gained 0.45 fF.
 
 ## pga_vcm drawn
 
@@ -217,9 +219,11 @@ The figures in this section come from `signoff run signoff/pga_vcm.toml` on the 
 
 **Rf a little higher than one long bar.** Rf is 36 units of l=74.79 in series, sized on the generator's 194.8 ohm of terminals a unit. The kit's model counts more for each unit's ends, so a scratch deck at tt reads 2.714 Mohm for the 36 units against 2.687 Mohm for one l=2700 bar, which puts the filter's time constant 1 % higher. It was left so, because the filter only has to be slow.
 
-**Pending row left in place.** With the block drawn, `signoff run signoff/pga_vcm.toml` passes drc, lvs, pex, lef and the fault, and the bench reads 102.2, 100.7, 104.3 and 104.6 deg at tt, slow_cold, fast_hot and fast_low. The run still ends SIGNOFF FAIL, because signoff/pending holds the row pga_vcm:spec:pm_vcm_drawn (and the entry pga_vcm) from before the block was drawn, and nothing fails under it any more.
+The drawn block passes DRC, LVS and the LEF check, and vcm_loop reads 102.2, 100.7, 104.3 and 104.6 deg at tt, slow_cold, fast_hot and fast_low, with 2848.6 fF of wiring. A scratch run of the same bench on the schematic read 102.6 deg at tt and 100.8 deg at slow_cold, so the extraction costs under 0.5 deg. The taps read 0.500, 0.625, 0.675 and 0.800 V at tt (trip_lo, low_lo, low_hi and trip_hi), against vcm at 0.650 V.
 
 ## Rin in four units
+
+With pga_sk and pga_vcm drawn, the 30 samples of iq_ac at tt read the I/Q gain mismatch at 100 kHz at 0.110 dB at 3 sigma, over its 0.1 dB, where the design before read 0.067 dB. The same design read 0.107 and 0.094 dB at `--seed 2` and `--seed 3`. The extracted blocks add devices to the netlist, which changes the draw that each of stage 1's devices takes, and the three draws put the spread near 0.1 dB, so the earlier 0.067 dB was a lucky draw of the same design. One path's gain read 0.0217 dB at 1 sigma, and almost all of it came from Rin, one bar of 0.35 by 200 um that matches to about 0.25 % at 1 sigma (the kit's 2.06 % um for res_high_po), against 0.085 % for the eight Rf units of leg 0 together.
 
 Rin is drawn as four units of the l=200 bar, in two strings of two that are placed in parallel (XRIN1 and XRIN2, XRIN3 and XRIN4). The network keeps the single bar's 200 kohm, end resistance included, and halves its mismatch, from about 0.25 % to 0.125 % at 1 sigma. The units take bars 1 to 4 of the Rin row in the order A B B A, between the row's two dummies, so both strings have their centroid in the middle of the row. The row now holds six bars and is centred 0.7 um lower than before, so it still clears the Rf row and the block keeps its extent.
 
@@ -243,3 +247,11 @@ The figures below come from `signoff run signoff/pga_stage1.toml`, `signoff extr
 | Chain pm_stage1, pm_sk, pm_vcm at tt | 86.52, 69.96, 95.72 deg | 86.38, 69.96, 95.72 deg |
 
 The small shifts come from capacitance to vss, not from the resistance. Every unit carries the kit model's own body capacitance, about 14 fF at each end at tt, so cin and sum each gain one unit end, and the cin crossing adds 24 fF of wiring to vss. Against the 42 pF of Cin the added load on cin lowers the gain by 0.01 dB in every path alike. The added unit end on sum costs the stage's loop 0.1 to 0.16 deg.
+
+With Rin in four units, the 30 samples of iq_ac at tt read the I/Q gain mismatch at 0.045 dB at 100 kHz and 0.073 dB at 470 kHz at 3 sigma, so both gain rows are met and iq_gain_mismatch_470k has left signoff/pending. The phase mismatch at 470 kHz reads 1.12 deg and stays there, because Rin sits outside the low-pass poles (`signoff sim signoff/knitpga.toml iq_ac --corner tt`, three blocks extracted).
+
+## Chain with three blocks drawn
+
+**Sallen-Key pair moved by the drawn wiring.** With pga_sk's extraction in the chain, the upper corner fell from 461 to 417 kHz at tt, from 384 to 351 kHz at slow_cold and from 571 to 511 kHz at fast_hot (`signoff sim signoff/knitpga.toml ac --corner tt,slow_cold,fast_hot,fast_low`), 1 kHz from the window's lower edge. A scratch deck of pga_sk alone at tt and trim code 3, driven from an ideal source into 2 pF, put the pair at 396 kHz with a Q of 0.94, against 433 kHz and 0.99 for the schematic with its estimated wire loads. The extraction adds 55 fF across C1 (n1 to fb), 46 fF from n1 to vss, 29 fF from n2 to vss and about 30 fF on the trim units' bottom plates, where the schematic had counted 15 fF at each of n1 and n2. Capacitance from n1 to vss lowers Q as well as the pair frequency. C1's four fixed units went from 11.8 to 11.45 um and C2's fixed unit from 11.58 to 10.07 um, sized in the scratch deck to 432.8 kHz and a Q of 0.989, and the chain's upper corner came back to 460.7, 387.7, 563.6 and 561.4 kHz at the four corners, centred in log about 467 kHz. The trim units were not changed. Because the wiring at n1 stays when the trim units switch out, Q now reads 0.92 at trim code 0 and 1.03 at code 7 in the scratch deck, against 0.97 and 1.01 before.
+
+**Sallen-Key op-amp current lower as drawn.** The sign-off run with the three blocks extracted read the power at 77.6 uW at tt against 80.7 uW before (-3.8 %), and pga_iq at 144.3 against 150.2 uW. `signoff sim signoff/knitpga.toml power --corner tt --schematic` still read 80.6 uW. A scratch operating-point deck of pga_sk alone put the difference in opamp_sk's bias: 14.8 uA on the schematic and 13.3 uA on the extraction. The drawn diode, tail and output sources are fingers of 3, 10.15 and 17.38 um, which the kit's models take from other width bins than the schematic's single devices of 6, 20.3 and 69.5 um, so the sources give about 11 % less than their width ratios (tail 2.8 uA and output stage 9.4 uA at tt). The same deck with the schematic's three devices split into the drawn fingers read 13.3 uA too. The schematic now names those fingers, so it and the extraction agree, and nothing else was changed, because every row holds with the lower current (Sallen-Key margin 64.9 deg or more, THD -65.0 dB or lower).
