@@ -1,6 +1,6 @@
 # knitpga
 
-knitpga is the baseband channel filter and programmable-gain amplifier of one I or Q path of a Bluetooth Low Energy back-channel (wake-up) receiver on SKY130. It is a third-order Butterworth low-pass at 470 kHz with an 18 kHz high-pass, and its gain is 0, 6, 12 or 18 dB. A three-bit corner trim moves the low-pass corner to correct for the resistor and capacitor spread. It runs from 1.62 to 1.98 V over -40 to 85 C and draws 80.7 uW at typical (44.3 uA with the 1 uA reference at the operating point, power bench of the sign-off run below, stage 1 extracted). pga_iq, the I and Q paths with their shared bias, common mode and logic, draws 150.2 uW (iq_power bench of the same run).
+knitpga is the baseband channel filter and programmable-gain amplifier of one I or Q path of a Bluetooth Low Energy back-channel (wake-up) receiver on SKY130. It is a third-order Butterworth low-pass at 470 kHz with an 18 kHz high-pass, and its gain is 0, 6, 12 or 18 dB. A three-bit corner trim moves the low-pass corner to correct for the resistor and capacitor spread. It runs from 1.62 to 1.98 V over -40 to 85 C and draws 77.6 uW at typical (power bench of the sign-off run below, with the three drawn blocks extracted). pga_iq, the I and Q paths with their shared bias, common mode and logic, draws 144.3 uW (iq_power bench of the same run).
 
 The user guide, with the pins, gain and trim codes, results, plots and the reasons for each design choice, is [doc/datasheet.md](doc/datasheet.md).
 
@@ -20,32 +20,34 @@ The chain has two op-amp stages. The first is an inverting amplifier whose input
 
 ## Results
 
-Every figure below comes from `signoff run signoff/knitpga.toml` in one run of `.ci/run` from a fresh clone, with stage 1 (pga_stage1, with opamp_s1 and its trim units inside it) drawn and extracted with capacitance only. The other analog blocks are simulated from their schematics (transistors, junction areas and estimated wire loads), and gain_ctrl as the kit's standard cells extracted from their layouts. Gain is measured from the source EMF at the 18 dB code and the reset trim code 3. Every row runs on pga_top, the one-path chain, except the two function rows, which run the whole pga_iq.
+Every figure below comes from `signoff run signoff/knitpga.toml` in one run of `.ci/run` from a fresh clone, with the three blocks that carry the signal and its reference drawn and extracted with capacitance only: pga_stage1 (with opamp_s1), pga_sk (with opamp_sk) and pga_vcm (with ota_vcm). pga_bias is simulated from its schematic (transistors with junction areas), and gain_ctrl as the kit's standard cells extracted from their layouts. Gain is measured from the source EMF at the 18 dB code and the reset trim code 3. Every row runs on pga_top, the one-path chain, except the two function rows, which run the whole pga_iq.
 
 | row | limit | tt | slow_cold | fast_hot | fast_low | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| gain at 100 kHz (dB) | 17 to 19 | 18.00 | 18.09 | 17.87 | 17.85 | met |
-| lower -3 dB corner (kHz) | 12 to 26 | 17.9 | 15.1 | 21.7 | 21.6 | met |
-| upper -3 dB corner (kHz) | 350 to 620 | 461 | 384 | 571 | 569 | met |
-| attenuation at 2 MHz (dB) | 25 or more | 38.1 | 42.8 | 32.5 | 32.6 | met |
-| input noise, 18 to 470 kHz, from .noise (uV rms) | 100 or less | 52.7 | 47.7 | 56.0 | 56.3 | met |
-| THD, 50 kHz at 400 mVpp out (dB) | -40 or less | -72.6 | -74.4 | -68.2 | -64.7 | met |
-| power (uW) | 180 or less (100 stretch) | 80.7 |  |  |  | met |
-| gain error over the four codes, whole pga_iq in transient, worst of both paths (dB) | 1 or less | 0.07 | 0.08 | 0.20 | 0.20 | met |
-| stage 1 phase margin, lowest of four gain codes and trim codes 0, 3 and 7 (deg) | 50 or more | 86.6 | 92.7 | 77.1 | 77.9 | met |
-| Sallen-Key phase margin, lowest of trim codes 0, 3 and 7 (deg) | 50 or more | 68.7 | 64.5 | 64.4 | 64.5 | met |
-| vcm buffer phase margin (deg) | 50 or more | 96.0 | 95.2 | 96.9 | 97.1 | met |
-| stage 1 phase margin, lowest of 30 mismatch samples (deg) | 50 or more | 86.0 | | | | met |
-| Sallen-Key phase margin, lowest of 30 mismatch samples (deg) | 50 or more | 64.8 | | | | met |
-| vcm buffer phase margin, lowest of 30 mismatch samples (deg) | 50 or more | 95.7 | | | | met |
-| output offset against vcm, mean and 3 sigma of 30 samples (mV) | 15 or less (stretch) | -11.1 to +10.1 | | | | met |
-| model gain at 100 kHz against the transistors, worst of four codes (dB) | 0.5 or less | 0.065 | 0.054 | 0.066 | 0.068 | met |
+| gain at 100 kHz (dB) | 17 to 19 | 17.99 | 18.08 | 17.86 | 17.85 | met |
+| lower -3 dB corner (kHz) | 12 to 26 | 17.8 | 15.1 | 21.7 | 21.6 | met |
+| upper -3 dB corner (kHz) | 350 to 620 | 461 | 388 | 564 | 561 | met |
+| attenuation at 2 MHz (dB) | 25 or more | 38.6 | 43.3 | 33.1 | 33.2 | met |
+| input noise, 18 to 470 kHz, from .noise (uV rms) | 100 or less | 52.9 | 48.0 | 56.2 | 56.5 | met |
+| THD, 50 kHz at 400 mVpp out (dB) | -40 or less | -73.2 | -74.5 | -68.6 | -65.0 | met |
+| power (uW) | 180 or less (100 stretch) | 77.6 |  |  |  | met |
+| gain error over the four codes, whole pga_iq in transient, worst of both paths (dB) | 1 or less | 0.08 | 0.07 | 0.20 | 0.21 | met |
+| stage 1 phase margin, lowest of four gain codes and trim codes 0, 3 and 7 (deg) | 50 or more | 86.4 | 92.5 | 76.9 | 77.8 | met |
+| Sallen-Key phase margin, lowest of trim codes 0, 3 and 7 (deg) | 50 or more | 70.0 | 70.6 | 64.9 | 65.1 | met |
+| vcm buffer phase margin (deg) | 50 or more | 95.7 | 95.0 | 96.7 | 96.9 | met |
+| stage 1 phase margin, lowest of 30 mismatch samples (deg) | 50 or more | 85.7 | | | | met |
+| Sallen-Key phase margin, lowest of 30 mismatch samples (deg) | 50 or more | 68.2 | | | | met |
+| vcm buffer phase margin, lowest of 30 mismatch samples (deg) | 50 or more | 95.4 | | | | met |
+| output offset against vcm, mean and 3 sigma of 30 samples (mV) | 15 or less (stretch) | -10.7 to +7.8 | | | | met |
+| model gain at 100 kHz against the transistors, worst of four codes (dB) | 0.5 or less | 0.056 | 0.036 | 0.069 | 0.070 | met |
 | logic bench failures, reset test unknowns | 0 | 0, 0 | | | | met |
 | flow setup and hold slack (ns), route violations | 0 or more, 0 | 976.06 and 0.108, 0 | | | | met |
 
-The mismatch rows run at tt only, and so do the logic and flow rows, which have no transistor corner. The model row compares the real-number model, with its parameters fitted to the transistors at that corner by the same bench, against the transistors' own 100 kHz gain. signoff/knitpga.toml ends SIGNOFF OPEN, because its two I/Q mismatch rows at 470 kHz (below) are unmet and listed in signoff/pending, and signoff/pga_stage1.toml ends SIGNOFF PASS. Every planted fault is caught. `signoff/pending`, which CI prints, also lists the untrimmed upper corner at three crossings that are not corners of the specification, and the two blocks that are not drawn yet (pga_sk and pga_vcm). In one run of `.ci/run` from a fresh clone on 8 cores with the machine otherwise idle, the knitpga sign-off took 1180 s with its five faults, pga_stage1's 53 s, and the whole job 22 min 4 s, with the same figures as the run quoted here. The function bench is the longest. It ran both paths of pga_iq in 539 s at tt at ngspice's default tolerance (`time make sim BENCH=function CORNER=tt`, on a shared machine), against 519 s in the same command for the one-path chain when it integrated with gear at a relative tolerance of 5e-4 on the kit's unextracted cells.
+The mismatch rows run at tt only, and so do the logic and flow rows, which have no transistor corner. The model row compares the real-number model, with its parameters fitted to the transistors at that corner by the same bench, against the transistors' own 100 kHz gain. signoff/knitpga.toml ends SIGNOFF OPEN, because its I/Q phase mismatch row at 470 kHz (below) is unmet and listed in signoff/pending. signoff/pga_stage1.toml, signoff/pga_sk.toml and signoff/pga_vcm.toml each end SIGNOFF PASS (Drawn blocks, below). Every planted fault is caught. `signoff/pending`, which CI prints, also lists the untrimmed upper corner at three crossings that are not corners of the specification. In one run of `.ci/run` from a fresh clone on 8 cores with the machine otherwise idle, the knitpga sign-off took 1322 s with its five faults, pga_stage1's 55 s, pga_sk's 22 s and pga_vcm's 48 s, and the whole job 25 min 32 s. The function bench is the longest. In that run it took 821 s at tt for both paths of pga_iq, with the other benches running beside it, and the thd bench 525 s. The drawn blocks' own benches take 3 s (sk_loop) and 2 s (vcm_loop) a corner.
 
-The schematic-only figures are not repeated here for this design. The Cf and Sallen-Key capacitors were sized on the extracted block, because the drawn Rf strings add about 100 ns to the 18 dB time constant, so the schematic alone reads the upper corner 5 % higher at tt, 483 against 461 kHz, with 0.6 dB of peaking (`signoff sim signoff/knitpga.toml ac --corner tt --schematic`, doc/design_notes.md).
+The extracted and schematic figures of the chain are set side by side in doc/extraction_record.md (`make extraction-record`, which runs the ac, noise, thd, power and stability benches at the four corners twice, once with `--schematic`). The capacitors of stage 1 and of pga_sk were sized on the extracted blocks, so the schematic alone reads the upper corner higher and with some peaking. At tt:
+
+EXTRACTION_TABLE
 
 With every code's real pole at the pair, the upper corner hardly moves with the gain code. `make codes` records it with stage 1 extracted:
 
@@ -71,48 +73,66 @@ pga_iq (cells/pga_iq.spice) is knitpga as a receiver instantiates it: an I path 
  ibias (1 uA) --> pga_bias --> opamp_s1 and opamp_sk of each path, ota_vcm
 ```
 
-These rows are the project's own, in signoff/knitpga.toml, from the same sign-off run with stage 1 extracted. The iq_ac bench drives both inputs through 10 kohm, loads both outputs with 2 pF, and feeds the supply through 2 ohm and 2 nH, about 2 mm of bond wire with its pad and the shared rail. The mismatch figures are I minus Q.
+These rows are the project's own, in signoff/knitpga.toml, from the same sign-off run with the three drawn blocks extracted in both paths. The iq_ac bench drives both inputs through 10 kohm, loads both outputs with 2 pF, and feeds the supply through 2 ohm and 2 nH, about 2 mm of bond wire with its pad and the shared rail. The mismatch figures are I minus Q.
 
 | row | limit | tt | slow_cold | fast_hot | fast_low | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| gain at 100 kHz, each path (dB) | 17 to 19 | 18.00 | 18.09 | 17.87 | 17.85 | met |
-| lower -3 dB corner, each path (kHz) | 12 to 26 | 17.9 | 15.1 | 21.7 | 21.6 | met |
-| upper -3 dB corner, each path (kHz) | 350 to 620 | 461 | 384 | 571 | 569 | met |
-| attenuation at 2 MHz, each path (dB) | 25 or more | 38.1 | 42.8 | 32.5 | 32.6 | met |
-| crosstalk at 100 kHz, out_q against out_i and the other way, worse of the two (dB) | -60 or less | -125.5 | -129.9 | -118.6 | -118.0 | met |
+| gain at 100 kHz, each path (dB) | 17 to 19 | 17.99 | 18.08 | 17.86 | 17.85 | met |
+| lower -3 dB corner, each path (kHz) | 12 to 26 | 17.8 | 15.1 | 21.7 | 21.6 | met |
+| upper -3 dB corner, each path (kHz) | 350 to 620 | 461 | 388 | 564 | 561 | met |
+| attenuation at 2 MHz, each path (dB) | 25 or more | 38.6 | 43.3 | 33.1 | 33.2 | met |
+| crosstalk at 100 kHz, out_q against out_i and the other way, worse of the two (dB) | -60 or less | -125.9 | -128.6 | -118.8 | -118.5 | met |
 | phase of out_q against out_i, function bench, farthest from 90 over the four codes (deg) | 88 to 92 | 90.02 | 90.04 | 90.01 | 90.01 | met |
-| I/Q gain mismatch at 100 kHz, mean and 3 sigma of 30 samples (dB) | 0.1 or less | -0.067 to +0.067 | | | | met |
-| I/Q phase mismatch at 100 kHz, mean and 3 sigma of 30 samples (deg) | 0.5 or less | -0.18 to +0.15 | | | | met |
-| I/Q gain mismatch at 470 kHz, mean and 3 sigma of 30 samples (dB) | 0.1 or less | -0.107 to +0.096 | | | | missed, pending |
-| I/Q phase mismatch at 470 kHz, mean and 3 sigma of 30 samples (deg) | 0.5 or less | -1.03 to +0.92 | | | | missed, pending |
-| power of pga_iq, clock running, reference included (uW) | 180 or less (155 stretch) | 150.2 | | | | met |
+| I/Q gain mismatch at 100 kHz, mean and 3 sigma of 30 samples (dB) | 0.1 or less | -0.045 to +0.042 | | | | met |
+| I/Q phase mismatch at 100 kHz, mean and 3 sigma of 30 samples (deg) | 0.5 or less | -0.15 to +0.15 | | | | met |
+| I/Q gain mismatch at 470 kHz, mean and 3 sigma of 30 samples (dB) | 0.1 or less | -0.073 to +0.070 | | | | met |
+| I/Q phase mismatch at 470 kHz, mean and 3 sigma of 30 samples (deg) | 0.5 or less | -1.11 to +1.12 | | | | missed, pending |
+| power of pga_iq, clock running, reference included (uW) | 180 or less (155 stretch) | 144.3 | | | | met |
 
-Each path reads exactly as pga_top does at every corner, because the two paths are the same netlist and share their bias and common mode. The I/Q mismatch at 470 kHz misses its target after three recorded attempts (1.54, 1.56 and 1.03 deg at 3 sigma, signoff/pending). The resistor and capacitor units alone give 0.207 deg at 1 sigma there, most of it from the 400 kohm bars of pga_sk and the small Cf and C2 units, so the target needs larger units at the same values. The transistors give the rest, about 0.25 deg, more than the op-amps' bias currents alone account for. With the same mismatch at 100 kHz, where the poles are far away, both rows are met.
+Each path reads exactly as pga_top does at every corner, because the two paths are the same netlist and share their bias and common mode. The I/Q phase mismatch at 470 kHz misses its target after four recorded attempts (1.54, 1.56, 1.03 and 1.12 deg at 3 sigma, signoff/pending). The resistor and capacitor units alone give 0.207 deg at 1 sigma there, most of it from the 400 kohm bars of pga_sk and the small Cf and C2 units, so the target needs larger units at the same values. The transistors give the rest, about 0.25 deg, more than the op-amps' bias currents alone account for. The gain mismatch rows are met since stage 1's Rin was drawn as four units, two strings of two in parallel, which halves the mismatch of the one resistor that set most of it (doc/design_notes.md, Rin in four units).
 
-## Drawn first stage
+## Drawn blocks
 
-pga_stage1 is drawn in Magic from the kit's device generators by two Tcl scripts, layout/opamp_s1.tcl and layout/pga_stage1.tcl, which `make layout` runs into build/layout. The block is 260 by 294 um. The Cin and vcm-filter capacitors are arrays of 29.4 um MIM units, and the 22 Rf units of the four legs lie in one interleaved row with dummies at both ends. The Cf array holds eight columns in the leg order 3 2 3 1 0 3 2 3, each with its fixed Cf unit and its three trim units, inside a ring of dummies, and the twelve trim switches sit beside the leg switches on the summing-node side. The op-amp's input pair is drawn common-centroid in two rows with dummies, in an n-well of its own tied to the tail, and its bias mirror is one row of fourteen w=4 l=6 fingers (the diode, five tail units, six second-stage units and a dummy at each end).
+Three blocks are drawn in Magic from the kit's device generators, each by two Tcl scripts in layout/ (the op-amp, then the block around it), which `make layout` runs into build/layout. Each script writes the block's GDS and, with `lef write -hide`, its LEF (CLASS BLOCK, the port labels as pins, the rest as one obstruction). Each block has a configuration of its own, which checks DRC in the kit's KLayout deck and in Magic's full rules, LVS in netgen, the LEF, and the block's loop margin extracted at its real load. All three end SIGNOFF PASS.
 
-`signoff run signoff/pga_stage1.toml` checks the block alone. It ends SIGNOFF PASS, with no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match in netgen (130 devices), and the stage-1 loop margin of the extracted block at its real load (pga_sk, pga_bias, pga_vcm and the 10 kohm source), lowest of the four gain codes and the trim codes 0, 3 and 7:
+| block | scripts | size (um) | area (um2) | LVS devices | extracted wiring (fF) | planted fault, caught by |
+| --- | --- | --- | --- | --- | --- | --- |
+| pga_stage1 | layout/opamp_s1.tcl, layout/pga_stage1.tcl | 260 x 294 | 76336 | 133 | 4509 | cf_via_missing, LVS |
+| pga_sk | layout/opamp_sk.tcl, layout/pga_sk.tcl | 148 x 177 | 26124 | 53 | 901 | sk_pair_unit_swapped, LVS |
+| pga_vcm | layout/ota_vcm.tcl, layout/pga_vcm.tcl | 270 x 233 | 62806 | 152 | 2849 | low_lo_on_low_hi, LVS |
 
-| corner | tt | slow_cold | fast_hot | fast_low |
-| --- | --- | --- | --- | --- |
-| stage 1 phase margin, extracted (deg) | 86.6 | 92.7 | 77.1 | 77.9 |
+The loop margins of the extracted blocks at their real loads, from the same CI run (stage 1 lowest of four gain codes and trim codes 0, 3 and 7, the Sallen-Key stage lowest of trim codes 0, 3 and 7):
 
-Its planted layout fault, the fixed Cf unit of one leg-3 column left without its via, is caught by LVS. `make layout-plot` draws doc/layout_pga_stage1.png with KLayout.
+| bench | row | limit | tt | slow_cold | fast_hot | fast_low |
+| --- | --- | --- | --- | --- | --- | --- |
+| stage1_loop, pga_stage1 with pga_sk, pga_vcm, pga_bias and the 10 kohm source | pm_stage1_drawn (deg) | 50 or more | 86.5 | 92.6 | 77.0 | 77.9 |
+| sk_loop, pga_sk fed by stage 1 and loading out with 2 pF | pm_sk_drawn (deg) | 50 or more | 70.0 | 70.6 | 64.9 | 65.1 |
+| vcm_loop, pga_vcm driving the stage-1 vcm filters of both paths | pm_vcm_drawn (deg) | 50 or more | 102.2 | 100.7 | 104.3 | 104.6 |
+
+pga_stage1 holds Cin and the vcm filter as arrays of 29.4 um MIM units, and the 22 Rf units of the four legs in one interleaved row with dummies at both ends. Rin is four units, two strings of two in parallel, in a row of its own in the order A B B A. The Cf array holds eight columns in the leg order 3 2 3 1 0 3 2 3, each with its fixed Cf unit and its three trim units, inside a ring of dummies. opamp_s1's input pair is common-centroid in two rows with dummies, in an n-well of its own tied to the tail, and its bias mirror is one row of fourteen w=4 l=6 fingers.
+
+pga_sk holds R1 and R2 as four straight 99.9 um units each, interleaved A B B A A B B A between two dummies, and C1's four fixed units, C2 and all their trim units in one 7 by 6 MIM array inside a ring of dummies, with the trim switches beside it. opamp_sk's input pair is common-centroid with dummies in an n-well tied to its tail, and its load mirror is drawn side by side.
+
+pga_vcm holds the divider as 72 units in one row between two dummies, ordered so that every group of units below a tap has its centroid at the row's centre, which keeps the tap ratios under a linear gradient. vcm is the tap at 26 of 72 and the four threshold taps for the gain-control loop (trip_lo, low_lo, low_hi and trip_hi at 20, 25, 27 and 32 of 72) are ports, unloaded until the comparators are built. At tt they read 0.500, 0.625, 0.675 and 0.800 V against vcm at 0.650 V. The 3 Mohm filter resistor is 36 straight units, and the 32 pF filter and 20 pF decoupling capacitors are 18 and 12 MIM units in one 8 by 5 array whose end columns are dummies.
+
+`make layout-plot` draws one picture of each block with KLayout.
 
 ![pga_stage1 layout](doc/layout_pga_stage1.png)
+
+![pga_sk layout](doc/layout_pga_sk.png)
+
+![pga_vcm layout](doc/layout_pga_vcm.png)
 
 ## Corner trim
 
 trim[2:0] selects 0.70 + 0.10 t of the default capacitance of every low-pass capacitor, so code 0 raises the corner and code 7 lowers it. Each trim unit is a MIM capacitor in series with a switch: an NMOS at the summing-node side of each Cf leg, an NMOS to vss for C2, and a transmission gate for C1, whose units see the whole output swing. gain_ctrl samples the trim pins with the gain pins through the same synchroniser and agreement rule, so a new trim code reaches the switches on the fourth clock edge, and reset selects code 3. The op-amps' and the drawn wiring's part of each time constant does not scale, so one step moves the corner by 7 to 14 %, and the picked code brings it within 7 % of 470 kHz. The `trim` bench (signoff/knitpga.toml, no locked row) runs the blocks at 18 dB at all eight codes, picks the code whose upper corner is nearest 470 kHz, and prints the ac figures there. Every locked row is measured at the reset code 3.
 
-The corner at each code at tt, from the trim bench at tt (stage 1 extracted, `make interferer`, which runs it first at each corner):
+The corner at each code at tt, from the trim bench at tt (three blocks extracted, `make interferer`, which runs it first at each corner):
 
 | trim code | 0 | 1 | 2 | 3 (reset) | 4 | 5 | 6 | 7 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | capacitance factor | 0.70 | 0.80 | 0.90 | 1.00 | 1.10 | 1.20 | 1.30 | 1.40 |
-| upper -3 dB corner at tt (kHz) | 647.4 | 565.9 | 509.5 | 461.0 | 429.4 | 392.9 | 367.8 | 341.9 |
+| upper -3 dB corner at tt (kHz) | 620.6 | 554.6 | 500.9 | 460.7 | 422.6 | 391.9 | 367.0 | 344.9 |
 
 The code that the trim bench picks, and the upper corner there and at the reset code (stage 1 extracted, `make interferer` and `make cross`):
 
@@ -255,7 +275,7 @@ A new gain or trim code reaches the switches on the fourth rising clock edge aft
 
 Every resistor is res_high_po and every capacitor is cap_mim_m3_1. res_high_po gives 200 kohm to 3 Mohm in a small area with a temperature coefficient of only +0.5e-3/K, and cap_mim_m3_1 is linear and matches well, so the filter's shape depends on unit ratios. The op-amps run their input pairs in weak inversion, where gm per unit current is highest, which holds the power near 81 uW.
 
-The real pole of stage 1 and the Sallen-Key pair are placed at the same frequency at every gain code, which gives the third-order Butterworth response. The op-amps' finite bandwidth and the drawn Rf strings' own capacitance add to the real pole, most at 18 dB, so leg 0's Cf unit is smaller than the other legs' units and the capacitors were sized on the extracted block. At tt the reset-code fit of the model bench in the sign-off run places every real pole within 3.1 % of the pair (459.8 kHz, Q 1.008), and the slow_cold and fast_hot upper corners (384 and 571 kHz) sit in log about 468 kHz, near the middle of the 350 to 620 kHz window. C2's fixed unit was retuned when opamp_sk's pair moved into its own n-well, whose gate-bulk capacitance no longer loads n2 (doc/design_notes.md).
+The real pole of stage 1 and the Sallen-Key pair are placed at the same frequency at every gain code, which gives the third-order Butterworth response. The op-amps' finite bandwidth and the drawn Rf strings' own capacitance add to the real pole, most at 18 dB, so leg 0's Cf unit is smaller than the other legs' units and the capacitors were sized on the extracted block. The slow_cold and fast_hot upper corners (388 and 564 kHz) sit in log about 467 kHz, near the middle of the 350 to 620 kHz window. The fixed units of C1 and C2 were resized on pga_sk's extraction, whose wiring had lowered the pair by 9 % and its Q from 0.99 to 0.94, and the chain's response up to 600 kHz is now within 0.04 dB of the design before pga_sk was drawn (doc/design_notes.md). The drawn blocks add some roll-off above the band, 0.5 dB more attenuation at 2 MHz, and the model bench's fit, which weights the magnitude up to 3 MHz, takes it into the pole placement: at tt and the reset code it reads the pair at 466.7 kHz with a Q of 1.053 and the real poles 9 to 13 % below it, where the same fit read 459.8 kHz, a Q of 1.008 and every real pole within 3.1 % of the pair before.
 
 The benches feed the input from a 10 kohm source, load the output with 2 pF and take the 1 uA reference from vdd. Each bench checks its own operating point (supply current, vcm against 0.361 vdd, the output against vcm, the leg enables at a rail) and voids its run when one is wrong.
 
