@@ -101,7 +101,7 @@ The plan was reviewed before any circuit was designed, against the specification
      - Supply to out - vcm at 18 dB and trim code 3 read -15.4 dB at 470 kHz at tt, almost all of it through the n-well of opamp_sk's input pair, which sat on vdd next to the 400 kohm node n2.
      - No row covered it, and the chain was a poor neighbour for the 1 MHz logic on its supply.
      - opamp_sk's pair has an n-well of its own tied to its tail, and C2's fixed unit is retuned for the changed input capacitance.
-     - `make psrr` at the four corners (doc/psrr_record.md, quoted in the datasheet): 32.0 to 36.4 dB of rejection at 470 kHz. It falls to 24.2 to 28.3 dB at 18 kHz, through the vcm divider, short of the 30 dB aimed at. The stability rows.
+     - `make psrr` at the four corners with pga_stage1, pga_sk and pga_vcm drawn and extracted (doc/psrr_record.md, quoted in the datasheet): 33.4 to 37.5 dB of rejection at 470 kHz, where the schematic of the same pair read 32.0 to 36.4 dB. It falls to 24.7 to 28.8 dB at 18 kHz, through the vcm divider, short of the 30 dB aimed at. LVS of the drawn pga_sk (`signoff run signoff/pga_sk.toml`) matches the pair's bulk on its tail. The stability rows.
    * - DR19
      - At a slow-process pairing inside the specified range, cold, the Sallen-Key margin was 57.3 deg nominal and 51.8 to 62.9 deg over 30 mismatch samples, and 55.0 to 57.9 deg at fast_hot and trim code 7.
      - Thin margin where the mismatch rows do not look.

@@ -49,14 +49,14 @@ The extracted and schematic figures of the chain are set side by side in doc/ext
 
 EXTRACTION_TABLE
 
-With every code's real pole at the pair, the upper corner hardly moves with the gain code. `make codes` records it with stage 1 extracted:
+With every code's real pole at the pair, the upper corner hardly moves with the gain code. `make codes` records it with the three blocks extracted:
 
 | gain code | tt (kHz) | slow_cold (kHz) | fast_hot (kHz) | fast_low (kHz) |
 | --- | --- | --- | --- | --- |
-| 3 (18 dB) | 461 | 384 | 572 | 570 |
-| 2 (12 dB) | 459 | 381 | 571 | 570 |
-| 1 (6 dB) | 458 | 379 | 571 | 570 |
-| 0 (0 dB) | 462 | 382 | 577 | 577 |
+| 3 (18 dB) | 461 | 388 | 564 | 561 |
+| 2 (12 dB) | 459 | 385 | 563 | 562 |
+| 1 (6 dB) | 458 | 383 | 563 | 562 |
+| 0 (0 dB) | 461 | 385 | 569 | 568 |
 
 ![Frequency response at 18 dB](doc/response.png)
 
@@ -134,7 +134,7 @@ The corner at each code at tt, from the trim bench at tt (three blocks extracted
 | capacitance factor | 0.70 | 0.80 | 0.90 | 1.00 | 1.10 | 1.20 | 1.30 | 1.40 |
 | upper -3 dB corner at tt (kHz) | 620.6 | 554.6 | 500.9 | 460.7 | 422.6 | 391.9 | 367.0 | 344.9 |
 
-The code that the trim bench picks, and the upper corner there and at the reset code (stage 1 extracted, `make interferer` and `make cross`):
+The code that the trim bench picks, and the upper corner there and at the reset code (three blocks extracted, `make interferer` and `make cross`):
 
 | corner | tt | slow_cold | fast_hot | fast_low | fast_cold | cross_slow | cross_fast | cross_fast_low | slow_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -146,7 +146,7 @@ On a chip, measure the upper corner once in production at code 3 and take the co
 
 ## Corner records
 
-Five make targets record cases that are not rows of the specification. They run the chain with stage 1 extracted and write the tables quoted here, failures included.
+Five make targets record cases that are not rows of the specification. They run the chain with the three drawn blocks extracted and write the tables quoted here, failures included.
 
 `make cross` (doc/cross_record.md, 1445 s on 8 cores shared with the sign-off run) runs the ac, stability, function and trim benches, with no mismatch samples, at five crossings of the specification's ranges that are not its corners. The verdicts are those that `signoff sim` prints against the specification's rows and against the trimmed rows of records/records.toml (RC is the resistor and capacitor corner):
 
@@ -231,7 +231,7 @@ make test
 make signoff
 ```
 
-Both make a virtual environment in build/venv from requirements.txt and put it first on PATH, so the bench scripts that `signoff` starts use it too. `make signoff` draws the layout and builds the logic first, then runs every configuration in signoff/. `.ci/run` runs the same two commands. While you design, run one bench at one corner with `make sim BENCH=ac CORNER=tt` (benches: ac, noise, thd, power, stability, offset, function, iq_ac, iq_power, model, trim, psrr, logic, flow), which builds the logic, the layout and the venv first, and add `SIM_FLAGS=--schematic` to leave the layout out (further options of `signoff sim` go in SIM_FLAGS too). `make plots` runs the codes, noise, thd and function benches at tt and redraws the datasheet's plots, and `make codes` prints the upper corner at each gain code and corner. `make cross`, `make interferer` and `make thd-trim` write the corner records above, and `make psrr` and `make stability-mismatch` write the supply-rejection and mismatch-margin records. `make flow` takes gain_ctrl through the OpenROAD flow alone into build/flow (116 s in one run), and `make model-record` fits the model at each corner and records a GFSK-like baseband with a 2 MHz interferer through it (1386 s in one run that shared the machine with the sign-off run, doc/model_record.md).
+Both make a virtual environment in build/venv from requirements.txt and put it first on PATH, so the bench scripts that `signoff` starts use it too. `make signoff` draws the layout and builds the logic first, then runs every configuration in signoff/. `.ci/run` runs the same two commands. While you design, run one bench at one corner with `make sim BENCH=ac CORNER=tt` (benches: ac, noise, thd, power, stability, offset, function, iq_ac, iq_power, model, trim, psrr, logic, flow), which builds the logic, the layout and the venv first, and add `SIM_FLAGS=--schematic` to leave the layout out (further options of `signoff sim` go in SIM_FLAGS too). `make plots` runs the codes, noise, thd and function benches at tt and redraws the datasheet's plots, and `make codes` prints the upper corner at each gain code and corner. `make cross`, `make interferer` and `make thd-trim` write the corner records above, `make psrr` and `make stability-mismatch` write the supply-rejection and mismatch-margin records, and `make extraction-record` sets the extracted and schematic figures side by side. Each drawn block's own bench runs with `signoff sim signoff/pga_sk.toml sk_loop --corner tt` (or pga_stage1 and stage1_loop, pga_vcm and vcm_loop), and `signoff run signoff/BLOCK.toml --only drc,lvs,pex,lef` checks a block's layout alone in under a minute. `make flow` takes gain_ctrl through the OpenROAD flow alone into build/flow (116 s in one run), and `make model-record` fits the model at each corner and records a GFSK-like baseband with a 2 MHz interferer through it (1386 s in one run that shared the machine with the sign-off run, doc/model_record.md).
 
 ## Pins
 
