@@ -182,16 +182,16 @@ With every code's real pole at the pair, the 18 dB real pole sits higher than in
 
 `make thd-trim` (doc/thd_trim_record.md) runs a 250 kHz tone at 400 mVpp at out at the 18 dB code, at slow_cold and cross_slow and trim codes 3 and 7, where the C1 trim switches are weakest. The THD reads -60.2 and -64.1 dB at slow_cold and -59.5 and -59.7 dB at cross_slow, at codes 3 and 7 (126 s).
 
-`make psrr` (doc/psrr_record.md, 75 s) puts a ripple on vdd, with the 1 uA reference drawn from vdd, and records the rejection to out - vcm at the 18 dB code and trim code 3 at the four corners:
+`make psrr` (doc/psrr_record.md, 185 s with one core while other records shared the machine) puts a ripple on vdd, with the 1 uA reference drawn from vdd, and records the rejection to out - vcm at the 18 dB code and trim code 3 at the four corners:
 
 | corner | process, supply, temperature | 1 kHz | 10 kHz | 18 kHz | 100 kHz | 470 kHz | 1000 kHz | 2000 kHz | lowest in the band (dB at kHz) | 30 dB aim |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | tt, 1.8 V, 27 C | 20.2 | 21.1 | 26.6 | 51.6 | 36.4 | 43.0 | 52.5 | 26.6 at 18.0 | missed |
-| slow_cold | ss, 1.62 V, -40 C, res and cap high | 19.3 | 22.4 | 28.3 | 49.1 | 33.2 | 41.4 | 50.8 | 28.3 at 18.0 | missed |
-| fast_hot | ff, 1.98 V, 85 C, res and cap low | 21.5 | 19.7 | 24.6 | 49.3 | 34.5 | 38.4 | 47.7 | 24.6 at 18.0 | missed |
-| fast_low | ff, 1.62 V, 85 C, res and cap low | 21.2 | 19.4 | 24.2 | 52.1 | 32.0 | 36.4 | 46.3 | 24.2 at 18.0 | missed |
+| tt | tt, 1.8 V, 27 C | 20.4 | 21.5 | 27.0 | 50.9 | 37.5 | 41.0 | 47.5 | 27.0 at 18.0 | missed |
+| slow_cold | ss, 1.62 V, -40 C, res and cap high | 19.4 | 22.8 | 28.8 | 51.0 | 33.5 | 39.6 | 46.7 | 28.8 at 18.0 | missed |
+| fast_hot | ff, 1.98 V, 85 C, res and cap low | 21.6 | 20.2 | 25.0 | 48.4 | 36.5 | 37.7 | 44.3 | 25.0 at 18.0 | missed |
+| fast_low | ff, 1.62 V, 85 C, res and cap low | 21.3 | 19.8 | 24.7 | 51.1 | 33.4 | 35.9 | 43.3 | 24.7 at 18.0 | missed |
 
-At 470 kHz the rejection is 32.0 to 36.4 dB, where the first trimmed design read 15.4 dB at tt, because opamp_sk's input pair now has an n-well of its own tied to its tail and no longer couples the ripple into the 400 kohm node n2. At the low end of the band it falls short of the 30 dB aimed at, 24.2 to 28.3 dB at 18 kHz. A scratch copy of the deck with each block on its own supply puts that path in pga_vcm's divider: vcm is 0.361 vdd by design, its 110 us filter leaves the ripple at 18 kHz, and stage 1 lifts what reaches its + input by its noise gain of 9. More rejection there needs more filtering of vcm, which is not built (doc/design_notes.md).
+At 470 kHz the rejection is 33.4 to 37.5 dB with pga_sk drawn, where the first trimmed design read 15.4 dB at tt, because opamp_sk's input pair now has an n-well of its own tied to its tail and no longer couples the ripple into the 400 kohm node n2. At the low end of the band it falls short of the 30 dB aimed at, 24.7 to 28.8 dB at 18 kHz. A scratch copy of the deck with each block on its own supply puts that path in pga_vcm's divider: vcm is 0.361 vdd by design, its 110 us filter leaves the ripple at 18 kHz, and stage 1 lifts what reaches its + input by its noise gain of 9. More rejection there needs more filtering of vcm, which is not built (doc/design_notes.md).
 
 ![Supply rejection](doc/psrr.png)
 
