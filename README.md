@@ -125,7 +125,7 @@ pga_vcm holds the divider as 72 units in one row between two dummies, ordered so
 
 ## Corner trim
 
-trim[2:0] selects 0.70 + 0.10 t of the default capacitance of every low-pass capacitor, so code 0 raises the corner and code 7 lowers it. Each trim unit is a MIM capacitor in series with a switch: an NMOS at the summing-node side of each Cf leg, an NMOS to vss for C2, and a transmission gate for C1, whose units see the whole output swing. gain_ctrl samples the trim pins with the gain pins through the same synchroniser and agreement rule, so a new trim code reaches the switches on the fourth clock edge, and reset selects code 3. The op-amps' and the drawn wiring's part of each time constant does not scale, so one step moves the corner by 7 to 14 %, and the picked code brings it within 7 % of 470 kHz. The `trim` bench (signoff/knitpga.toml, no locked row) runs the blocks at 18 dB at all eight codes, picks the code whose upper corner is nearest 470 kHz, and prints the ac figures there. Every locked row is measured at the reset code 3.
+trim[2:0] selects 0.70 + 0.10 t of the default capacitance of every low-pass capacitor, so code 0 raises the corner and code 7 lowers it. Each trim unit is a MIM capacitor in series with a switch: an NMOS at the summing-node side of each Cf leg, an NMOS to vss for C2, and a transmission gate for C1, whose units see the whole output swing. gain_ctrl samples the trim pins with the gain pins through the same synchroniser and agreement rule, so a new trim code reaches the switches on the fourth clock edge, and reset selects code 3. The op-amps' and the drawn wiring's part of each time constant does not scale, so one step moves the corner by 7 to 14 %, and the picked code brings it within 6 % of 470 kHz. The `trim` bench (signoff/knitpga.toml, no locked row) runs the blocks at 18 dB at all eight codes, picks the code whose upper corner is nearest 470 kHz, and prints the ac figures there. Every locked row is measured at the reset code 3.
 
 The corner at each code at tt, from the trim bench at tt (three blocks extracted, `make interferer`, which runs it first at each corner):
 
@@ -138,9 +138,9 @@ The code that the trim bench picks, and the upper corner there and at the reset 
 
 | corner | tt | slow_cold | fast_hot | fast_low | fast_cold | cross_slow | cross_fast | cross_fast_low | slow_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| picked code | 3 | 1 | 6 | 6 | 7 | 7 | 0 | 0 | 1 |
-| upper corner there (kHz) | 461.0 | 473.4 | 457.0 | 455.5 | 454.4 | 484.6 | 477.9 | 476.1 | 442.2 |
-| upper corner at code 3 (kHz) | 461.0 | 384.0 | 571.2 | 569.4 | 610.9 | 650.4 | 337.2 | 336.3 | 359.2 |
+| picked code | 3 | 1 | 5 | 5 | 6 | 7 | 0 | 0 | 0 |
+| upper corner there (kHz) | 460.7 | 470.6 | 480.9 | 479.4 | 482.0 | 484.5 | 465.9 | 464.1 | 495.2 |
+| upper corner at code 3 (kHz) | 460.7 | 387.7 | 563.5 | 561.3 | 602.4 | 641.1 | 340.6 | 339.6 | 362.9 |
 
 On a chip, measure the upper corner once in production at code 3 and take the code that the steps of the first table bring nearest 470 kHz, or read the code from the second table when the process corner and the temperature are known.
 
@@ -148,23 +148,23 @@ On a chip, measure the upper corner once in production at code 3 and take the co
 
 Five make targets record cases that are not rows of the specification. They run the chain with the three drawn blocks extracted and write the tables quoted here, failures included.
 
-`make cross` (doc/cross_record.md, 1445 s on 8 cores shared with the sign-off run) runs the ac, stability, function and trim benches, with no mismatch samples, at five crossings of the specification's ranges that are not its corners. The verdicts are those that `signoff sim` prints against the specification's rows and against the trimmed rows of records/records.toml (RC is the resistor and capacitor corner):
+`make cross` (doc/cross_record.md, 1303 s with two cores a corner while other records shared the machine) runs the ac, stability, function and trim benches, with no mismatch samples, at five crossings of the specification's ranges that are not its corners. The verdicts are those that `signoff sim` prints against the specification's rows and against the trimmed rows of records/records.toml (RC is the resistor and capacitor corner):
 
 | row | limit | cross_slow (ss, 1.62 V, -40 C, res and cap low) | cross_fast (ff, 1.98 V, 85 C, res and cap high) | cross_fast_low (ff, 1.62 V, 85 C, res and cap high) | fast_cold (ff, 1.62 V, -40 C, res and cap low) | slow_hot (ss, 1.62 V, 85 C, res and cap high) |
 | --- | --- | --- | --- | --- | --- | --- |
-| upper -3 dB corner at the reset trim code (kHz) | at least 350, at most 620 | 650.4, missed | 337.2, missed | 336.3, missed | 611.1, met | 359.2, met |
-| trim code nearest 470 kHz | 0 to 7 | 7 | 0 | 0 | 7 | 1 |
-| upper -3 dB corner at the trim code nearest 470 kHz (kHz) | at least 350, at most 620 | 484.6, met | 477.9, met | 476.1, met | 454.4, met | 442.2, met |
-| lower -3 dB corner (kHz) | at least 12, at most 26 | 24.53, met | 13.37, met | 13.32, met | 23.00, met | 14.26, met |
-| lower -3 dB corner at the trimmed code (kHz) | at least 12, at most 26 | 25.14, met | 13.88, met | 13.81, met | 23.57, met | 14.36, met |
-| gain at 100 kHz (dB) | at least 17, at most 19 | 17.76, met | 18.17, met | 18.16, met | 17.81, met | 18.14, met |
-| gain at 100 kHz at the trimmed code (dB) | at least 17, at most 19 | 17.80, met | 18.15, met | 18.14, met | 17.86, met | 18.11, met |
-| attenuation at 2 MHz (dB) | at least 25 | 28.86, met | 46.66, met | 46.80, met | 30.51, met | 44.90, met |
-| attenuation at 2 MHz at the trimmed code (dB) | at least 25 | 36.27, met | 37.11, met | 37.31, met | 37.98, met | 39.37, met |
-| stage 1 phase margin, lowest of four codes (deg) | at least 50 | 80.43, met | 91.17, met | 92.28, met | 83.32, met | 88.62, met |
-| Sallen-Key phase margin (deg) | at least 50 | 65.08, met | 67.68, met | 68.27, met | 64.64, met | 69.61, met |
-| vcm buffer phase margin (deg) | at least 50 | 96.87, met | 95.21, met | 95.36, met | 96.28, met | 95.84, met |
-| gain error over the four codes, whole circuit in transient (dB) | at most 1 | 0.3071, met | 0.1500, met | 0.1308, met | 0.2540, met | 0.1166, met |
+| upper -3 dB corner at the reset trim code (kHz) | at least 350, at most 620 | 641.3, missed | 340.7, missed | 339.7, missed | 602.4, met | 363.0, met |
+| trim code nearest 470 kHz | 0 to 7 | 7 | 0 | 0 | 6 | 0 |
+| upper -3 dB corner at the trim code nearest 470 kHz (kHz) | at least 350, at most 620 | 484.5, met | 465.9, met | 464.1, met | 482.0, met | 495.2, met |
+| lower -3 dB corner (kHz) | at least 12, at most 26 | 24.47, met | 13.36, met | 13.31, met | 22.95, met | 14.25, met |
+| lower -3 dB corner at the trimmed code (kHz) | at least 12, at most 26 | 25.61, met | 13.34, met | 13.29, met | 24.10, met | 14.23, met |
+| gain at 100 kHz (dB) | at least 17, at most 19 | 17.75, met | 18.16, met | 18.14, met | 17.80, met | 18.12, met |
+| gain at 100 kHz at the trimmed code (dB) | at least 17, at most 19 | 17.80, met | 18.12, met | 18.10, met | 17.86, met | 18.09, met |
+| attenuation at 2 MHz (dB) | at least 25 | 29.35, met | 47.36, met | 47.52, met | 31.07, met | 45.49, met |
+| attenuation at 2 MHz at the trimmed code (dB) | at least 25 | 36.80, met | 37.82, met | 38.03, met | 36.72, met | 36.05, met |
+| stage 1 phase margin, lowest of four codes (deg) | at least 50 | 80.25, met | 90.98, met | 92.09, met | 83.13, met | 88.42, met |
+| Sallen-Key phase margin (deg) | at least 50 | 66.21, met | 71.50, met | 71.92, met | 66.31, met | 72.09, met |
+| vcm buffer phase margin (deg) | at least 50 | 96.69, met | 95.03, met | 95.17, met | 96.15, met | 95.64, met |
+| gain error over the four codes, whole circuit in transient (dB) | at most 1 | 0.3131, met | 0.1391, met | 0.1206, met | 0.2598, met | 0.1053, met |
 
 Untrimmed, the upper corner misses at the three crossings that pair the resistor and capacitor spread against process and temperature, where the RC product is 0.735 and 1.31 times nominal (worked from the kit's corner values, not simulated). At the code that the trim bench picks, every row holds at every crossing. signoff/pending lists the untrimmed miss.
 
@@ -180,7 +180,7 @@ Untrimmed, the upper corner misses at the three crossings that pair the resistor
 
 With every code's real pole at the pair, the 18 dB real pole sits higher than in the first design, so stage 1 passes more of the interferer. At the reset code the full scale with the interferer is 400 mVpp at fast_low and fast_cold, where stage 1 comes within 17 and 4 mV of vss at 400 mVpp and the wanted tone's THD rises to -37.4 and -38.4 dB. The code that the trim bench picks there lowers the pole again and gives 500 mVpp. At slow_cold the picked code 1 raises the pole, and its full scale is at least 600 mVpp. Runs past the 1 dB point at fast_cold (900 and 1000 mVpp at code 7) were voided by the same settling check.
 
-`make thd-trim` (doc/thd_trim_record.md) runs a 250 kHz tone at 400 mVpp at out at the 18 dB code, at slow_cold and cross_slow and trim codes 3 and 7, where the C1 trim switches are weakest. The THD reads -60.2 and -64.1 dB at slow_cold and -59.5 and -59.7 dB at cross_slow, at codes 3 and 7 (126 s).
+`make thd-trim` (doc/thd_trim_record.md) runs a 250 kHz tone at 400 mVpp at out at the 18 dB code, at slow_cold and cross_slow and trim codes 3 and 7, where the C1 trim switches are weakest. The THD reads -58.3 and -62.9 dB at slow_cold and -58.0 and -58.3 dB at cross_slow, at codes 3 and 7 (106 s).
 
 `make psrr` (doc/psrr_record.md, 185 s with one core while other records shared the machine) puts a ripple on vdd, with the 1 uA reference drawn from vdd, and records the rejection to out - vcm at the 18 dB code and trim code 3 at the four corners:
 
