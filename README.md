@@ -125,7 +125,7 @@ pga_vcm holds the divider as 72 units in one row between two dummies, ordered so
 
 ## Corner trim
 
-trim[2:0] selects 0.70 + 0.10 t of the default capacitance of every low-pass capacitor, so code 0 raises the corner and code 7 lowers it. Each trim unit is a MIM capacitor in series with a switch: an NMOS at the summing-node side of each Cf leg, an NMOS to vss for C2, and a transmission gate for C1, whose units see the whole output swing. gain_ctrl samples the trim pins with the gain pins through the same synchroniser and agreement rule, so a new trim code reaches the switches on the fourth clock edge, and reset selects code 3. The op-amps' and the drawn wiring's part of each time constant does not scale, so one step moves the corner by 7 to 14 %, and the picked code brings it within 6 % of 470 kHz. The `trim` bench (signoff/knitpga.toml, no locked row) runs the blocks at 18 dB at all eight codes, picks the code whose upper corner is nearest 470 kHz, and prints the ac figures there. Every locked row is measured at the reset code 3.
+trim[2:0] selects 0.70 + 0.10 t of the default capacitance of every low-pass capacitor, so code 0 raises the corner and code 7 lowers it. Each trim unit is a MIM capacitor in series with a switch: an NMOS at the summing-node side of each Cf leg, an NMOS to vss for C2, and a transmission gate for C1, whose units see the whole output swing. gain_ctrl samples the trim pins with the gain pins through the same synchroniser and agreement rule, so a new trim code reaches the switches on the fourth clock edge, and reset selects code 3. The op-amps' and the drawn wiring's part of each time constant does not scale, so one step moves the corner by 6 to 12 %, and the picked code brings it within 6 % of 470 kHz. The `trim` bench (signoff/knitpga.toml, no locked row) runs the blocks at 18 dB at all eight codes, picks the code whose upper corner is nearest 470 kHz, and prints the ac figures there. Every locked row is measured at the reset code 3.
 
 The corner at each code at tt, from the trim bench at tt (three blocks extracted, `make interferer`, which runs it first at each corner):
 
