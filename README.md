@@ -168,17 +168,17 @@ Five make targets record cases that are not rows of the specification. They run 
 
 Untrimmed, the upper corner misses at the three crossings that pair the resistor and capacitor spread against process and temperature, where the RC product is 0.735 and 1.31 times nominal (worked from the kit's corner values, not simulated). At the code that the trim bench picks, every row holds at every crossing. signoff/pending lists the untrimmed miss.
 
-`make interferer` drives the 18 dB code from the 10 kohm source with a 100 kHz wanted tone and a 2 MHz tone 17 dB larger, and sweeps the wanted level from 200 to 1000 mVpp. It runs each corner at the reset trim code 3 and at the code that the trim bench picks there. The full scale with an adjacent-channel interferer is the largest wanted output at which the wanted tone's gain moves by 1 dB or less against the same run without the interferer. For the current design the sweep ran to the end, but its record script stopped before writing, because the bench's settling check voided the runs at 700 and 800 mVpp at slow_cold and the picked code 1, and the script refuses a voided run that may lie under a case's 1 dB point. doc/interferer_record.md therefore still holds the record of the design before the Sallen-Key and bias changes, and the table below is read from the sweep's own run logs (build/interferer/CORNER.log of that `make interferer` run, stage 1 extracted):
+`make interferer` drives the 18 dB code from the 10 kohm source with a 100 kHz wanted tone and a 2 MHz tone 17 dB larger, and sweeps the wanted level from 200 to 1000 mVpp. It runs each corner at the reset trim code 3 and at the code that the trim bench picks there. The full scale with an adjacent-channel interferer is the largest wanted output at which the wanted tone's gain moves by 1 dB or less against the same run without the interferer. For the current design, with the three blocks extracted, the sweep ran to the end in 32 min (one core a corner, with other records beside it), but its record script stopped before writing, because the bench's settling check voided the run at 700 mVpp at slow_cold and the picked code 1 (the output still moved by 0.078 dB over the last four periods), and the script refuses a voided run that may lie under a case's 1 dB point. doc/interferer_record.md therefore still holds the record of an earlier design, before the Sallen-Key and bias changes and before pga_sk and pga_vcm were drawn, and the table below is read from the sweep's own run logs (each run's post.log under build/interferer of that `make interferer` run):
 
 | corner | full scale at code 3 (mVpp) | stage 1 at 400 mVpp, code 3, lowest above vss (mV) | picked code | full scale there (mVpp) | stage 1 at 400 mVpp there, lowest above vss (mV) |
 | --- | --- | --- | --- | --- | --- |
 | tt | 600 | 90 | 3 | 600 | 90 |
-| slow_cold | 700 | 77 | 1 | 600 or more, the 700 and 800 mVpp runs voided | 22 |
-| fast_hot | 600 | 85 | 6 | 600 | 134 |
-| fast_low | 400 | 17 | 6 | 500 | 33 |
-| fast_cold (ff, 1.62 V, -40 C, res and cap low, not a corner of the specification) | 400 | 4 | 7 | 500 | 22 |
+| slow_cold | 700 | 78 | 1 | 600 or more, the 700 mVpp run voided (800 mVpp reads -1.86 dB) | 22 |
+| fast_hot | 600 | 85 | 5 | 600 | 128 |
+| fast_low | 400 | 17 | 5 | 500 | 30 |
+| fast_cold (ff, 1.62 V, -40 C, res and cap low, not a corner of the specification) | 400 | 4 | 6 | 500 | 11 |
 
-With every code's real pole at the pair, the 18 dB real pole sits higher than in the first design, so stage 1 passes more of the interferer. At the reset code the full scale with the interferer is 400 mVpp at fast_low and fast_cold, where stage 1 comes within 17 and 4 mV of vss at 400 mVpp and the wanted tone's THD rises to -37.4 and -38.4 dB. The code that the trim bench picks there lowers the pole again and gives 500 mVpp. At slow_cold the picked code 1 raises the pole, and its full scale is at least 600 mVpp. Runs past the 1 dB point at fast_cold (900 and 1000 mVpp at code 7) were voided by the same settling check.
+With every code's real pole at the pair, the 18 dB real pole sits higher than in the first design, so stage 1 passes more of the interferer. At the reset code the full scale with the interferer is 400 mVpp at fast_low and fast_cold, where stage 1 comes within 17 and 4 mV of vss at 400 mVpp and the wanted tone's THD rises to -37.4 and -38.4 dB. The code that the trim bench picks there lowers the pole again and gives 500 mVpp. At slow_cold the picked code 1 raises the pole, and its full scale is at least 600 mVpp. Runs past the 1 dB point at fast_cold (800 to 1000 mVpp at code 3, 1000 mVpp at code 6) were voided by the same settling check.
 
 `make thd-trim` (doc/thd_trim_record.md) runs a 250 kHz tone at 400 mVpp at out at the 18 dB code, at slow_cold and cross_slow and trim codes 3 and 7, where the C1 trim switches are weakest. The THD reads -58.3 and -62.9 dB at slow_cold and -58.0 and -58.3 dB at cross_slow, at codes 3 and 7 (106 s).
 
