@@ -185,7 +185,7 @@ The figures in this section come from the chain with stage 1 extracted and every
 
 **Noise read on a transient operating point again.** The first sign-off run with gain_ctrl on the extracted cells read 19332 uV of input noise at fast_hot and 9152 uV at fast_low, and the model row, whose fit takes the noise deck, read 1.33 and 0.68 dB there. The deck's own `op` converged with dynamic gmin stepping, but the second operating-point solve that .noise makes failed its gmin and source stepping and fell back on a transient operating point. Raising itl1 to 5000, gminsteps and srcsteps to 100, or noopiter did not help, while gmin of 1e-10 S or rshunt of 1 Gohm did (scratch copies of the deck at fast_hot, stage 1 extracted). The deck now sets gmin=1e-10, which reads 52.7, 47.7, 56.0 and 56.3 uV at the four corners in the next sign-off run, within 0.01 uV of the earlier tt and slow_cold figures.
 
-**Interferer record stopped at slow_cold.** `make interferer` on the current design ran its whole sweep, but the bench's settling check voided the runs at 700 and 800 mVpp at slow_cold and the picked trim code 1, and the record script stops on a voided run that may lie under a case's 1 dB point, so doc/interferer_record.md was not rewritten. The README and the datasheet give the full scale read from that sweep's run logs, with 600 mVpp or more at slow_cold and code 1. A longer settling time for clipped runs in the interferer bench would let the record decide that case; it was not tried. With pga_sk and pga_vcm drawn, `make interferer` stopped in the same way, on the 700 mVpp run at slow_cold and code 1 alone (0.078 dB of drift over the last four periods, with 600 mVpp at -0.45 dB and 800 mVpp at -1.86 dB), and the README takes that design's figures from the sweep's run logs. A longer transient was not tried this time either, because the drift in clipping comes with the 110 us vcm filter, whose time constant a few more periods would not outlast.
+**Interferer record stopped at slow_cold.** `make interferer` on the current design ran its whole sweep, but the bench's settling check voided the runs at 700 and 800 mVpp at slow_cold and the picked trim code 1, and the record script stops on a voided run that may lie under a case's 1 dB point, so doc/interferer_record.md was not rewritten. The README and the datasheet give the full scale read from that sweep's run logs, with 600 mVpp or more at slow_cold and code 1. A longer settling time for clipped runs in the interferer bench would let the record decide that case; it was not tried. With pga_sk and pga_vcm drawn, `make interferer` stopped in the same way, on the 700 mVpp run at slow_cold and code 1 alone (0.078 dB of drift over the last four periods, with 600 mVpp at -0.45 dB and 800 mVpp at -1.86 dB), and the README takes that design's figures from the sweep's run logs. A longer transient was not tried this time either.
 
 ## pga_sk drawn
 
