@@ -195,7 +195,7 @@ At 470 kHz the rejection is 33.4 to 37.5 dB with pga_sk drawn, where the first t
 
 ![Supply rejection](doc/psrr.png)
 
-`make stability-mismatch` (doc/stability_mismatch_record.md, 1135 s with two cores while other runs shared the machine) runs the stability bench's 30 mismatch samples at slow_cold and at fast_hot, where the specification's mismatch rows do not look. The lowest Sallen-Key sample is 58.0 deg at slow_cold and 61.7 deg at fast_hot, the lowest stage-1 sample 92.4 and 76.5 deg, and the lowest vcm-buffer sample 94.9 and 96.7 deg.
+`make stability-mismatch` (doc/stability_mismatch_record.md, 692 s with two cores while other records shared the machine) runs the stability bench's 30 mismatch samples at slow_cold and at fast_hot, where the specification's mismatch rows do not look. The lowest Sallen-Key sample is 68.6 deg at slow_cold and 63.4 deg at fast_hot, the lowest stage-1 sample 92.3 and 76.2 deg, and the lowest vcm-buffer sample 94.7 and 96.4 deg.
 
 ## Model and logic
 
@@ -231,7 +231,7 @@ make test
 make signoff
 ```
 
-Both make a virtual environment in build/venv from requirements.txt and put it first on PATH, so the bench scripts that `signoff` starts use it too. `make signoff` draws the layout and builds the logic first, then runs every configuration in signoff/. `.ci/run` runs the same two commands. While you design, run one bench at one corner with `make sim BENCH=ac CORNER=tt` (benches: ac, noise, thd, power, stability, offset, function, iq_ac, iq_power, model, trim, psrr, logic, flow), which builds the logic, the layout and the venv first, and add `SIM_FLAGS=--schematic` to leave the layout out (further options of `signoff sim` go in SIM_FLAGS too). `make plots` runs the codes, noise, thd and function benches at tt and redraws the datasheet's plots, and `make codes` prints the upper corner at each gain code and corner. `make cross`, `make interferer` and `make thd-trim` write the corner records above, `make psrr` and `make stability-mismatch` write the supply-rejection and mismatch-margin records, and `make extraction-record` sets the extracted and schematic figures side by side. Each drawn block's own bench runs with `signoff sim signoff/pga_sk.toml sk_loop --corner tt` (or pga_stage1 and stage1_loop, pga_vcm and vcm_loop), and `signoff run signoff/BLOCK.toml --only drc,lvs,pex,lef` checks a block's layout alone in under a minute. `make flow` takes gain_ctrl through the OpenROAD flow alone into build/flow (116 s in one run), and `make model-record` fits the model at each corner and records a GFSK-like baseband with a 2 MHz interferer through it (1386 s in one run that shared the machine with the sign-off run, doc/model_record.md).
+Both make a virtual environment in build/venv from requirements.txt and put it first on PATH, so the bench scripts that `signoff` starts use it too. `make signoff` draws the layout and builds the logic first, then runs every configuration in signoff/. `.ci/run` runs the same two commands. While you design, run one bench at one corner with `make sim BENCH=ac CORNER=tt` (benches: ac, noise, thd, power, stability, offset, function, iq_ac, iq_power, model, trim, psrr, logic, flow), which builds the logic, the layout and the venv first, and add `SIM_FLAGS=--schematic` to leave the layout out (further options of `signoff sim` go in SIM_FLAGS too). `make plots` runs the codes, noise, thd and function benches at tt and redraws the datasheet's plots, and `make codes` prints the upper corner at each gain code and corner. `make cross`, `make interferer` and `make thd-trim` write the corner records above, `make psrr` and `make stability-mismatch` write the supply-rejection and mismatch-margin records, and `make extraction-record` sets the extracted and schematic figures side by side. Each drawn block's own bench runs with `signoff sim signoff/pga_sk.toml sk_loop --corner tt` (or pga_stage1 and stage1_loop, pga_vcm and vcm_loop), and `signoff run signoff/BLOCK.toml --only drc,lvs,pex,lef` checks a block's layout alone in under a minute. `make flow` takes gain_ctrl through the OpenROAD flow alone into build/flow (116 s in one run), and `make model-record` fits the model at each corner and records a GFSK-like baseband with a 2 MHz interferer through it (565 s in one run that shared the machine with other records, doc/model_record.md).
 
 ## Pins
 
