@@ -106,7 +106,7 @@ The plan was reviewed before any circuit was designed, against the specification
      - At a slow-process pairing inside the specified range, cold, the Sallen-Key margin was 57.3 deg nominal and 51.8 to 62.9 deg over 30 mismatch samples, and 55.0 to 57.9 deg at fast_hot and trim code 7.
      - Thin margin where the mismatch rows do not look.
      - opamp_sk is given 60 deg or more at every locked corner and trim code.
-     - The stability rows (pm_sk 64.4 deg or more at every locked corner and trim code), and `make stability-mismatch`, the stability bench's 30 mismatch samples at slow_cold and fast_hot (doc/stability_mismatch_record.md).
+     - The stability rows with pga_sk extracted (pm_sk 64.9 deg or more at every locked corner and trim code), pm_sk_drawn of `signoff run signoff/pga_sk.toml` (the same lowest, 64.9 deg at fast_hot), and `make stability-mismatch`, the stability bench's 30 mismatch samples at slow_cold and fast_hot (doc/stability_mismatch_record.md, lowest Sallen-Key sample 63.4 deg at fast_hot).
    * - DR20
      - The detector samples with the 1 MHz symbol clock, so at a modulation index of 0.5 the larger of abs(I) and abs(Q) can stay at 0.707 of the envelope for a whole packet, and a loop whose attack threshold is full scale settles up to 3 dB over it.
      - Breaks the gain-control loop's own promise.
