@@ -294,7 +294,7 @@ extraction-record: rtl layout venv
 		status=$$?; \
 		[ $$status -le 1 ] || { cat build/extraction/$$netlist.log; exit 2; }; \
 	done; \
-	$(PYTHON) scripts/record_extraction.py build/extraction/extracted.log build/extraction/schematic.log \
+	$(PYTHON) scripts/record_extraction.py build/extraction/extracted build/extraction/schematic \
 		doc/extraction_record.md --config signoff/knitpga.toml --corners $(EXTRACTION_CORNERS) \
 		--command "make extraction-record" || exit 1; \
 	echo "make: extraction-record took $$(( $$(date +%s) - start )) s"

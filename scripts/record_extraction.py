@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 """Extraction record, from the two runs of make extraction-record."""
 import argparse
+import csv
+import math
 import pathlib
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from measure.records import corner_settings, describe_corner, record_arguments, row_verdicts  # noqa: E402
+from measure.records import corner_settings, describe_corner, record_arguments  # noqa: E402
 from measure.table import MeasureError, read_text  # noqa: E402
 
 ROWS = {
@@ -23,19 +25,33 @@ ROWS = {
 }
 
 
-def read_run(path, corners):
-    """Value, unit and netlist words of each row at each corner of one run's log."""
-    verdicts = row_verdicts(read_text(path))
-    missing = [f"{row} at {corner}" for row in ROWS for corner in corners if (row, corner) not in verdicts]
+def read_run(folder, corners):
+    """Value and unit of each row at each corner, from the values.csv of one run's folder."""
+    path = pathlib.Path(folder) / "spec" / "values.csv"
+    found = {}
+    for line in csv.DictReader(read_text(path).splitlines()):
+        if line.get("row") not in ROWS:
+            continue
+        try:
+            value = float(line["value"])
+        except (TypeError, ValueError) as error:
+            raise MeasureError(f"{path}: {line.get('row')} at {line.get('where')} is not a number") from error
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}: {line['row']} at {line['where']} is not finite")
+        key = (line["row"], line["where"])
+        if key in found:
+            raise MeasureError(f"{path}: {key[0]} at {key[1]} appears twice")
+        found[key] = {"value": value, "unit": line.get("unit", ""), "netlist": line.get("netlist", "")}
+    missing = [f"{row} at {corner}" for row in ROWS for corner in corners if (row, corner) not in found]
     if missing:
         raise MeasureError(f"{path} has no row {', '.join(missing)}")
-    return {(row, corner): verdicts[(row, corner)] for row in ROWS for corner in corners}
+    return {(row, corner): found[(row, corner)] for row in ROWS for corner in corners}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("extracted", help="log of the run with the drawn blocks extracted")
-    parser.add_argument("schematic", help="log of the same run with every block from its schematic")
+    parser.add_argument("extracted", help="folder of the run with the drawn blocks extracted")
+    parser.add_argument("schematic", help="folder of the same run with every block from its schematic")
     parser.add_argument("output")
     args, corners, _ = record_arguments(parser)
 
@@ -46,8 +62,7 @@ def main():
         schematic = read_run(args.schematic, corners)
     except MeasureError as error:
         sys.exit(f"record_extraction: {error}")
-    words = sorted({verdict["netlist"] for verdict in extracted.values()})
-    print(f"record_extraction: {len(ROWS)} rows at {len(corners)} corners, extracted run {', '.join(words)}")
+    print(f"record_extraction: {len(ROWS)} rows at {len(corners)} corners from both runs")
 
     # tabulate
     header = " | ".join(f"{corner} extracted | {corner} schematic" for corner in corners)
@@ -70,8 +85,6 @@ def main():
         values = " | ".join(f"{extracted[(row, corner)]['value']:.4g} | {schematic[(row, corner)]['value']:.4g}"
                             for corner in corners)
         lines.append(f"| {title} ({row}) | {unit} | {values} |")
-    missed = [f"{row} at {corner}" for (row, corner), verdict in extracted.items() if verdict["status"] != "met"]
-    lines += ["", f"Rows missed in the extracted run: {', '.join(missed) if missed else 'none'}."]
     pathlib.Path(args.output).write_text("\n".join(lines) + "\n")
     print(f"record_extraction: wrote {args.output}")
 
