@@ -64,21 +64,21 @@ cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$(1).
 	|| { cat $(1).log; exit 1; }
 endef
 
-build/layout/pga_stage1.gds: layout/opamp_s1.tcl layout/pga_stage1.tcl
+build/layout/pga_stage1.gds: layout/draw.tcl layout/opamp_s1.tcl layout/pga_stage1.tcl
 	mkdir -p build/layout
 	rm -f build/layout/opamp_s1* build/layout/pga_stage1*
 	$(call magic_draw,opamp_s1)
 	$(call magic_draw,pga_stage1)
 	test -s $@ && test -s build/layout/pga_stage1.lef
 
-build/layout/pga_sk.gds: layout/opamp_sk.tcl layout/pga_sk.tcl
+build/layout/pga_sk.gds: layout/draw.tcl layout/opamp_sk.tcl layout/pga_sk.tcl
 	mkdir -p build/layout
 	rm -f build/layout/opamp_sk* build/layout/pga_sk*
 	$(call magic_draw,opamp_sk)
 	$(call magic_draw,pga_sk)
 	test -s $@ && test -s build/layout/pga_sk.lef
 
-build/layout/pga_vcm.gds: layout/ota_vcm.tcl layout/pga_vcm.tcl
+build/layout/pga_vcm.gds: layout/draw.tcl layout/ota_vcm.tcl layout/pga_vcm.tcl
 	mkdir -p build/layout
 	rm -f build/layout/ota_vcm* build/layout/pga_vcm*
 	$(call magic_draw,ota_vcm)

@@ -1,90 +1,15 @@
 # opamp_s1 layout
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # Start the cell
-load opamp_s1
+set cell opamp_s1
+load $cell
 drc off
 
-# Snap a length in um to the 5 nm grid
-proc grid {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-# Paint rectangles, vias and wires
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    paint $layer
-}
-
-proc via {layer x y {width 0.4} {height 0.4}} {
-    set dx [expr {$width / 2.0}]
-    set dy [expr {$height / 2.0}]
-    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-}
-
-proc hwire {layer y x1 x2 {width 0.8}} {
-    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
-}
-
-proc vwire {layer x y1 y2 {width 0.8}} {
-    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
-}
-
-# Draw a kit device centred on (x, y)
-# The generators always paint at the origin, so each device is drawn in a
-# scratch cell of its own, placed as an instance and flattened in place.
-set parts 0
-
-proc place {device x y parameters} {
-    global parts
-    incr parts
-    set part opamp_s1_part$parts
-    load $part
-    sky130::sky130_fd_pr__${device}_draw \
-        [dict merge [sky130::sky130_fd_pr__${device}_defaults] $parameters]
-    load opamp_s1
-    box values [grid $x] [grid $y] [grid $x] [grid $y]
-    flatten -doinplace [getcell $part child 0 0 parent [grid $x] [grid $y]]
-}
-
-# Locate fingers, gate pads and guard rings of a generated MOS row
-# Fingers share their diffusion contacts, so the pitch is l + 0.29 um.
-# Region j is the contact strip left of gate j.
-proc gate_x {x nf pitch k} {
-    return [expr {$x + ($k - ($nf - 1) / 2.0) * $pitch}]
-}
-
-proc region_x {x nf pitch j} {
-    return [expr {$x + ($j - $nf / 2.0) * $pitch}]
-}
-
-proc pad_half {l} {
-    return [expr {($l - 0.04) / 2.0}]
-}
-
-proc ring_half {nf pitch l} {
-    return [expr {(($nf - 1) * $pitch + $l + 1.43) / 2.0}]
-}
-
-# Connect contact strips and gate pads in metal1
+# Connect a contact strip to a metal2 track
 proc strip_via {x y} {
-    via via1 $x $y 0.26 0.4
-}
-
-proc pads {y x1 x2} {
-    rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
-}
-
-# Extend metal1 0.03 um past a via on a 0.23 um bar (via.5a)
-proc bar_via {x y} {
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    via via1 $x $y 0.26 0.26
-}
-
-# Tie an end dummy's gate pad to the outer strip beside it
-proc tie_dummy {strip_x gate_x strip_top pad_y} {
-    set x1 [expr {min($strip_x, $gate_x) - 0.115}]
-    set x2 [expr {max($strip_x, $gate_x) + 0.115}]
-    rect m1 $x1 [expr {$strip_top - 0.1}] $x2 [expr {$pad_y + 0.115}]
+    rect_at via1 $x $y 0.26 0.4
 }
 
 # Set the pin positions on the top edge
@@ -141,8 +66,8 @@ for {set j 2} {$j <= $mnf} {incr j} {
     }
 }
 hwire m2 $m_vdd [expr {$mx - $m_ring - 0.3}] [expr {$mx + $m_ring + 0.3}]
-via via1 [expr {$mx - $m_ring}] $m_vdd 0.26 0.4
-via via1 [expr {$mx + $m_ring}] $m_vdd 0.26 0.4
+rect_at via1 [expr {$mx - $m_ring}] $m_vdd 0.26 0.4
+rect_at via1 [expr {$mx + $m_ring}] $m_vdd 0.26 0.4
 hwire m2 $m_out [expr {[region_x $mx $mnf $mpitch 3] - 0.4}] [expr {$col_out + 0.4}]
 hwire m2 $m_tail [expr {[region_x $mx $mnf $mpitch 5] - 0.4}] \
     [expr {[region_x $mx $mnf $mpitch 14] + 0.4}]
@@ -217,25 +142,25 @@ foreach {py pattern} [list $row_upper ABBAABBAAB $row_lower BAABBAABBA] {
             lappend inp_x $xc
         }
         rect m1 [expr {$xc - 0.15}] [expr {$pad - 0.115}] [expr {$xc + 0.15}] [expr {$track + 0.2}]
-        via via1 $xc $track 0.3 0.4
+        rect_at via1 $xc $track 0.3 0.4
         set first [expr {$k + 1}]
     }
 
     # Run the tracks out to the metal3 columns
     hwire m2 $tail [expr {$col_tail - 0.4}] [expr {$px + $p_ring + 0.3}]
-    via via1 [expr {$px - $p_ring}] $tail 0.26 0.4
-    via via1 [expr {$px + $p_ring}] $tail 0.26 0.4
-    via via2 $col_tail $tail
+    rect_at via1 [expr {$px - $p_ring}] $tail 0.26 0.4
+    rect_at via1 [expr {$px + $p_ring}] $tail 0.26 0.4
+    rect_at via2 $col_tail $tail
     hwire m2 $d1 [expr {$col_d1 - 0.4}] [expr {[lindex $d1_x end] + 0.4}]
-    via via2 $col_d1 $d1
+    rect_at via2 $col_d1 $d1
     hwire m2 $d2 [expr {$col_d2 - 0.4}] [expr {[lindex $d2_x end] + 0.4}]
-    via via2 $col_d2 $d2
+    rect_at via2 $col_d2 $d2
     set inn_left [expr {min([lindex $inn_x 0], $col_inn) - 0.4}]
     set inn_right [expr {max([lindex $inn_x end], $col_inn) + 0.4}]
     hwire m2 $inn $inn_left $inn_right 0.6
-    via via2 $col_inn $inn
+    rect_at via2 $col_inn $inn
     hwire m2 $inp [expr {$col_inp - 0.4}] [expr {[lindex $inp_x end] + 0.4}] 0.6
-    via via2 $col_inp $inp
+    rect_at via2 $col_inp $inp
 }
 
 # Draw the load mirror XM3/XM4
@@ -266,12 +191,12 @@ foreach j {0 1 3 5 6} {
 }
 strip_via [region_x $nx $nnf $npitch 4] $n_d2
 hwire m2 $n_d2 [expr {[region_x $nx $nnf $npitch 4] - 0.4}] [expr {$col_d2 + 0.4}]
-via via2 $col_d2 $n_d2
+rect_at via2 $col_d2 $n_d2
 
 # Bring d1 down onto the gate bar
 bar_via $col_d1 $n_pad
 vwire m2 $col_d1 [expr {$n_pad - 0.2}] [expr {$n_link + 0.4}]
-via via2 $col_d1 $n_link
+rect_at via2 $col_d1 $n_link
 
 # Draw the second stage XM5
 set fx 49.0
@@ -292,9 +217,9 @@ foreach j {1 3} {
 
 # Connect the XM5 gate to d2
 rect m1 [expr {$fx - 0.15}] [expr {$f_pad - 0.115}] [expr {$fx + 0.15}] [expr {$n_link + 0.2}]
-via via1 $fx $n_link 0.3 0.4
+rect_at via1 $fx $n_link 0.3 0.4
 hwire m2 $n_link [expr {$col_d2 - 0.4}] [expr {$fx + 0.3}]
-via via2 $col_d2 $n_link
+rect_at via2 $col_d2 $n_link
 
 # Draw the nulling resistor, d2 at the top and zc at the bottom
 # Its terminal contacts are centred 11 um from the middle of the bar.
@@ -303,9 +228,9 @@ set rx 60.0
 set ry 16.0
 set r_ring 0.74
 place res_high_po_0p35 $rx $ry {l 20 viagl 100 viagr 100}
-via via1 $rx [expr {$ry + 11.0}] 0.26 0.4
+rect_at via1 $rx [expr {$ry + 11.0}] 0.26 0.4
 hwire m2 [expr {$ry + 11.0}] [expr {$col_d2 - 0.4}] [expr {$rx + 0.13}]
-via via2 $col_d2 [expr {$ry + 11.0}]
+rect_at via2 $col_d2 [expr {$ry + 11.0}]
 
 # Draw the Miller capacitor, zc on the metal4 top plate and out on metal3
 set cx 80.0
@@ -315,11 +240,11 @@ place cap_mim_m3_1 $cx $cy {w 16.5 l 16.5}
 # Lift zc from the resistor to metal4 left of the capacitor
 set zc_x 66.0
 set zc_y [expr {$ry - 11.0}]
-via via1 $rx $zc_y 0.26 0.4
+rect_at via1 $rx $zc_y 0.26 0.4
 hwire m2 $zc_y [expr {$rx - 0.2}] [expr {$zc_x + 0.4}]
-via via2 $zc_x $zc_y
-via m3 $zc_x $zc_y 0.8 0.8
-via via3 $zc_x $zc_y
+rect_at via2 $zc_x $zc_y
+rect_at m3 $zc_x $zc_y 0.8 0.8
+rect_at via3 $zc_x $zc_y
 hwire m4 $zc_y [expr {$zc_x - 0.4}] [expr {$cx - 8.0}] 1.0
 
 puts "opamp_s1: supplies, columns and pins"
@@ -328,15 +253,15 @@ puts "opamp_s1: supplies, columns and pins"
 hwire m2 $n_vss [expr {$nx - $n_ring - 0.3}] [expr {$rx - $r_ring + 0.3}]
 foreach x [list [expr {$nx - $n_ring}] [expr {$nx + $n_ring}] \
         [expr {$fx - $f_ring}] [expr {$fx + $f_ring}] [expr {$rx - $r_ring}]] {
-    via via1 $x $n_vss 0.26 0.4
+    rect_at via1 $x $n_vss 0.26 0.4
 }
-via via2 $col_vss $n_vss
+rect_at via2 $col_vss $n_vss
 
 # Connect the XM5 drains to the left of the bottom plate, the out column to
 # its right
 set out_x 69.0
 hwire m2 $n_d2 [expr {[region_x $fx $fnf $fpitch 1] - 0.4}] [expr {$out_x + 0.4}]
-via via2 $out_x $n_d2
+rect_at via2 $out_x $n_d2
 hwire m3 $n_d2 [expr {$out_x - 0.4}] [expr {$cx - 9.0}]
 hwire m3 $cy [expr {$cx + 9.0}] [expr {$col_out + 0.4}]
 
@@ -346,10 +271,10 @@ vwire m3 $col_d1 [expr {$n_link - 0.4}] [expr {$row_upper + 0.4}]
 vwire m3 $col_d2 [expr {$n_d2 - 0.4}] [expr {$row_upper + $p_d2 + 0.4}]
 vwire m3 $col_inp [expr {$row_lower + $p_inp - 0.4}] [expr {$pin_y + 0.4}]
 vwire m3 $col_tail [expr {$row_lower + $p_tail - 0.4}] [expr {$m_tail + 0.4}]
-via via2 $col_tail $m_tail
+rect_at via2 $col_tail $m_tail
 vwire m3 $col_inn [expr {$row_lower + $p_inn - 0.4}] [expr {$pin_y + 0.4}]
 vwire m3 $col_out [expr {$cy - 0.4}] [expr {$pin_y + 0.4}]
-via via2 $col_out $m_out
+rect_at via2 $col_out $m_out
 
 # Run vdd and ib straight up in metal2
 vwire m2 [dict get $pin_x vdd] [expr {$m_vdd - 0.4}] 98.0
@@ -360,7 +285,7 @@ vwire m2 [dict get $pin_x ib] [expr {$m_pad - 0.13}] 98.0
 foreach name {vdd vss inp inn out ib} {
     set x [dict get $pin_x $name]
     if {$name ni {vdd ib}} {
-        via via2 $x $pin_y
+        rect_at via2 $x $pin_y
     }
     rect m2 [expr {$x - 1.0}] 98.0 [expr {$x + 1.0}] 100.0
     label $name c metal2

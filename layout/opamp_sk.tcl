@@ -1,104 +1,11 @@
 # opamp_sk layout
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # Start the cell
-load opamp_sk
+set cell opamp_sk
+load $cell
 drc off
-
-# Snap a length in um to the 5 nm grid
-proc grid {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-# Paint rectangles, contacts and wires
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    paint $layer
-}
-
-# side of each contact as Magic draws it, then each metal with its margin
-set contact(mcon) {0.17 locali 0.10 metal1 0.10}
-set contact(via1) {0.26 metal1 0.07 metal2 0.07}
-set contact(via2) {0.28 metal2 0.06 metal3 0.11}
-set contact(via3) {0.32 metal3 0.09 metal4 0.09}
-
-proc via {type x y} {
-    lassign $::contact($type) side lower lower_margin upper upper_margin
-    set half [expr {$side / 2.0}]
-    foreach {layer margin} [list $lower $lower_margin $upper $upper_margin] {
-        set reach [expr {$half + $margin}]
-        rect $layer [expr {$x - $reach}] [expr {$y - $reach}] [expr {$x + $reach}] [expr {$y + $reach}]
-    }
-    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc stack {x y types} {
-    foreach type $types {
-        via $type $x $y
-    }
-}
-
-proc hwire {layer y x1 x2 {width 0.8}} {
-    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
-}
-
-proc vwire {layer x y1 y2 {width 0.8}} {
-    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
-}
-
-# Draw a kit device with its origin at (x, y)
-# The generators always paint at the origin, so each device is drawn in a
-# scratch cell of its own, placed as an instance and flattened in place.
-set parts 0
-
-proc place {device x y parameters} {
-    global parts
-    incr parts
-    set part opamp_sk_part$parts
-    load $part
-    box values 0 0 0 0
-    sky130::sky130_fd_pr__${device}_draw \
-        [dict merge [sky130::sky130_fd_pr__${device}_defaults] $parameters]
-    load opamp_sk
-    box values [grid $x] [grid $y] [grid $x] [grid $y]
-    flatten -doinplace [getcell $part child 0 0 parent [grid $x] [grid $y]]
-}
-
-# Locate fingers, gate pads and guard rings of a generated MOS row
-# Fingers share their diffusion contacts, so the pitch is l + 0.29 um.
-# Region j is the contact strip left of gate j.
-proc gate_x {x nf pitch k} {
-    return [expr {$x + ($k - ($nf - 1) / 2.0) * $pitch}]
-}
-
-proc region_x {x nf pitch j} {
-    return [expr {$x + ($j - $nf / 2.0) * $pitch}]
-}
-
-proc pad_half {l} {
-    return [expr {($l - 0.04) / 2.0}]
-}
-
-proc ring_half {nf pitch l} {
-    return [expr {(($nf - 1) * $pitch + $l + 1.43) / 2.0}]
-}
-
-# Join gate pads in metal1
-proc pads {y x1 x2} {
-    rect metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
-}
-
-# Tie an end dummy's gate pad to the outer strip beside it
-proc tie_dummy {strip_x gate_x strip_top pad_y} {
-    set x1 [expr {min($strip_x, $gate_x) - 0.115}]
-    set x2 [expr {max($strip_x, $gate_x) + 0.115}]
-    rect metal1 $x1 [expr {$strip_top - 0.1}] $x2 [expr {$pad_y + 0.115}]
-}
-
-# Run a metal1 stub from a gate pad up to a via on a metal2 track
-proc gate_stub {x pad_y track_y} {
-    rect metal1 [expr {$x - 0.15}] [expr {$pad_y - 0.115}] [expr {$x + 0.15}] $track_y
-    via via1 $x $track_y
-}
 
 # Set the metal3 columns and the pins on the top edge
 set pin_y 74.0

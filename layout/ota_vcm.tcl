@@ -1,50 +1,11 @@
 # ota_vcm layout
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # Start the cell
-load ota_vcm
+set cell ota_vcm
+load $cell
 drc off
-
-# Snap a length in um to the 5 nm grid
-proc grid {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-# Paint rectangles, vias and wires
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    paint $layer
-}
-
-proc via {layer x y {width 0.4} {height 0.4}} {
-    set dx [expr {$width / 2.0}]
-    set dy [expr {$height / 2.0}]
-    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-}
-
-proc hwire {layer y x1 x2 {width 0.4}} {
-    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
-}
-
-proc vwire {layer x y1 y2 {width 0.8}} {
-    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
-}
-
-# Draw a kit device centred on (x, y)
-# The generators always paint at the origin, so each device is drawn in a
-# scratch cell of its own, placed as an instance and flattened in place.
-set parts 0
-
-proc place {device x y parameters} {
-    global parts
-    incr parts
-    set part ota_vcm_part$parts
-    load $part
-    sky130::sky130_fd_pr__${device}_draw \
-        [dict merge [sky130::sky130_fd_pr__${device}_defaults] $parameters]
-    load ota_vcm
-    box values [grid $x] [grid $y] [grid $x] [grid $y]
-    flatten -doinplace [getcell $part child 0 0 parent [grid $x] [grid $y]]
-}
 
 # Describe a generated MOS row
 # Every row is drawn with gate contacts on top only (botc 0), which moves the
@@ -64,18 +25,18 @@ proc row {kind x y w l nf} {
     set pitch [expr {$l + 0.29}]
     return [dict create x $x y $y w $w l $l nf $nf pitch $pitch top $top \
         bottom [expr {$top - $w}] pad $pad ring_y $ring \
-        ring_x [expr {(($nf - 1) * $pitch + $l + 1.43) / 2.0}]]
+        ring_x [ring_half $nf $pitch $l]]
 }
 
-proc gate_x {row k} {
+proc row_gate_x {row k} {
     dict with row {
-        return [expr {$x + ($k - ($nf - 1) / 2.0) * $pitch}]
+        return [gate_x $x $nf $pitch $k]
     }
 }
 
 proc strip_x {row j} {
     dict with row {
-        return [expr {$x + ($j - $nf / 2.0) * $pitch}]
+        return [region_x $x $nf $pitch $j]
     }
 }
 
@@ -85,7 +46,7 @@ proc drop {row j bus} {
     rect m1 [expr {$x - 0.115}] [expr {$bus - 0.25}] [expr {$x + 0.115}] \
         [expr {[dict get $row bottom] + 0.1}]
     rect m1 [expr {$x - 0.13}] [expr {$bus - 0.25}] [expr {$x + 0.13}] [expr {$bus + 0.25}]
-    via via1 $x $bus 0.26 0.4
+    rect_at via1 $x $bus 0.26 0.4
 }
 
 # Run both sides of the guard ring down to a bus
@@ -96,16 +57,16 @@ proc drop_ring {row bus} {
         rect m1 [expr {$x - 0.115}] [expr {$bus - 0.25}] [expr {$x + 0.115}] \
             [expr {$ring_bottom + 0.1}]
         rect m1 [expr {$x - 0.13}] [expr {$bus - 0.25}] [expr {$x + 0.13}] [expr {$bus + 0.25}]
-        via via1 $x $bus 0.26 0.4
+        rect_at via1 $x $bus 0.26 0.4
     }
 }
 
 # Join the gate pads of fingers first to last in metal1
 proc gates {row first last} {
-    set half [expr {([dict get $row l] - 0.04) / 2.0}]
+    set half [pad_half [dict get $row l]]
     set pad [dict get $row pad]
-    rect m1 [expr {[gate_x $row $first] - $half}] [expr {$pad - 0.115}] \
-        [expr {[gate_x $row $last] + $half}] [expr {$pad + 0.115}]
+    rect m1 [expr {[row_gate_x $row $first] - $half}] [expr {$pad - 0.115}] \
+        [expr {[row_gate_x $row $last] + $half}] [expr {$pad + 0.115}]
 }
 
 # Tie a strip to the gate bar above it (diode)
@@ -118,17 +79,8 @@ proc diode {row j} {
 }
 
 # Tie an end dummy's gate pad to the outer strip beside it
-proc tie_dummy {row j k} {
-    set strip [strip_x $row $j]
-    set gate [gate_x $row $k]
-    rect m1 [expr {min($strip, $gate) - 0.115}] [expr {[dict get $row top] - 0.1}] \
-        [expr {max($strip, $gate) + 0.115}] [expr {[dict get $row pad] + 0.115}]
-}
-
-# Put a via1 on a gate bar
-proc bar_via {x y} {
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    via via1 $x $y 0.26 0.26
+proc tie_row_dummy {row j k} {
+    tie_dummy [strip_x $row $j] [row_gate_x $row $k] [dict get $row top] [dict get $row pad]
 }
 
 # Set the metal3 column of each net
@@ -141,8 +93,8 @@ set cell_top 36.0
 # Run a bus from x1 to its column
 proc bus {net y x1} {
     set x [dict get $::col $net]
-    hwire m2 $y [expr {$x1 - 0.2}] [expr {$x + 0.4}]
-    via via2 $x $y
+    hwire m2 $y [expr {$x1 - 0.2}] [expr {$x + 0.4}] 0.4
+    rect_at via2 $x $y
     lappend ::reach($net) $y
 }
 
@@ -208,8 +160,8 @@ bus casc $row2_pad 24.0
 puts "ota_vcm: input pair"
 set pair [row p 30.0 22.3 4 1 10]
 place pfet_01v8_lvt 30.0 22.3 {w 4 l 1 nf 10 botc 0 viagl 100 viagr 100}
-tie_dummy $pair 0 0
-tie_dummy $pair 10 9
+tie_row_dummy $pair 0 0
+tie_row_dummy $pair 10 9
 gates $pair 1 2
 gates $pair 3 6
 gates $pair 7 8
@@ -228,13 +180,13 @@ bus fold_n 18.8 [strip_x $pair 4]
 # Lift the inn bar above the inp line
 set pair_pad [dict get $pair pad]
 set inn_y [expr {$pair_pad + 0.9}]
-set a1 [expr {([gate_x $pair 1] + [gate_x $pair 2]) / 2.0}]
-set a2 [expr {([gate_x $pair 7] + [gate_x $pair 8]) / 2.0}]
+set a1 [expr {([row_gate_x $pair 1] + [row_gate_x $pair 2]) / 2.0}]
+set a2 [expr {([row_gate_x $pair 7] + [row_gate_x $pair 8]) / 2.0}]
 bar_via $a1 $pair_pad
 bar_via $a2 $pair_pad
 bus inp $pair_pad $a1
 rect m1 29.85 [expr {$pair_pad - 0.115}] 30.15 [expr {$inn_y + 0.25}]
-via via1 30.0 $inn_y 0.3 0.4
+rect_at via1 30.0 $inn_y 0.3 0.4
 bus inn $inn_y 30.0
 
 # Draw the PMOS mirror row and the cascode bias source
@@ -266,9 +218,9 @@ bus tail 27.8 [strip_x $mirror 4]
 bus out 28.6 [strip_x $mirror 6]
 bus casc 29.4 [strip_x $source 1]
 set mirror_pad [dict get $mirror pad]
-bar_via [gate_x $mirror 2] $mirror_pad
+bar_via [row_gate_x $mirror 2] $mirror_pad
 bar_via 50.0 $mirror_pad
-bus ib $mirror_pad [gate_x $mirror 2]
+bus ib $mirror_pad [row_gate_x $mirror 2]
 
 # Draw the metal3 columns
 puts "ota_vcm: columns and pins"
@@ -291,22 +243,14 @@ set index 1
 foreach net {vdd vss inp inn out ib} {
     set x [dict get $col $net]
     if {$net in $bottom_pins} {
-        box values [grid [expr {$x - 0.4}]] 0um [grid [expr {$x + 0.4}]] [grid 0.8]
+        port_label $net $index metal3 [expr {$x - 0.4}] 0 [expr {$x + 0.4}] 0.8
     } else {
-        box values [grid [expr {$x - 0.4}]] [grid [expr {$cell_top - 0.8}]] \
-            [grid [expr {$x + 0.4}]] [grid $cell_top]
+        port_label $net $index metal3 [expr {$x - 0.4}] [expr {$cell_top - 0.8}] \
+            [expr {$x + 0.4}] $cell_top
     }
-    label $net c metal3
-    port make $index
     incr index
 }
 
-# Report the extent, then save the cell
-select top cell
-lassign [box values] x1 y1 x2 y2
-property FIXED_BBOX "$x1 $y1 $x2 $y2"
-puts [format "ota_vcm: extent %.2f x %.2f um" [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
-select clear
-save ota_vcm
-gds write ota_vcm.gds
+# Save the cell and its GDS
+write_cell $cell 0
 quit -noprompt

@@ -1,5 +1,7 @@
 # pga_sk layout
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # Set the unit sizes
 # MIM sides and switch widths in um, as the schematic has them. Row 1 of the
 # array holds the fixed units, rows 2 to 4 the trim units of bits 0 to 2.
@@ -13,73 +15,12 @@ set c1_pfingers {1 1 2}
 set r_unit 99.855
 
 # Start the cell
-load pga_sk
+set cell pga_sk
+load $cell
 drc off
 
-# Snap a length in um to the 5 nm grid
-proc grid {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-# Paint rectangles, contacts and wires
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    paint $layer
-}
-
-# side of each contact as Magic draws it, then each metal with its margin
-set contact(mcon) {0.17 locali 0.10 metal1 0.10}
-set contact(via1) {0.26 metal1 0.07 metal2 0.07}
-set contact(via2) {0.28 metal2 0.06 metal3 0.11}
-set contact(via3) {0.32 metal3 0.09 metal4 0.09}
-set contact(via4) {1.18 metal4 0.11 metal5 0.21}
-
-proc via {type x y} {
-    lassign $::contact($type) side lower lower_margin upper upper_margin
-    set half [expr {$side / 2.0}]
-    foreach {layer margin} [list $lower $lower_margin $upper $upper_margin] {
-        set reach [expr {$half + $margin}]
-        rect $layer [expr {$x - $reach}] [expr {$y - $reach}] [expr {$x + $reach}] [expr {$y + $reach}]
-    }
-    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc stack {x y types} {
-    foreach type $types {
-        via $type $x $y
-    }
-}
-
-proc hwire {layer y x1 x2 {width 0.4}} {
-    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
-}
-
-proc vwire {layer x y1 y2 {width 0.4}} {
-    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
-}
-
-# Draw a kit device with its origin at (x, y)
-# The generators always paint at the origin, so each device is drawn in a
-# scratch cell of its own, placed as an instance and flattened in place.
-set parts 0
-
-proc place {device x y parameters {orientation 0}} {
-    global parts
-    incr parts
-    set part pga_sk_part$parts
-    load $part
-    box values 0 0 0 0
-    sky130::sky130_fd_pr__${device}_draw \
-        [dict merge [sky130::sky130_fd_pr__${device}_defaults] $parameters]
-    load pga_sk
-    box values [grid $x] [grid $y] [grid $x] [grid $y]
-    if {$orientation == 0} {
-        set use [getcell $part child 0 0 parent [grid $x] [grid $y]]
-    } else {
-        set use [getcell $part $orientation child 0 0 parent [grid $x] [grid $y]]
-    }
-    flatten -doinplace $use
-}
+# Draw wires 0.4 um wide unless told
+set wire_width 0.4
 
 # Set the floorplan
 # opamp_sk sits at the bottom with its pins on its top edge. The resistor row
@@ -101,70 +42,27 @@ puts "pga_sk: resistor row"
 set row_x 59.78
 set row_y 82.0
 set row_count 10
-set row_half [expr {$r_unit / 2.0 - 0.08}]
 place res_high_po_0p35 $row_x $row_y [list l $r_unit nx $row_count] 90
+set resistors [bar_row $r_unit $row_count $row_x $row_y]
 
-proc bar_y {index} {
-    return [expr {$::row_y + ($index - ($::row_count - 1) / 2.0) * 0.83}]
-}
-
-proc bar_x {side offset} {
-    return [expr {$::row_x + $side * ($::row_half + $offset)}]
-}
-
-proc track_x {side index} {
-    return [bar_x $side [expr {3.73 + $index}]]
-}
-
-# Run metal1 from a bar end to a via on a metal2 track
-proc bar_to_track {index side track} {
-    set y [bar_y $index]
-    set inner [bar_x $side 1.0]
-    set outer [expr {$track + $side * 0.2}]
-    hwire metal1 $y [expr {min($inner, $outer)}] [expr {max($inner, $outer)}] 0.3
-    via via1 $track $y
-}
-
-# Tie a dummy bar end to its guard ring
-proc bar_to_guard {index side} {
-    set y [bar_y $index]
-    set inner [bar_x $side 1.0]
-    set outer [bar_x $side 3.0]
-    hwire metal1 $y [expr {min($inner, $outer)}] [expr {max($inner, $outer)}] 0.3
-    set edge [bar_x $side 2.5]
-    hwire locali $y [expr {min($edge, $outer)}] [expr {max($edge, $outer)}] 0.5
-    set cut [bar_x $side 2.725]
-    rect mcon [expr {$cut - 0.085}] [expr {$y - 0.085}] [expr {$cut + 0.085}] [expr {$y + 0.085}]
-}
-
-# Join two bar ends on one side with a metal2 jumper on its own track
-proc jumper {first final side track} {
-    set x [track_x $side $track]
-    bar_to_track $first $side $x
-    bar_to_track $final $side $x
-    vwire metal2 $x [expr {[bar_y $first] - 0.2}] [expr {[bar_y $final] + 0.2}] 0.46
-}
-
+# Tie the end dummies, then join the units
 foreach side {1 -1} {
-    bar_to_guard 0 $side
-    bar_to_guard 9 $side
+    bar_to_guard $resistors 0 $side
+    bar_to_guard $resistors 9 $side
 }
-jumper 1 4 1 0
-jumper 2 3 1 1
-jumper 5 8 1 0
-jumper 6 7 1 1
-jumper 3 6 -1 0
-jumper 4 5 -1 1
+set jumpers {{1 4 1} {2 3 1} {5 8 1} {6 7 1} {3 6 -1} {4 5 -1}}
+draw_jumpers $resistors $jumpers 1
+draw_jumpers $resistors $jumpers -1
 
 # Bring the string ends to the hub tracks on the left
 # n2 takes the track right above the op-amp's inp pin, and in the outermost.
-set hub(n2) [track_x -1 2]
-set hub(n1) [track_x -1 3]
-set hub(in) [track_x -1 4]
-bar_to_track 7 -1 $hub(n2)
-bar_to_track 2 -1 $hub(n1)
-bar_to_track 8 -1 $hub(n1)
-bar_to_track 1 -1 $hub(in)
+set hub(n2) [track_x $resistors -1 2]
+set hub(n1) [track_x $resistors -1 3]
+set hub(in) [track_x $resistors -1 4]
+bar_to_track $resistors 7 -1 $hub(n2)
+bar_to_track $resistors 2 -1 $hub(n1)
+bar_to_track $resistors 8 -1 $hub(n1)
+bar_to_track $resistors 1 -1 $hub(in)
 
 puts "pga_sk: capacitor array"
 
@@ -268,8 +166,8 @@ hwire metal4 $bus(n1) [expr {$hub(n1) - 0.25}] [expr {[column_x 5] - 0.73}] 0.8
 stack $hub(n2) $bus(n2) {via2 via3}
 stack $hub(n1) $bus(n1) {via2 via3}
 vwire metal2 $hub(n2) [expr {$amp_top - 0.4}] [expr {$bus(n2) + 0.2}] 0.46
-vwire metal2 $hub(n1) [expr {[bar_y 2] - 0.2}] [expr {$bus(n1) + 0.2}] 0.46
-vwire metal2 $hub(in) 75.8 [expr {[bar_y 1] + 0.2}] 0.46
+vwire metal2 $hub(n1) [expr {[bar_y $resistors 2] - 0.2}] [expr {$bus(n1) + 0.2}] 0.46
+vwire metal2 $hub(in) 75.8 [expr {[bar_y $resistors 1] + 0.2}] 0.46
 
 puts "pga_sk: switch bank"
 
@@ -288,11 +186,6 @@ proc strip_down {x step bottom track_y} {
     rect metal1 [expr {min($x - 0.115, $via_x - 0.2)}] [expr {$track_y - 0.2}] \
         [expr {max($x + 0.115, $via_x + 0.2)}] [expr {$bottom - 0.3}]
     via via1 $via_x $track_y
-}
-
-proc gate_up {x pad_y track_y} {
-    rect metal1 [expr {$x - 0.15}] [expr {$pad_y - 0.115}] [expr {$x + 0.15}] $track_y
-    via via1 $x $track_y
 }
 
 # Drop the right side of an NMOS guard ring to the vss track
@@ -351,14 +244,14 @@ for {set bit 0} {$bit < 3} {incr bit} {
     strip_down [lindex $strips 0] -0.1 $bottom $track(c2b)
     strip_down [lindex $strips 1] 0.1 $bottom $track(vss)
     ring_down [dict get $bank_x c2] $ring $bottom $track(vss)
-    gate_up [dict get $bank_x c2] $pad $on_y
+    gate_stub [dict get $bank_x c2] $pad $on_y
 
     # Draw the C1 transmission gate, c1b to fb
     lassign [bank_device nfet_01v8 [dict get $bank_x ntg] $bottom [lindex $c1_nswitch $bit] 0.15 1] strips pad ring
     strip_down [lindex $strips 0] -0.1 $bottom $track(c1b)
     strip_down [lindex $strips 1] 0.1 $bottom $track(fb)
     ring_down [dict get $bank_x ntg] $ring $bottom $track(vss)
-    gate_up [dict get $bank_x ntg] $pad $on_y
+    gate_stub [dict get $bank_x ntg] $pad $on_y
     set fingers [lindex $c1_pfingers $bit]
     set width [expr {[lindex $c1_pswitch $bit] / double($fingers)}]
     set x [dict get $bank_x ptg]
@@ -370,7 +263,7 @@ for {set bit 0} {$bit < 3} {incr bit} {
         }
         strip_down [lindex $strips $j] 0.0 $bottom $track($net)
     }
-    gate_up $x $pad $off_y
+    gate_stub $x $pad $off_y
     rect metal1 [expr {$x - $ring - 0.115}] $track(vdd) [expr {$x - $ring + 0.115}] $bottom
     via via1 [expr {$x - $ring}] $track(vdd)
 
@@ -379,14 +272,14 @@ for {set bit 0} {$bit < 3} {incr bit} {
     strip_down [lindex $strips 0] -0.1 $bottom $track(off)
     strip_down [lindex $strips 1] 0.1 $bottom $track(vss)
     ring_down [dict get $bank_x ninv] $ring $bottom $track(vss)
-    gate_up [dict get $bank_x ninv] $pad $on_y
+    gate_stub [dict get $bank_x ninv] $pad $on_y
     set x [dict get $bank_x pinv]
     lassign [bank_device pfet_01v8 $x $bottom 0.84 0.15 1] strips pad ring
     strip_down [lindex $strips 0] -0.1 $bottom $track(off)
     strip_down [lindex $strips 1] 0.1 $bottom $track(vdd)
     rect metal1 [lindex $strips 1] [expr {$track(vdd) - 0.2}] [expr {$x + $ring + 0.115}] [expr {$bottom - 0.3}]
     rect metal1 [expr {$x + $ring - 0.115}] [expr {$bottom - 0.3}] [expr {$x + $ring + 0.115}] $bottom
-    gate_up $x $pad $on_y
+    gate_stub $x $pad $on_y
 
     # Lay the tracks
     hwire metal2 $track(c1b) 120.8 [expr {[dict get $bank_x ptg] + 1.0}] 0.3
@@ -420,8 +313,8 @@ via via2 $lane(vss) $exit_y
 
 # Take the resistor guard ring to the vss lane
 # The top dummy's tie is carried on in metal1, above the string ends' vias.
-set y [bar_y 9]
-hwire metal1 $y [bar_x 1 2.5] [expr {$lane(vss) + 0.2}] 0.3
+set y [bar_y $resistors 9]
+hwire metal1 $y [bar_x $resistors 1 2.5] [expr {$lane(vss) + 0.2}] 0.3
 stack $lane(vss) $y {via1 via2}
 
 # Place the op-amp
@@ -464,11 +357,6 @@ vwire metal3 $lane(vss) [expr {$vss_y - 0.2}] $top_edge
 vwire metal3 $lane(fb) [expr {$inn_y - 0.25}] $top_edge
 
 # Label the ports
-proc port_label {name index layer x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    label $name c $layer
-    port make $index
-}
 port_label vdd 1 metal3 [expr {$lane(vdd) - 0.2}] [expr {$top_edge - 1.0}] [expr {$lane(vdd) + 0.2}] $top_edge
 port_label vss 2 metal3 [expr {$lane(vss) - 0.2}] [expr {$top_edge - 1.0}] [expr {$lane(vss) + 0.2}] $top_edge
 hwire metal2 75.9 0.0 [expr {$hub(in) + 0.23}] 0.4
@@ -481,19 +369,6 @@ for {set bit 0} {$bit < 3} {incr bit} {
 port_label out 8 metal2 [expr {$right_edge - 1.0}] [expr {$out_y - 0.2}] $right_edge [expr {$out_y + 0.2}]
 port_label fb 9 metal3 [expr {$lane(fb) - 0.2}] [expr {$top_edge - 1.0}] [expr {$lane(fb) + 0.2}] $top_edge
 
-# Write the cell
-# Each generator leaves its own outline in the cell's FIXED_BBOX, which Magic
-# writes out as the cell boundary, so it is set to the block's extent here.
-select top cell
-lassign [box values] x1 y1 x2 y2
-property FIXED_BBOX "$x1 $y1 $x2 $y2"
-puts [format "pga_sk: extent %.2f x %.2f um" [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
-save pga_sk
-gds write pga_sk.gds
-puts "pga_sk: wrote pga_sk.gds"
-
-# Write the abstract view: the block's outline, its port labels as pins and
-# every other shape as one obstruction
-lef write pga_sk.lef -hide
-puts "pga_sk: wrote pga_sk.lef"
+# Write the cell, its GDS and its LEF
+write_cell $cell
 quit -noprompt

@@ -1,5 +1,7 @@
 # pga_stage1 layout
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # Set the unit sizes
 # MIM sides and trim switch widths in um, as the schematic has them. Each Cf leg
 # has a fixed unit and trim units of bits 0 to 2, and every Cf unit of a leg has
@@ -34,8 +36,10 @@ set trim_switch(3,0) 2.0
 set trim_switch(3,1) 4.0
 set trim_switch(3,2) 8.0
 
+# Start the cell
+set cell pga_stage1
 snap internal
-load pga_stage1
+load $cell
 puts "pga_stage1: drawing devices"
 
 # The kit's generators always draw at the origin, whatever the box. Each device is
@@ -44,59 +48,15 @@ puts "pga_stage1: drawing devices"
 # so a device goes north near the origin first and east into the offset last.
 set stage 2000.0
 
-# Paint in um
-proc um {value} {
-    return [format "%.3fum" $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc hline {layer x1 x2 y width} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vline {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-# Size contacts
-# side of the contact as Magic draws it, then each metal with its margin
-set contact(mcon) {0.17 locali 0.10 metal1 0.10}
-set contact(via1) {0.26 metal1 0.07 metal2 0.07}
-set contact(via2) {0.28 metal2 0.06 metal3 0.11}
-set contact(via3) {0.32 metal3 0.09 metal4 0.09}
-set contact(via4) {1.18 metal4 0.11 metal5 0.21}
-
-proc via {type x y} {
-    lassign $::contact($type) side lower lower_margin upper upper_margin
-    set half [expr {$side / 2.0}]
-    foreach {layer margin} [list $lower $lower_margin $upper $upper_margin] {
-        set reach [expr {$half + $margin}]
-        rect $layer [expr {$x - $reach}] [expr {$y - $reach}] [expr {$x + $reach}] [expr {$y + $reach}]
-    }
-    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc stack {x y types} {
-    foreach type $types {
-        via $type $x $y
-    }
-}
-
 # Place generator output
 proc stage_move {x y reach {rotate 0}} {
-    box [um -$reach] [um -$reach] [um $reach] [um $reach]
+    box [grid -$reach] [grid -$reach] [grid $reach] [grid $reach]
     select area
     if {$rotate} {
         clockwise 270 -origin
     }
-    move n [um $y]
-    move e [um [expr {$x + $::stage}]]
+    move n [grid $y]
+    move e [grid [expr {$x + $::stage}]]
     select clear
 }
 
@@ -114,100 +74,13 @@ proc nfet {width x y} {
     stage_move $x $y [expr {max(6.0, $width / 2.0 + 2.0)}]
 }
 
-# A resistor row lies along x, a dict of its centre, bar half length and bar
-# count. The generator draws each bar 0.08 um short at either end.
+# Draw a resistor row along x and return its description
 proc resistor_row {length count x y} {
     box 0 0 0 0
     sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge \
         [sky130::sky130_fd_pr__res_high_po_0p35_defaults] [list l $length nx $count]]
     stage_move $x $y 130 1
-    return [dict create x $x y $y half [expr {$length / 2.0 - 0.08}] count $count]
-}
-
-# Find bar ends
-proc bar_y {row index} {
-    return [expr {[dict get $row y] + ($index - ([dict get $row count] - 1) / 2.0) * 0.83}]
-}
-
-proc bar_x {row side offset} {
-    return [expr {[dict get $row x] + $side * ([dict get $row half] + $offset)}]
-}
-
-proc track_x {row side index} {
-    return [bar_x $row $side [expr {3.73 + $index}]]
-}
-
-# Run metal1 from a bar end to a via on an m2 track
-proc bar_to_track {row index side track} {
-    set y [bar_y $row $index]
-    set inner [bar_x $row $side 1.0]
-    set outer [expr {$track + $side * 0.2}]
-    hline metal1 [expr {min($inner, $outer)}] [expr {max($inner, $outer)}] $y 0.3
-    via via1 $track $y
-}
-
-# Tie a dummy bar end to its guard ring
-proc bar_to_guard {row index side} {
-    set y [bar_y $row $index]
-    set inner [bar_x $row $side 1.0]
-    set outer [bar_x $row $side 3.0]
-    hline metal1 [expr {min($inner, $outer)}] [expr {max($inner, $outer)}] $y 0.3
-    set edge [bar_x $row $side 2.5]
-    hline locali [expr {min($edge, $outer)}] [expr {max($edge, $outer)}] $y 0.5
-    set cut [bar_x $row $side 2.725]
-    rect mcon [expr {$cut - 0.085}] [expr {$y - 0.085}] [expr {$cut + 0.085}] [expr {$y + 0.085}]
-}
-
-# Give each span the lowest free track
-proc assign_tracks {spans} {
-    set last {}
-    set result {}
-    foreach span [lsort -integer -index 0 $spans] {
-        lassign $span first final
-        set chosen -1
-        for {set index 0} {$index < [llength $last]} {incr index} {
-            if {[lindex $last $index] < $first} {
-                set chosen $index
-                break
-            }
-        }
-        if {$chosen < 0} {
-            set chosen [llength $last]
-            lappend last $final
-        } else {
-            lset last $chosen $final
-        }
-        lappend result [list $first $final $chosen]
-    }
-    return $result
-}
-
-# List the jumpers of a series string entered from the right
-# returns the jumpers as {from to side} and the far end as {index side}
-proc series_jumpers {bars} {
-    set jumpers {}
-    set side 1
-    for {set index 0} {$index < [llength $bars] - 1} {incr index} {
-        set side [expr {-$side}]
-        lappend jumpers [list [lindex $bars $index] [lindex $bars [expr {$index + 1}]] $side]
-    }
-    return [list $jumpers [list [lindex $bars end] [expr {-$side}]]]
-}
-
-proc draw_jumpers {row jumpers side first_track} {
-    set spans {}
-    foreach jumper $jumpers {
-        if {[lindex $jumper 2] == $side} {
-            lappend spans [lrange $jumper 0 1]
-        }
-    }
-    foreach span [assign_tracks $spans] {
-        lassign $span first final index
-        set x [track_x $row $side [expr {$first_track + $index}]]
-        bar_to_track $row $first $side $x
-        bar_to_track $row $final $side $x
-        vline metal2 $x [expr {[bar_y $row $first] - 0.2}] [expr {[bar_y $row $final] + 0.2}] 0.46
-    }
+    return [bar_row $length $count $x $y]
 }
 
 # Set the floorplan
@@ -340,9 +213,9 @@ foreach leg {0 1 2 3} {
 }
 
 puts "pga_stage1: moving devices into place"
-box [um [expr {$stage - 20}]] -20um [um [expr {$stage + 300}]] 400um
+box [grid [expr {$stage - 20}]] -20um [grid [expr {$stage + 300}]] 400um
 select area
-move w [um $stage]
+move w [grid $stage]
 select clear
 
 puts "pga_stage1: wiring"
@@ -360,10 +233,9 @@ foreach {key net} {A sum B leg1 C leg2 D leg3} {
             lappend bars [expr {$index + 1}]
         }
     }
-    lassign [series_jumpers $bars] jumpers far_end
-    set rf_jumpers [concat $rf_jumpers $jumpers]
+    set rf_jumpers [concat $rf_jumpers [lindex [series_jumpers $bars 1] 0]]
     set rf_start($net) [lindex $bars 0]
-    lappend rf_ends [lindex $far_end 0]
+    lappend rf_ends [lindex $bars end]
 }
 set rf_last [expr {[dict get $rf_row count] - 1}]
 foreach side {1 -1} {
@@ -420,7 +292,7 @@ foreach side {1 -1} {
     bar_to_guard $rcm_row 0 $side
     bar_to_guard $rcm_row 6 $side
 }
-lassign [series_jumpers {1 2 3 4 5}] rcm_jumpers rcm_end
+set rcm_jumpers [lindex [series_jumpers {1 2 3 4 5} 1] 0]
 draw_jumpers $rcm_row $rcm_jumpers 1 0
 draw_jumpers $rcm_row $rcm_jumpers -1 0
 set vcm_x [track_x $rcm_row 1 1]
@@ -676,15 +548,10 @@ rect mcon [expr {$switch_tap_x - 0.085}] [expr {$guard_low - 0.165}] [expr {$swi
     [expr {$guard_low + 0.005}]
 
 # Place the op-amp
-box [um $amp_x] 0um [um $amp_x] 0um
+box [grid $amp_x] 0um [grid $amp_x] 0um
 getcell opamp_s1 child 0 0
 
 # Label the ports
-proc port_label {name index layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make $index
-}
 port_label vdd 1 metal3 0 [expr {$vdd_y - 0.5}] 1 [expr {$vdd_y + 0.5}]
 port_label vss 2 metal2 0 [expr {$vss_y - 0.4}] 1 [expr {$vss_y + 0.4}]
 port_label inp 3 metal3 0 [expr {$cin_top - 2}] 2 $cin_top
@@ -705,19 +572,6 @@ port_label out 12 metal2 [expr {$right_edge - 1}] [expr {$out_y - 0.5}] $right_e
 port_label fb 13 metal2 [expr {$right_edge - 1}] [expr {$fb_edge_y - 0.3}] \
     $right_edge [expr {$fb_edge_y + 0.3}]
 
-# Write the cell
-# Each generator leaves its own outline in the cell's FIXED_BBOX, which Magic
-# writes out as the cell boundary, so it is set to the block's extent here.
-select top cell
-lassign [box values] x1 y1 x2 y2
-property FIXED_BBOX "$x1 $y1 $x2 $y2"
-puts [format "pga_stage1: extent %.2f x %.2f um" [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
-save pga_stage1
-gds write pga_stage1.gds
-puts "pga_stage1: wrote pga_stage1.gds"
-
-# Write the abstract view for a floorplan: the block's outline, its port labels as pins and
-# every other shape as one obstruction
-lef write pga_stage1.lef -hide
-puts "pga_stage1: wrote pga_stage1.lef"
+# Write the cell, its GDS and its LEF
+write_cell $cell
 quit -noprompt

@@ -1,5 +1,7 @@
 # pga_vcm layout
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # Set the unit sizes
 # MIM sides and resistor lengths in um, as the schematic has them
 set filter_unit 29.62
@@ -8,110 +10,17 @@ set divider_length 25
 set filter_length 74.79
 set filter_units 36
 
+# Start the cell
+set cell pga_vcm
 snap internal
-load pga_vcm
+load $cell
 drc off
 puts "pga_vcm: drawing devices"
 
-# Paint in um
-proc um {value} {
-    return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc hline {layer x1 x2 y width} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vline {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-# Size contacts
-# side of the contact as Magic draws it, then each metal with its margin
-set contact(mcon) {0.17 locali 0.10 metal1 0.10}
-set contact(via1) {0.26 metal1 0.07 metal2 0.07}
-set contact(via2) {0.28 metal2 0.06 metal3 0.11}
-set contact(via3) {0.32 metal3 0.09 metal4 0.09}
-
-proc via {type x y} {
-    lassign $::contact($type) side lower lower_margin upper upper_margin
-    set half [expr {$side / 2.0}]
-    foreach {layer margin} [list $lower $lower_margin $upper $upper_margin] {
-        set reach [expr {$half + $margin}]
-        rect $layer [expr {$x - $reach}] [expr {$y - $reach}] [expr {$x + $reach}] [expr {$y + $reach}]
-    }
-    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc stack {x y types} {
-    foreach type $types {
-        via $type $x $y
-    }
-}
-
-# Draw a kit device centred on (x, y), turned by angle
-# The generators always paint at the origin, so each device is drawn in a
-# scratch cell of its own, placed as an instance and flattened in place.
-set parts 0
-
-proc place {device x y parameters {angle 0}} {
-    global parts
-    incr parts
-    set part pga_vcm_part$parts
-    load $part
-    sky130::sky130_fd_pr__${device}_draw \
-        [dict merge [sky130::sky130_fd_pr__${device}_defaults] $parameters]
-    load pga_vcm
-    box [um $x] [um $y] [um $x] [um $y]
-    flatten -doinplace [getcell $part $angle child 0 0 parent [um $x] [um $y]]
-}
-
-# A resistor row lies along x, a dict of its centre, bar half length and bar
-# count. The generator draws each bar 0.08 um short at either end.
+# Draw a resistor row along x and return its description
 proc resistor_row {length count x y} {
     place res_high_po_0p35 $x $y [list l $length nx $count] 270
-    return [dict create x $x y $y half [expr {$length / 2.0 - 0.08}] count $count]
-}
-
-# Find bar ends
-proc bar_y {row index} {
-    return [expr {[dict get $row y] + ($index - ([dict get $row count] - 1) / 2.0) * 0.83}]
-}
-
-proc bar_x {row side offset} {
-    return [expr {[dict get $row x] + $side * ([dict get $row half] + $offset)}]
-}
-
-proc track_x {row side index} {
-    return [bar_x $row $side [expr {3.73 + $index}]]
-}
-
-# Run metal1 from a bar end to a via on an m2 track
-proc bar_to_track {row index side track} {
-    set y [bar_y $row $index]
-    set inner [bar_x $row $side 1.0]
-    set outer [expr {$track + $side * 0.2}]
-    hline metal1 [expr {min($inner, $outer)}] [expr {max($inner, $outer)}] $y 0.3
-    via via1 $track $y
-}
-
-# Tie a dummy bar end to its guard ring
-proc bar_to_guard {row index side} {
-    set y [bar_y $row $index]
-    set inner [bar_x $row $side 1.0]
-    set outer [bar_x $row $side 3.0]
-    hline metal1 [expr {min($inner, $outer)}] [expr {max($inner, $outer)}] $y 0.3
-    set edge [bar_x $row $side 2.5]
-    hline locali [expr {min($edge, $outer)}] [expr {max($edge, $outer)}] $y 0.5
-    set cut [bar_x $row $side 2.725]
-    rect mcon [expr {$cut - 0.085}] [expr {$y - 0.085}] [expr {$cut + 0.085}] [expr {$y + 0.085}]
+    return [bar_row $length $count $x $y]
 }
 
 # Tap a guard ring below its first bar and run the tap down to a line
@@ -120,62 +29,6 @@ proc guard_tap {row x line} {
     via mcon $x $y
     via via1 $x $y
     vline metal2 $x [expr {$line - 0.4}] [expr {$y + 0.2}] 0.8
-}
-
-# Give each span the lowest free track
-proc assign_tracks {spans} {
-    set last {}
-    set result {}
-    foreach span [lsort -integer -index 0 $spans] {
-        lassign $span first final
-        set chosen -1
-        for {set index 0} {$index < [llength $last]} {incr index} {
-            if {[lindex $last $index] < $first} {
-                set chosen $index
-                break
-            }
-        }
-        if {$chosen < 0} {
-            set chosen [llength $last]
-            lappend last $final
-        } else {
-            lset last $chosen $final
-        }
-        lappend result [list $first $final $chosen]
-    }
-    return $result
-}
-
-# List the jumpers of a series string entered on one side
-# returns the jumpers as {from to side} and the side of the far end
-proc series_jumpers {bars entry} {
-    set jumpers {}
-    set side $entry
-    for {set index 0} {$index < [llength $bars] - 1} {incr index} {
-        set side [expr {-$side}]
-        lappend jumpers [list [lindex $bars $index] [lindex $bars [expr {$index + 1}]] $side]
-    }
-    return [list $jumpers [expr {-$side}]]
-}
-
-# Draw the jumpers of one side and return the number of tracks taken
-proc draw_jumpers {row jumpers side} {
-    set spans {}
-    foreach jumper $jumpers {
-        if {[lindex $jumper 2] == $side} {
-            lappend spans [lsort -integer [lrange $jumper 0 1]]
-        }
-    }
-    set used 0
-    foreach span [assign_tracks $spans] {
-        lassign $span first final index
-        set x [track_x $row $side $index]
-        bar_to_track $row $first $side $x
-        bar_to_track $row $final $side $x
-        vline metal2 $x [expr {[bar_y $row $first] - 0.2}] [expr {[bar_y $row $final] + 0.2}] 0.46
-        set used [expr {max($used, $index + 1)}]
-    }
-    return $used
 }
 
 # Set the floorplan
@@ -234,8 +87,8 @@ set divider [resistor_row $divider_length 74 $divider_x $divider_y]
 set filter [resistor_row $filter_length [expr {$filter_units + 2}] $filter_x $filter_y]
 
 # Place the amplifier
-box [um $amp_x] [um $amp_y] [um $amp_x] [um $amp_y]
-getcell ota_vcm child 0 0 parent [um $amp_x] [um $amp_y]
+box [grid $amp_x] [grid $amp_y] [grid $amp_x] [grid $amp_y]
+getcell ota_vcm child 0 0 parent [grid $amp_x] [grid $amp_y]
 foreach {net offset} {vss 76.0 out 86.5 vdd 88.0 ib 89.5 inp 91.0 inn 92.5} {
     set pin($net) [expr {$amp_x + $offset}]
 }
@@ -386,12 +239,6 @@ vline metal3 $sheet_tap_x [expr {$cap_top - 1.0}] [expr {$vss_y + 0.4}] 0.8
 via via2 $sheet_tap_x $vss_y
 
 # Label the ports
-proc port_label {name index layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make $index
-}
-
 proc top_port {name index layer x width} {
     port_label $name $index $layer [expr {$x - $width / 2.0}] [expr {$::top_edge - 1.0}] \
         [expr {$x + $width / 2.0}] $::top_edge
@@ -407,19 +254,6 @@ top_port low_lo 7 metal2 $hub(low_lo) 0.46
 top_port low_hi 8 metal2 $hub(low_hi) 0.46
 top_port trip_hi 9 metal2 $hub(trip_hi) 0.46
 
-# Write the cell
-# Each generator leaves its own outline in the cell's FIXED_BBOX, which Magic
-# writes out as the cell boundary, so it is set to the block's extent here.
-select top cell
-lassign [box values] x1 y1 x2 y2
-property FIXED_BBOX "$x1 $y1 $x2 $y2"
-puts [format "pga_vcm: extent %.2f x %.2f um" [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
-save pga_vcm
-gds write pga_vcm.gds
-puts "pga_vcm: wrote pga_vcm.gds"
-
-# Write the abstract view for a floorplan: the block's outline, its port labels as pins and
-# every other shape as one obstruction
-lef write pga_vcm.lef -hide
-puts "pga_vcm: wrote pga_vcm.lef"
+# Write the cell, its GDS and its LEF
+write_cell $cell
 quit -noprompt
