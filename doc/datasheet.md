@@ -152,7 +152,7 @@ All figures are from `signoff run signoff/knitpga.toml` on pga_top, three blocks
 
 Every row is met at every corner. The noise deck raises gmin to 1e-10 S, because with gain_ctrl's extracted cells the .noise analysis's own operating-point solve otherwise fails at fast_hot and fast_low and falls back to a transient operating point, which reads the noise several hundred times too high (doc/design_notes.md, Sign-off of the I and Q paths).
 
-The lowest margins of both loops come at trim code 7, where the trim units add the most capacitance, and stage 1's at 0 dB with every leg on. The same figures with every block on its schematic are under Drawn blocks.
+The lowest margins of both loops come at trim code 7, where the trim units add the most capacitance, and stage 1's at 0 dB with every leg on. The same figures with every block on its schematic are under Extracted and schematic figures, below.
 
 ### Rows at tt
 
@@ -191,7 +191,7 @@ The mismatch and power rows run at tt. The mismatch rows take I minus Q over 30 
 | pga_iq power, both paths, 1 uA reference included (uW) | 180 or less | 144.3 | met |
 | pga_iq power, stretch (uW) | 155 or less | 144.3 | met |
 
-The I/Q phase mismatch at 470 kHz is not met, and signoff/pending lists it. Its 3 sigma spread is 1.12 deg, a sigma of about 0.37 deg against the 0.17 deg that the 0.5 deg limit allows at 3 sigma. Near the corner the phase of each path moves fast with its pole frequencies, by 1.15 deg for each 1 % of the Sallen-Key pair's time constant, so small differences between the paths' resistors, capacitors and op-amp bandwidths show up there. The passive units alone give 0.207 deg at 1 sigma (the same mismatch run with the transistors' mismatch switched off in a scratch copy of the deck, with stage 1 extracted), mostly from R1 and R2 of pga_sk and the small Cf and C2 units, so they exceed the limit by themselves at 3 sigma. The transistors give about 0.25 deg more. Four designs have been run against this row, reading 1.54, 1.56, 1.03 and 1.12 deg at 3 sigma: the first bias, pga_bias and opamp_s1 sized for matching, opamp_sk's bias sized as well, and the current design with pga_sk and pga_vcm drawn and Rin in four units (signoff/pending). Meeting the row needs larger resistor and capacitor units at the same values in pga_sk and in stage 1's Cf legs, which changes two drawn blocks, and this has not been done. If your demodulator needs the I/Q phase match near the band edge, calibrate it in the receiver.
+The I/Q phase mismatch at 470 kHz is not met, and signoff/pending lists it. Its 3 sigma spread is 1.12 deg, a sigma of about 0.37 deg against the 0.17 deg that the 0.5 deg limit allows at 3 sigma. Near the corner the phase of each path moves fast with its pole frequencies, by 1.15 deg for each 1 % of the Sallen-Key pair's time constant, so small differences between the paths' resistors, capacitors and op-amp bandwidths show up there. On the design before pga_sk and pga_vcm were drawn, the passive units alone gave 0.207 deg at 1 sigma (the same mismatch run with the transistors' mismatch switched off in a scratch copy of the deck, stage 1 extracted), mostly from R1 and R2 of pga_sk and the small Cf and C2 units, so they exceed the limit by themselves at 3 sigma. The transistors gave about 0.25 deg more. Four designs have been run against this row, reading 1.54, 1.56, 1.03 and 1.12 deg at 3 sigma: the first bias, pga_bias and opamp_s1 sized for matching, opamp_sk's bias sized as well, and the current design with pga_sk and pga_vcm drawn and Rin in four units (signoff/pending). Meeting the row needs larger resistor and capacitor units at the same values in pga_sk and in stage 1's Cf legs, which changes two drawn blocks, and this has not been done. If your demodulator needs the I/Q phase match near the band edge, calibrate it in the receiver.
 
 The gain mismatch at 470 kHz is met since Rin was split into four units. A single Rin bar of 0.35 by 200 um set most of each path's gain spread, and the network of four halves its mismatch (doc/design_notes.md, Rin in four units). At 100 kHz, in the middle of the band, both rows are met.
 
@@ -310,11 +310,24 @@ pga_vcm holds the divider as 72 units in one row between two dummies, ordered so
 
 *pga_vcm as drawn (`make layout-plot`, from the GDS that `make layout` writes).*
 
-`make extraction-record` runs the ac, noise, thd, power and stability benches of signoff/knitpga.toml at the four corners twice, once with the three blocks extracted and once with every block from its schematic (`--schematic`), with no mismatch samples (doc/extraction_record.md):
+### Extracted and schematic figures
 
-EXTRACTION_TABLE
+`make extraction-record` runs the ac, noise, thd, power and stability benches of signoff/knitpga.toml at the four corners twice, once with pga_stage1, pga_sk and pga_vcm extracted and once with every block from its schematic (`--schematic`), with no mismatch samples. pga_bias and gain_ctrl's cells are the same in both runs (doc/extraction_record.md):
 
-EXTRACTION_TEXT
+| figure | limit | tt extracted | tt schematic | slow_cold extracted | slow_cold schematic | fast_hot extracted | fast_hot schematic | fast_low extracted | fast_low schematic |
+| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| gain at 100 kHz (dB) | 17 to 19 | 17.99 | 18.09 | 18.08 | 18.20 | 17.86 | 17.93 | 17.85 | 17.92 |
+| lower -3 dB corner (kHz) | 12 to 26 | 17.83 | 23.72 | 15.12 | 19.47 | 21.66 | 30.12 | 21.58 | 29.99 |
+| upper -3 dB corner (kHz) | 350 to 620 | 460.8 | 546.9 | 387.8 | 452.5 | 563.7 | 682.7 | 561.5 | 680.9 |
+| attenuation at 2 MHz (dB) | 25 or more | 38.56 | 33.63 | 43.32 | 38.61 | 33.06 | 27.81 | 33.22 | 27.93 |
+| input noise, 18 to 470 kHz (uV rms) | 100 or less | 52.94 | 52.37 | 47.96 | 47.05 | 56.15 | 55.83 | 56.53 | 56.03 |
+| THD, 50 kHz at 400 mVpp out (dB) | -40 or less | -73.17 | -71.43 | -74.50 | -74.99 | -68.59 | -67.50 | -64.99 | -64.60 |
+| supply power, 1 uA reference included (uW) | 180 or less at tt | 77.59 | 77.82 | 68.03 | 68.19 | 87.46 | 87.77 | 69.56 | 69.81 |
+| stage 1 phase margin (deg) | 50 or more | 86.38 | 98.44 | 92.49 | 108.1 | 76.89 | 87.55 | 77.76 | 87.45 |
+| Sallen-Key phase margin (deg) | 50 or more | 69.96 | 72.20 | 70.57 | 72.14 | 64.90 | 66.85 | 65.05 | 66.95 |
+| vcm buffer phase margin (deg) | 50 or more | 95.72 | 96.00 | 95.02 | 95.16 | 96.71 | 96.92 | 96.87 | 97.09 |
+
+The extracted figures are those of the sign-off run to the last printed digit. The capacitors of stage 1 and of pga_sk were sized on the extracted blocks, whose wiring adds to every low-pass time constant, so the schematic alone reads the upper corner 17 to 21 % higher and peaks by 0.9 to 1.2 dB above its 100 kHz gain, against 0.2 dB extracted (gain_peak in the ac logs of the same two runs). The ac bench takes both -3 dB corners from the peak gain, so that peaking also moves the schematic's lower corner up by about a third. On the schematic alone both corners miss their limits at fast_hot and fast_low, and only the extracted chain is signed off. The schematic's stage-1 margin reads 10 to 16 deg higher, because the drawn block adds capacitance at the summing node and the output. opamp_sk's bias sources are named in the schematic as the fingers that are drawn, so its current is the same in both, and power moves by 0.4 % or less, noise by 2 % or less and THD by under 2 dB.
 
 ## Large signals
 
