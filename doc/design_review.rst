@@ -131,4 +131,4 @@ The plan was reviewed before any circuit was designed, against the specification
      - The I/Q phase match at 470 kHz also rests on the op-amps' bandwidth, and each path's op-amps take their currents from their own mirror devices, so a 1 % current mismatch moves the phase by about 0.06 deg.
      - The I/Q phase target unmet.
      - pga_bias's outputs and the op-amps' bias diodes and tails are sized for a current mismatch between the paths under 2.5 % at 1 sigma.
-     - iq_ac bench over 30 mismatch samples at tt (rows iq_gain_mismatch_100k, iq_gain_mismatch_470k, iq_phase_mismatch_100k and iq_phase_mismatch_470k of signoff/knitpga.toml). The 100 kHz rows are met. The 470 kHz rows miss after three attempts (1.03 deg and 0.107 dB at 3 sigma), because the passive units alone spend more than the target, and are listed in signoff/pending.
+     - iq_ac bench over 30 mismatch samples at tt (rows iq_gain_mismatch_100k, iq_gain_mismatch_470k, iq_phase_mismatch_100k and iq_phase_mismatch_470k of signoff/knitpga.toml). The 100 kHz rows are met, and so is the gain row at 470 kHz (0.073 dB at 3 sigma) since stage 1's Rin was drawn as four units. The phase row at 470 kHz misses after four attempts (1.12 deg at 3 sigma with the three blocks extracted), because the passive units alone spend more than the target, and is listed in signoff/pending.

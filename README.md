@@ -15,7 +15,7 @@ The chain has two op-amp stages. The first is an inverting amplifier whose input
  gain[1:0], trim[2:0],        |              |               |      |
  clk, rst_n ------------> gain_ctrl ---------+---------------+      |
  vdd --> pga_vcm: divider, RC filter, ota_vcm ----------------------+--> vcm
- ibias (1 uA) --> pga_bias --> 1 uA to opamp_s1, opamp_sk, ota_vcm
+ ibias (1 uA) --> pga_bias --> 2 uA to opamp_s1, 1 uA to opamp_sk and ota_vcm
 ```
 
 ## Results
@@ -45,7 +45,7 @@ Every figure below comes from `signoff run signoff/knitpga.toml` in one run of `
 
 The mismatch rows run at tt only, and so do the logic and flow rows, which have no transistor corner. The model row compares the real-number model, with its parameters fitted to the transistors at that corner by the same bench, against the transistors' own 100 kHz gain. signoff/knitpga.toml ends SIGNOFF OPEN, because its I/Q phase mismatch row at 470 kHz (below) is unmet and listed in signoff/pending. signoff/pga_stage1.toml, signoff/pga_sk.toml and signoff/pga_vcm.toml each end SIGNOFF PASS (Drawn blocks, below). Every planted fault is caught. `signoff/pending`, which CI prints, also lists the untrimmed upper corner at three crossings that are not corners of the specification. In one run of `.ci/run` from a fresh clone on 8 cores with the machine otherwise idle, the knitpga sign-off took 1322 s with its five faults, pga_stage1's 55 s, pga_sk's 22 s and pga_vcm's 48 s, and the whole job 25 min 32 s. The function bench is the longest. In that run it took 821 s at tt for both paths of pga_iq, with the other benches running beside it, and the thd bench 525 s. The drawn blocks' own benches take 3 s (sk_loop) and 2 s (vcm_loop) a corner.
 
-The extracted and schematic figures of the chain are set side by side in the datasheet (Extracted and schematic figures) and in doc/extraction_record.md, from `make extraction-record`, which runs the ac, noise, thd, power and stability benches at the four corners twice, once with `--schematic` (1916 s with three cores while other records shared the machine). The capacitors of stage 1 and of pga_sk were sized on the extracted blocks, whose wiring adds to every low-pass time constant, so the schematic alone peaks by about 1 dB near 300 kHz at tt and reads the upper corner at 547 kHz against 461 kHz extracted. Its stage-1 margin reads 10 to 16 deg higher, because the drawn block adds capacitance at the summing node and the output. Noise and power move by 2 % or less, and THD by 2 dB or less.
+The extracted and schematic figures of the chain are set side by side in the datasheet (Extracted and schematic figures) and in doc/extraction_record.md, from `make extraction-record`, which runs the ac, noise, thd, power and stability benches at the four corners twice, once with `--schematic` (1916 s with three cores while other records shared the machine). The capacitors of stage 1 and of pga_sk were sized on the extracted blocks, whose wiring adds to every low-pass time constant, so the schematic alone peaks by about 1 dB near 300 kHz at tt and reads the upper corner at 547 kHz against 461 kHz extracted. Both -3 dB corners are taken from the peak, so on the schematic alone they miss their limits at fast_hot and fast_low (683 and 681 kHz, 30.1 and 30.0 kHz), which is why the rows are judged on the extraction. Its stage-1 margin reads 10 to 16 deg higher, because the drawn block adds capacitance at the summing node and the output. Noise and power move by 2 % or less, and THD by 2 dB or less.
 
 With every code's real pole at the pair, the upper corner hardly moves with the gain code. `make codes` records it with the three blocks extracted:
 
@@ -197,7 +197,7 @@ At 470 kHz the rejection is 33.4 to 37.5 dB with pga_sk drawn, where the first t
 
 ## Model and logic
 
-model/pga_model.sv is a real-number SystemVerilog model of the chain for the chip's top-level simulations under Verilator. It has the pins of pga_top (real inp, out and vcm) and runs the real gain_ctrl RTL, whose leg and trim enables select the gain and the corner. The high-pass, the real pole of each gain code and the Sallen-Key pair run as bilinear sections at a 10 ns step, with a seeded input-referred noise source, the output offset and stage 1's clip levels. Each pole is a fixed time plus a part proportional to the trim factor. With no parameter file it is the ideal design. The `model` bench simulates the blocks at the corner (ac at each gain code at trim codes 0, 3 and 7, .noise, a transient for offset and clip levels), fits the parameters with scipy, runs the model with a 100 kHz tone and prints its gain error against the transistors. It also prints the model's upper corner and 2 MHz attenuation against the transistors' at trim codes 0 and 7 (tt, sign-off run: 648.8 against 647.4 kHz and 29.3 against 28.8 dB at code 0, 341.5 against 341.9 kHz and 45.9 against 45.7 dB at code 7). `make model-record` runs a GFSK-like baseband with a 2 MHz interferer 17 dB above it through the fitted model at each corner (doc/model_record.md).
+model/pga_model.sv is a real-number SystemVerilog model of the chain for the chip's top-level simulations under Verilator. It has the pins of pga_top (real inp, out and vcm) and runs the real gain_ctrl RTL, whose leg and trim enables select the gain and the corner. The high-pass, the real pole of each gain code and the Sallen-Key pair run as bilinear sections at a 10 ns step, with a seeded input-referred noise source, the output offset and stage 1's clip levels. Each pole is a fixed time plus a part proportional to the trim factor. With no parameter file it is the ideal design. The `model` bench simulates the blocks at the corner (ac at each gain code at trim codes 0, 3 and 7, .noise, a transient for offset and clip levels), fits the parameters with scipy, runs the model with a 100 kHz tone and prints its gain error against the transistors. It also prints the model's upper corner and 2 MHz attenuation against the transistors' at trim codes 0 and 7 (tt, sign-off run: 640.8 against 620.6 kHz and 30.1 against 29.5 dB at code 0, 345.6 against 344.9 kHz and 46.2 against 46.3 dB at code 7). At code 0 the model's corner now reads 3.3 % above the transistors' at tt, where it read 0.2 % before pga_sk was drawn, because the drawn wiring at n1 does not scale with the trim and the model's fixed-plus-proportional pole does not follow the lower Q there. `make model-record` runs a GFSK-like baseband with a 2 MHz interferer 17 dB above it through the fitted model at each corner (doc/model_record.md).
 
 The model has one path. In a chip-level run, pga_iq is two instances of pga_model, one for out_i and one for out_q, with the same gain, trim, clk and rst_n pins and the same parameter file. Each instance runs its own copy of gain_ctrl, which is the same logic and, fed the same pins, loads the same codes on the same edge, so the two paths switch together as on the chip. Take vcm from either instance and give each its own `+pga_seed`, so the noise of the two paths is uncorrelated. Two instances with one parameter file have no I/Q mismatch, so add the mismatch from the iq_ac figures below where a receiver simulation needs it.
 
