@@ -197,7 +197,7 @@ At 470 kHz the rejection is 33.4 to 37.5 dB with pga_sk drawn, where the first t
 
 ## Model and logic
 
-model/pga_model.sv is a real-number SystemVerilog model of the chain for the chip's top-level simulations under Verilator. It has the pins of pga_top (real inp, out and vcm) and runs the real gain_ctrl RTL, whose leg and trim enables select the gain and the corner. The high-pass, the real pole of each gain code and the Sallen-Key pair run as bilinear sections at a 10 ns step, with a seeded input-referred noise source, the output offset and stage 1's clip levels. Each pole is a fixed time plus a part proportional to the trim factor. With no parameter file it is the ideal design. The `model` bench simulates the blocks at the corner (ac at each gain code at trim codes 0, 3 and 7, .noise, a transient for offset and clip levels), fits the parameters with scipy, runs the model with a 100 kHz tone and prints its gain error against the transistors. It also prints the model's upper corner and 2 MHz attenuation against the transistors' at trim codes 0 and 7 (tt, sign-off run: 640.8 against 620.6 kHz and 30.1 against 29.5 dB at code 0, 345.6 against 344.9 kHz and 46.2 against 46.3 dB at code 7). At code 0 the model's corner now reads 3.3 % above the transistors' at tt, where it read 0.2 % before pga_sk was drawn, because the drawn wiring at n1 does not scale with the trim and the model's fixed-plus-proportional pole does not follow the lower Q there. `make model-record` runs a GFSK-like baseband with a 2 MHz interferer 17 dB above it through the fitted model at each corner (doc/model_record.md).
+model/pga_model.sv is a real-number SystemVerilog model of the chain for the chip's top-level simulations under Verilator. It has the pins of pga_top (real inp, out and vcm) and runs the real gain_ctrl RTL, whose leg and trim enables select the gain and the corner. The high-pass, the real pole of each gain code and the Sallen-Key pair run as bilinear sections at a 10 ns step, with a seeded input-referred noise source, the output offset and stage 1's clip levels. Each pole is a fixed time plus a part proportional to the trim factor. With no parameter file it is the ideal design. The `model` bench simulates the blocks at the corner (ac at each gain code at trim codes 0, 3 and 7, .noise, a transient for offset and clip levels), fits the parameters with scipy, runs the model with a 100 kHz tone and prints its gain error against the transistors. It also prints the model's upper corner and 2 MHz attenuation against the transistors' at trim codes 0 and 7 (tt, sign-off run: 640.8 against 620.6 kHz and 30.1 against 29.5 dB at code 0, 345.6 against 344.9 kHz and 46.2 against 46.3 dB at code 7). At code 0 the model's corner now reads 3.3 % above the transistors' at tt, where it read 0.2 % before pga_sk was drawn. The cause was not looked into. The model row, at the reset code, reads 0.036 to 0.070 dB. `make model-record` runs a GFSK-like baseband with a 2 MHz interferer 17 dB above it through the fitted model at each corner (doc/model_record.md).
 
 The model has one path. In a chip-level run, pga_iq is two instances of pga_model, one for out_i and one for out_q, with the same gain, trim, clk and rst_n pins and the same parameter file. Each instance runs its own copy of gain_ctrl, which is the same logic and, fed the same pins, loads the same codes on the same edge, so the two paths switch together as on the chip. Take vcm from either instance and give each its own `+pga_seed`, so the noise of the two paths is uncorrelated. Two instances with one parameter file have no I/Q mismatch, so add the mismatch from the iq_ac figures below where a receiver simulation needs it.
 
