@@ -282,7 +282,7 @@ The benches feed the input from a 10 kohm source, load the output with 2 pF and 
 | folder | contents |
 | --- | --- |
 | cells/ | one SPICE subcircuit per block |
-| layout/ | Magic Tcl scripts that draw the op-amps and the three drawn blocks |
+| layout/ | Magic Tcl scripts that draw the op-amps and the three drawn blocks, and draw.tcl with the drawing procs they share |
 | rtl/ | gain_ctrl and its Yosys script |
 | model/ | real-number SystemVerilog model of the chain, and its file-driven testbench |
 | tb/ | Icarus testbenches for gain_ctrl (skew, reset) and the Verilator bench around the model |
