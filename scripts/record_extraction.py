@@ -41,7 +41,7 @@ def read_run(folder, corners):
         key = (line["row"], line["where"])
         if key in found:
             raise MeasureError(f"{path}: {key[0]} at {key[1]} appears twice")
-        found[key] = {"value": value, "unit": line.get("unit", ""), "netlist": line.get("netlist", "")}
+        found[key] = {"value": value, "unit": line.get("unit", "")}
     missing = [f"{row} at {corner}" for row in ROWS for corner in corners if (row, corner) not in found]
     if missing:
         raise MeasureError(f"{path} has no row {', '.join(missing)}")
