@@ -229,7 +229,7 @@ Rin is drawn as four units of the l=200 bar, in two strings of two that are plac
 
 A string of two straight bars has both its ends on one side. Each string therefore turns on the left, on metal2 jumpers, and both cin and sum reach the row on the right. sum leaves bars 1 and 2 on short metal1 runs to its existing hub track. cin still rises to the Cin bus at the left end of the row, because the metal4 tracks leave only that end clear, and it crosses the row on metal1 along the top guard ring before it drops onto bars 3 and 4.
 
-No check failed during the change. DRC, LVS and the planted fault passed on the first run, and both fault patches still apply unchanged (cf_via_missing at an offset of 17 lines).
+No check failed during the change. DRC, LVS and the planted fault passed on the first run, and both fault patches still applied unchanged (cf_via_missing at an offset of 17 lines). Their hunk headers were rewritten later, when the layout scripts' shared drawing procs moved to layout/draw.tcl, which left every GDS and LEF identical (strmxor and diff).
 
 The figures below come from `signoff run signoff/pga_stage1.toml`, `signoff extract signoff/pga_stage1.toml pga_stage1` (the sum of the capacitors that touch each net) and `signoff sim signoff/knitpga.toml ac stability --corner tt --samples 0`.
 
