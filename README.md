@@ -43,7 +43,7 @@ Every figure below comes from `signoff run signoff/knitpga.toml` in one run of `
 | logic bench failures, reset test unknowns | 0 | 0, 0 | | | | met |
 | flow setup and hold slack (ns), route violations | 0 or more, 0 | 976.06 and 0.108, 0 | | | | met |
 
-The mismatch rows run at tt only, and so do the logic and flow rows, which have no transistor corner. The model row compares the real-number model, with its parameters fitted to the transistors at that corner by the same bench, against the transistors' own 100 kHz gain. signoff/knitpga.toml ends SIGNOFF OPEN, because its I/Q phase mismatch row at 470 kHz (below) is unmet and listed in signoff/pending. signoff/pga_stage1.toml, signoff/pga_sk.toml and signoff/pga_vcm.toml each end SIGNOFF PASS (Drawn blocks, below). Every planted fault is caught. `signoff/pending`, which CI prints, also lists the untrimmed upper corner at three crossings that are not corners of the specification. In one run of `.ci/run` from a fresh clone on 8 cores with the machine otherwise idle, the knitpga sign-off took 1322 s with its five faults, pga_stage1's 55 s, pga_sk's 22 s and pga_vcm's 48 s, and the whole job 25 min 32 s. The function bench is the longest. In that run it took 821 s at tt for both paths of pga_iq, with the other benches running beside it, and the thd bench 525 s. The drawn blocks' own benches take 3 s (sk_loop) and 2 s (vcm_loop) a corner.
+The mismatch rows run at tt only, and so do the logic and flow rows, which have no transistor corner. The model row compares the real-number model, with its parameters fitted to the transistors at that corner by the same bench, against the transistors' own 100 kHz gain. signoff/knitpga.toml ends SIGNOFF OPEN, because its I/Q phase mismatch row at 470 kHz (below) is unmet and listed in signoff/pending. signoff/pga_stage1.toml, signoff/pga_sk.toml and signoff/pga_vcm.toml each end SIGNOFF PASS (Drawn blocks, below). Every planted fault is caught. `signoff/pending`, which CI prints, also lists the untrimmed upper corner at three crossings that are not corners of the specification. In one run of `.ci/run` from a fresh clone on 8 cores with the machine otherwise idle, the knitpga sign-off took 1322 s with its five faults, pga_stage1's 55 s, pga_sk's 22 s and pga_vcm's 48 s, and the whole job 25 min 32 s. A second run from a fresh clone, after the documents and the layout scripts' shared procs, took 26 min 54 s with the same figures. The function bench is the longest. In that run it took 821 s at tt for both paths of pga_iq, with the other benches running beside it, and the thd bench 525 s. The drawn blocks' own benches take 3 s (sk_loop) and 2 s (vcm_loop) a corner.
 
 The extracted and schematic figures of the chain are set side by side in the datasheet (Extracted and schematic figures) and in doc/extraction_record.md, from `make extraction-record`, which runs the ac, noise, thd, power and stability benches at the four corners twice, once with `--schematic` (1916 s with three cores while other records shared the machine). The capacitors of stage 1 and of pga_sk were sized on the extracted blocks, whose wiring adds to every low-pass time constant, so the schematic alone peaks by about 1 dB near 300 kHz at tt and reads the upper corner at 547 kHz against 461 kHz extracted. Both -3 dB corners are taken from the peak, so on the schematic alone they miss their limits at fast_hot and fast_low (683 and 681 kHz, 30.1 and 30.0 kHz), which is why the rows are judged on the extraction. Its stage-1 margin reads 10 to 16 deg higher, because the drawn block adds capacitance at the summing node and the output. Noise and power move by 2 % or less, and THD by 2 dB or less.
 
