@@ -64,26 +64,19 @@ cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$(1).
 	|| { cat $(1).log; exit 1; }
 endef
 
-build/layout/pga_stage1.gds: layout/draw.tcl layout/opamp_s1.tcl layout/pga_stage1.tcl
+# draw_block BLOCK OPAMP: the rule that draws OPAMP, then BLOCK around it
+define draw_block
+build/layout/$(1).gds: layout/draw.tcl layout/$(2).tcl layout/$(1).tcl
 	mkdir -p build/layout
-	rm -f build/layout/opamp_s1* build/layout/pga_stage1*
-	$(call magic_draw,opamp_s1)
-	$(call magic_draw,pga_stage1)
-	test -s $@ && test -s build/layout/pga_stage1.lef
+	rm -f build/layout/$(2)* build/layout/$(1)*
+	$$(call magic_draw,$(2))
+	$$(call magic_draw,$(1))
+	test -s $$@ && test -s build/layout/$(1).lef
+endef
 
-build/layout/pga_sk.gds: layout/draw.tcl layout/opamp_sk.tcl layout/pga_sk.tcl
-	mkdir -p build/layout
-	rm -f build/layout/opamp_sk* build/layout/pga_sk*
-	$(call magic_draw,opamp_sk)
-	$(call magic_draw,pga_sk)
-	test -s $@ && test -s build/layout/pga_sk.lef
-
-build/layout/pga_vcm.gds: layout/draw.tcl layout/ota_vcm.tcl layout/pga_vcm.tcl
-	mkdir -p build/layout
-	rm -f build/layout/ota_vcm* build/layout/pga_vcm*
-	$(call magic_draw,ota_vcm)
-	$(call magic_draw,pga_vcm)
-	test -s $@ && test -s build/layout/pga_vcm.lef
+$(eval $(call draw_block,pga_stage1,opamp_s1))
+$(eval $(call draw_block,pga_sk,opamp_sk))
+$(eval $(call draw_block,pga_vcm,ota_vcm))
 
 # Draw each block's layout picture for the README.
 layout-plot: layout
