@@ -13,7 +13,6 @@ from measure.response import TARGET_CORNER_HZ, magnitude_db, nearest_code, respo
 from measure.table import MeasureError, read_columns  # noqa: E402
 from spice_command import BenchError, environment, run_ngspice  # noqa: E402
 
-LEVELS = []
 SPICE_INIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
 TRIM_CODES = range(8)
 REPORTED_CODES = (0, 3, 7)
@@ -68,7 +67,7 @@ def say(text):
 
 def deck(settings):
     """One deck that runs the ac response at every trim code in turn."""
-    includes = [settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]] + [str(ROOT / level) for level in LEVELS]
+    includes = [settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]]
     lines = [f"knitpga corner trim search at 18 dB, {settings['SIGNOFF_CORNER']}"]
     lines += [f".include {path}" for path in includes]
     lines += BODY.splitlines()
