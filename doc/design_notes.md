@@ -257,3 +257,5 @@ With Rin in four units, the 30 samples of iq_ac at tt read the I/Q gain mismatch
 **Sallen-Key op-amp current lower as drawn.** The sign-off run with the three blocks extracted read the power at 77.6 uW at tt against 80.7 uW before (-3.8 %), and pga_iq at 144.3 against 150.2 uW. `signoff sim signoff/knitpga.toml power --corner tt --schematic` still read 80.6 uW. A scratch operating-point deck of pga_sk alone put the difference in opamp_sk's bias: 14.8 uA on the schematic and 13.3 uA on the extraction. The drawn diode, tail and output sources are fingers of 3, 10.15 and 17.38 um, which the kit's models take from other width bins than the schematic's single devices of 6, 20.3 and 69.5 um, so the sources give about 11 % less than their width ratios (tail 2.8 uA and output stage 9.4 uA at tt). The same deck with the schematic's three devices split into the drawn fingers read 13.3 uA too. The schematic now names those fingers, so it and the extraction agree, and nothing else was changed, because every row holds with the lower current (THD -65.0 dB or lower). The lower current also moved the Sallen-Key margin, which rose from 64.5 to 70.6 deg at slow_cold and from 68.7 to 70.0 deg at tt in the sign-off run, and stayed near 65 deg at fast_hot. sk_loop on the schematic at trim code 7 read 65.3, 70.0 and 66.1 deg at slow_cold, tt and fast_hot with the single devices and 72.1, 72.2 and 66.8 deg with the fingers, because the crossover falls from 11.8 to 9.5 MHz at slow_cold. The extraction takes about 2 deg of that back (`signoff sim signoff/pga_sk.toml sk_loop --schematic`).
 
 **Model placement after the drawing.** The model bench's fit at tt and trim code 3 in the sign-off run now reads the pair at 466.7 kHz with a Q of 1.053 and the real poles 9.2 to 12.8 % below it, against 459.8 kHz, 1.008 and 3.1 % before pga_sk and pga_vcm were drawn. The chain's response did not move in the band. The ac bench at tt on the design before (a scratch worktree at that commit) and on the current design differ by 0.04 dB or less up to 600 kHz, and by 0.11 dB at 1 MHz and 0.50 dB at 2 MHz, where the drawn blocks roll off faster. The fit weights the magnitude up to 3 MHz, so it takes that roll-off into the placement. The model row reads 0.036 to 0.070 dB and stays met.
+
+**Extraction record read the wrong summary.** The first `make extraction-record` ran both netlists to the end, and then its record script stopped, because a run over four corners prints one summary line a row (the worst corner and the range), not a line for each corner. scripts/record_extraction.py now reads each run's spec/values.csv, which holds every row at every corner, and stops on a missing, repeated or non-numeric value. The record was written from the same two runs.
