@@ -11,7 +11,7 @@ XMclk2n clkd clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * above_trip: in against trip_hi
 
 * tail current
-* Four long devices in series pass about 90 nA at tt (60 to 170 nA over the corners). The tail
+* Four long devices in series pass about 140 nA at tt (about 100 to 300 nA over the corners). The tail
 * never switches, so the pair's channel charge stays put at the clock edges and the threshold
 * sees almost no kickback.
 XMat_l1 at_l1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
