@@ -259,3 +259,23 @@ With Rin in four units, the 30 samples of iq_ac at tt read the I/Q gain mismatch
 **Model placement after the drawing.** The model bench's fit at tt and trim code 3 in the sign-off run now reads the pair at 466.7 kHz with a Q of 1.053 and the real poles 9.2 to 12.8 % below it, against 459.8 kHz, 1.008 and 3.1 % before pga_sk and pga_vcm were drawn. The chain's response did not move in the band. The ac bench at tt on the design before (a scratch worktree at that commit) and on the current design differ by 0.04 dB or less up to 600 kHz, and by 0.11 dB at 1 MHz and 0.50 dB at 2 MHz, where the drawn blocks roll off faster. The fit weights the magnitude up to 3 MHz, so it takes that roll-off into the placement. The model row reads 0.036 to 0.070 dB and stays met.
 
 **Extraction record read the wrong summary.** The first `make extraction-record` ran both netlists to the end, and then its record script stopped, because a run over four corners prints one summary line a row (the worst corner and the range), not a line for each corner. scripts/record_extraction.py now reads each run's spec/values.csv, which holds every row at every corner, and stops on a missing, repeated or non-numeric value. The record was written from the same two runs.
+
+## pga_det
+
+Figures in this section come from the schematic of pga_det. Those that name a bench come from that bench run with `signoff sim`, and the others from scratch decks, run with ngspice or `signoff sim` while the block was designed and not kept. The scratch decks drove one comparator or the whole cell from ideal thresholds through 400 kohm, about a tap's own resistance, unless pga_vcm is named.
+
+**Offset from the reset switches.** The first comparator had a clocked PMOS tail, as a StrongARM latch does, and a 196 um2 lvt pair. Its offset read 2.35 mV at 1 sigma over 30 samples at tt, twice what the pair's area gives. Each falling edge turned the pair on, and the pair's channel drew its charge partly from its drains, which fell to -0.4 V, so the reset switches conducted from vss during the first 40 ns of every decision and their mismatch became offset. A lvt PMOS cascode (w=2, l=0.5, gate on vss) between each pair drain and its latch node keeps that charge off the latch nodes, and the spread fell to 1.21 mV.
+
+**Kickback from a clocked tail.** With the cascodes in place, the tail still switched, and the pair's channel charge still formed at every falling edge. The cascodes' sources swung to -1.5 V, and a threshold behind 20 pF moved by 2.0 mV peak to peak at fast_hot. The tail is now four long PMOS in series with their gates on vss, which pass a steady 100 to 300 nA, so nothing at the pair changes at the clock edges. At 20 pF the threshold then moved by under 1 mV peak to peak, and by 0.15 mV or less at the decision. The latches draw a static current, so pga_det takes about 0.8 uA at tt instead of switching current alone.
+
+**Hysteresis from the SR latch.** The first SR latch was set and cleared by NMOS devices whose gates sat on the two latch nodes. With their sources on the opposite latch node, the device whose drain was low conducted from that latch node, and the trip point moved by 2 mV with the last decision at tt. With their sources on vss, the devices' gate capacitance still depended on their drains, which hold the last state, and the output dithered over 1 mV about the trip point on a slow ramp with an ideal threshold. The latch nodes now drive only the gates of two domino stages, whose outputs are precharged high while clk is high, so every decision starts from the same state. On the same ramp the comparator changed once, 0.09 mV from its threshold.
+
+**Latch offset.** The regenerative latch's mismatch reaches the input divided by about 7, found by adding 10 mV in series with one latch gate. A lvt latch of w=1, l=1 gave 1.15 mV of input offset at 1 sigma, as much as the pair. The latch is now nfet_01v8, which has a third less mismatch for its area, at w=1.5 and l=1.5 (about 0.45 mV by the same factor), and the pair went from 196 to 320 um2 (0.86 mV). The det bench's 30 samples at tt, which also hold the divider's mismatch of about 0.7 mV at 1 sigma, read sigmas of 1.02 to 1.35 mV and put every trip point within -4.31 to +3.95 mV at 3 sigma about the mean (`signoff sim signoff/knitpga.toml det --corner tt --samples 30`).
+
+**Kickback from comparators far from their threshold.** When a comparator's input sits well above its threshold, the threshold's device wins, stops conducting and leaves the whole tail current to the input device, so the tail climbs by the difference for the rest of the period and the threshold's device fills with channel charge. With the pair at w=18 and l=18, two pga_det on pga_vcm-like taps with their inputs at vcm held trip_lo 0.70 mV low at the decisions at tt. The channel charge grows with the square of l, so the pair is now w=80 and l=4, which gives 0.25 mV there. At fast_hot the same climb still moved trip_lo by 1.25 mV within 300 ns of the falling edge with 20 pF, and each threshold now has 31 pF (17 units), which brings it to 0.82 mV. An early reset of the latch nodes once either domino stage had fallen held every threshold within 0.2 mV, but its domino node stalled halfway when the latch nodes were reset, and pga_det drew 6 uA at fast_hot, so it was left out.
+
+**Latches flipped by the time step.** The det bench with steps of up to 50 ns gave trip errors near -24 mV, because an SR latch flipped within one step with nothing driving it, and fell back at the next decision. With steps of 25 ns or less the bench gives the same trip points as with 10 ns steps. The SR latch nodes and the domino nodes also carry 1 fF of wiring each.
+
+**Load on out.** The four input devices load out with 1.8 to 2.5 pF at vcm (ac in a scratch deck at tt, fast_hot and slow_cold, with clk held high or low), about as much as the 2 pF output load again. A scratch copy of the stability bench with one pga_det on out, clk held low, read the Sallen-Key margin at 59.7, 62.1, 56.2 and 55.6 deg at tt, slow_cold, fast_hot and fast_low, against 70.0, 70.6, 64.9 and 65.1 deg without it. With both pga_det in pga_iq, iq_ac at tt read 17.990 dB, 17.90 and 462.81 kHz, 38.21 dB at 2 MHz and -124.6 dB of crosstalk, against 17.988 dB, 17.83 and 460.81 kHz, 38.56 dB and -125.9 dB for a scratch copy of pga_iq without them.
+
+**Function bench slower.** With both pga_det in pga_iq, the function bench took 29 min 56 s at tt on one core, with other runs sharing the machine, where the README gives 821 s. The clock edges and decisions of eight comparators hold the time step down through the whole transient.
