@@ -121,12 +121,12 @@ The plan was reviewed before any circuit was designed, against the specification
      - The thresholds lie between 0.405 and 0.935 V, and at ss, 1.62 V, -40 C an NMOS pair at 0.40 V passes about 4 nA per um, too little to decide within half a clock period.
      - The detector fails at the slow corner.
      - Every comparator pair is pfet_01v8_lvt.
-     - Not built yet: the det bench at every corner.
+     - det bench of signoff/knitpga.toml at the four corners and over 30 mismatch samples at tt (rows det_trip_hi, det_trip_lo, det_low_hi, det_low_lo and their mismatch rows), pga_det on its schematic with pga_vcm's taps extracted: every trip point within 0.5 mV of its ideal tap, and -4.31 to +3.95 mV at 3 sigma over the samples, slow_cold included. pga_det is not yet placed in pga_iq.
    * - DR23
      - The det and agc benches at every corner could add well over 30 minutes to CI.
      - CI past its aim.
      - det ramps only 25 mV about each threshold, and agc runs about 40 us a case, each timed on its first deck.
-     - Not built yet: the CI run time in the README once the benches exist.
+     - det is built as planned, and its run times are in the README. agc is not built yet.
    * - DR24
      - The I/Q phase match at 470 kHz also rests on the op-amps' bandwidth, and each path's op-amps take their currents from their own mirror devices, so a 1 % current mismatch moves the phase by about 0.06 deg.
      - The I/Q phase target unmet.

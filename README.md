@@ -89,6 +89,38 @@ These rows are the project's own, in signoff/knitpga.toml, from the same sign-of
 
 Each path reads exactly as pga_top does at every corner, because the two paths are the same netlist and share their bias and common mode. The I/Q phase mismatch at 470 kHz misses its target after four recorded attempts (1.54, 1.56, 1.03 and 1.12 deg at 3 sigma, signoff/pending). The resistor and capacitor units alone give 0.207 deg at 1 sigma there, most of it from the 400 kohm bars of pga_sk and the small Cf and C2 units, so the target needs larger units at the same values. The transistors give the rest, about 0.25 deg, more than the op-amps' bias currents alone account for. The gain mismatch rows are met since stage 1's Rin was drawn as four units, two strings of two in parallel, which halves the mismatch of the one resistor that set most of it (doc/design_notes.md, Rin in four units).
 
+## Level detector
+
+pga_det (cells/pga_det.spice) is the level detector of the gain-control loop, one for each path. It holds four clocked comparators, each comparing the path's output with one of pga_vcm's threshold taps (vcm plus or minus vtrip at 32 and 20 of 72, vcm plus or minus vlow at 27 and 25 of 72), each with an SR latch behind it whose output sits at a rail. The comparators decide on the falling edge of clk and hold their outputs to the next one, so the logic can read them on the rising edge with no synchroniser. The thresholds follow the supply:
+
+| threshold | divider tap | 1.62 V | 1.8 V | 1.98 V |
+| --- | --- | --- | --- | --- |
+| vcm + vtrip (trip_hi) | 32 of 72 | 0.720 | 0.800 | 0.880 |
+| vcm + vlow (low_hi) | 27 of 72 | 0.608 | 0.675 | 0.743 |
+| vcm - vlow (low_lo) | 25 of 72 | 0.563 | 0.625 | 0.688 |
+| vcm - vtrip (trip_lo) | 20 of 72 | 0.450 | 0.500 | 0.550 |
+
+Each input pair is pfet_01v8_lvt of w=80 l=4 (320 um2 a device, 0.86 mV of offset at 1 sigma for the pair), because at ss, 1.62 V, -40 C an NMOS pair at the lowest threshold cannot decide within half a period. The pair runs from a tail of four long PMOS in series that never switches, with cascodes between the pair and a regenerative latch that is held in reset while clk is high. A StrongARM latch with a clocked tail was tried first and left out, because its switching tail drew the pair's channel charge at every edge, which doubled the offset and moved a threshold behind 20 pF by 2 mV (doc/design_notes.md, pga_det). Each threshold is decoupled by 17 MIM units of 30 by 30 um (31 pF) inside pga_det, because a tap's own resistance is hundreds of kohm.
+
+The det bench (benches/det.sp) feeds pga_vcm's taps, with pga_vcm extracted, into four pga_det on their schematic and ramps each input by 0.5 mV a clock period over 25 mV either side of its threshold. A trip point is the ramp's level at the falling edge whose decision first changes the output, and its error is taken against the tap's ideal fraction of the bench's own vdd. These rows are the project's own (signoff/knitpga.toml):
+
+| row | limit | tt | slow_cold | fast_hot | fast_low |
+| --- | --- | --- | --- | --- | --- |
+| trip point of the trip_hi comparator against 32/72 vdd (mV) | -5 to 5 | 0.0 | 0.0 | -0.5 | 0.0 |
+| trip point of the trip_lo comparator against 20/72 vdd (mV) | -5 to 5 | 0.0 | 0.0 | -0.5 | 0.0 |
+| trip point of the low_hi comparator against 27/72 vdd (mV) | -5 to 5 | 0.0 | 0.0 | -0.5 | 0.0 |
+| trip point of the low_lo comparator against 25/72 vdd (mV) | -5 to 5 | 0.0 | 0.0 | -0.5 | 0.0 |
+| trip_hi, mean and 3 sigma of 30 mismatch samples (mV) | -5 to 5 | -2.96 to +3.16 | | | |
+| trip_lo, mean and 3 sigma of 30 mismatch samples (mV) | -5 to 5 | -4.12 to +3.95 | | | |
+| low_hi, mean and 3 sigma of 30 mismatch samples (mV) | -5 to 5 | -4.22 to +3.31 | | | |
+| low_lo, mean and 3 sigma of 30 mismatch samples (mV) | -5 to 5 | -4.31 to +3.27 | | | |
+
+Every row is met. The trip points at the corners sit on the ramp's 0.5 mV steps. The mismatch samples include the divider's own mismatch, about 0.7 mV at 1 sigma, and three of the four sit within 0.7 mV of the limit. These figures come from `signoff sim signoff/knitpga.toml det` on a fresh clone, at the four corners with four cores (200 s in all, about 3 min a corner beside the other runs) and with 30 samples at tt with four cores (976 s, 58.5 core-minutes). The CI times given under Results were measured before the det bench was added, which adds about that much work to each run.
+
+An output changes 102 to 309 ns after the falling edge of clk (fast_hot to slow_cold, inputs within 0.5 mV of a threshold, det bench), well inside the half period before the rising edge on which the loop is to read it. Each comparator draws a steady tail current of about 140 nA, so one pga_det takes about 0.8 uA at tt and 1.5 uA at fast_hot (scratch deck), more than the 0.3 uA of switching current budgeted for it. In a scratch deck with two pga_det on pga_vcm's taps as in pga_iq, the thresholds at the falling edges sat within 0.4 mV of their ideal taps and moved by at most 0.82 mV in the 300 ns after an edge (fast_hot).
+
+pga_det is not yet placed in pga_iq, and the gain-control loop in gain_ctrl, the agc bench and the I/Q model of the loop are not built (doc/design_notes.md, Gain-control loop, first netlist). Two findings hold the detector back. Its four input pairs load a path's output with 1.8 to 2.5 pF, about as much as the 2 pF load again, which took the Sallen-Key margin from 64.9 to 55.6 deg at fast_low in a scratch copy of the stability bench, and with both detectors in pga_iq the function bench ran past its 30-minute time-out at tt (doc/design_notes.md, pga_det).
+
 ## Drawn blocks
 
 Three blocks are drawn in Magic from the kit's device generators, each by two Tcl scripts in layout/ (the op-amp, then the block around it), which `make layout` runs into build/layout. Each script writes the block's GDS and, with `lef write -hide`, its LEF (CLASS BLOCK, the port labels as pins, the rest as one obstruction). Each block has a configuration of its own, which checks DRC in the kit's KLayout deck and in Magic's full rules, LVS in netgen, the LEF, and the block's loop margin extracted at its real load. All three end SIGNOFF PASS.
@@ -111,7 +143,7 @@ pga_stage1 holds Cin and the vcm filter as arrays of 29.4 um MIM units, and the 
 
 pga_sk holds R1 and R2 as four straight 99.9 um units each, interleaved A B B A A B B A between two dummies, and C1's four fixed units, C2 and all their trim units in one 7 by 6 MIM array inside a ring of dummies, with the trim switches beside it. opamp_sk's input pair is common-centroid with dummies in an n-well tied to its tail, and its load mirror is drawn side by side.
 
-pga_vcm holds the divider as 72 units in one row between two dummies, ordered so that every group of units below a tap has its centroid at the row's centre, which keeps the tap ratios under a linear gradient. vcm is the tap at 26 of 72 and the four threshold taps for the gain-control loop (trip_lo, low_lo, low_hi and trip_hi at 20, 25, 27 and 32 of 72) are ports, unloaded until the comparators are built. At tt they read 0.500, 0.625, 0.675 and 0.800 V against vcm at 0.650 V. The 3 Mohm filter resistor is 36 straight units, and the 32 pF filter and 20 pF decoupling capacitors are 18 and 12 MIM units in one 8 by 5 array whose end columns are dummies.
+pga_vcm holds the divider as 72 units in one row between two dummies, ordered so that every group of units below a tap has its centroid at the row's centre, which keeps the tap ratios under a linear gradient. vcm is the tap at 26 of 72 and the four threshold taps for the gain-control loop (trip_lo, low_lo, low_hi and trip_hi at 20, 25, 27 and 32 of 72) are ports, unloaded in pga_iq until pga_det is placed there (Level detector, above). At tt they read 0.500, 0.625, 0.675 and 0.800 V against vcm at 0.650 V. The 3 Mohm filter resistor is 36 straight units, and the 32 pF filter and 20 pF decoupling capacitors are 18 and 12 MIM units in one 8 by 5 array whose end columns are dummies.
 
 `make layout-plot` draws one picture of each block with KLayout.
 
@@ -229,7 +261,7 @@ make test
 make signoff
 ```
 
-Both make a virtual environment in build/venv from requirements.txt and put it first on PATH, so the bench scripts that `signoff` starts use it too. `make signoff` draws the layout and builds the logic first, then runs every configuration in signoff/. `.ci/run` runs the same two commands. While you design, run one bench at one corner with `make sim BENCH=ac CORNER=tt` (benches: ac, noise, thd, power, stability, offset, function, iq_ac, iq_power, model, trim, psrr, logic, flow), which builds the logic, the layout and the venv first, and add `SIM_FLAGS=--schematic` to leave the layout out (further options of `signoff sim` go in SIM_FLAGS too). `make plots` runs the codes, noise, thd and function benches at tt and redraws the datasheet's plots, and `make codes` prints the upper corner at each gain code and corner. `make cross`, `make interferer` and `make thd-trim` write the corner records above, `make psrr` and `make stability-mismatch` write the supply-rejection and mismatch-margin records, and `make extraction-record` sets the extracted and schematic figures side by side. Each drawn block's own bench runs with `signoff sim signoff/pga_sk.toml sk_loop --corner tt` (or pga_stage1 and stage1_loop, pga_vcm and vcm_loop), and `signoff run signoff/BLOCK.toml --only drc,lvs,pex,lef` checks a block's layout alone in under a minute. `make flow` takes gain_ctrl through the OpenROAD flow alone into build/flow (116 s in one run), and `make model-record` fits the model at each corner and records a GFSK-like baseband with a 2 MHz interferer through it (565 s in one run that shared the machine with other records, doc/model_record.md).
+Both make a virtual environment in build/venv from requirements.txt and put it first on PATH, so the bench scripts that `signoff` starts use it too. `make signoff` draws the layout and builds the logic first, then runs every configuration in signoff/. `.ci/run` runs the same two commands. While you design, run one bench at one corner with `make sim BENCH=ac CORNER=tt` (benches: ac, noise, thd, power, stability, offset, function, iq_ac, iq_power, det, model, trim, psrr, logic, flow), which builds the logic, the layout and the venv first, and add `SIM_FLAGS=--schematic` to leave the layout out (further options of `signoff sim` go in SIM_FLAGS too). `make plots` runs the codes, noise, thd and function benches at tt and redraws the datasheet's plots, and `make codes` prints the upper corner at each gain code and corner. `make cross`, `make interferer` and `make thd-trim` write the corner records above, `make psrr` and `make stability-mismatch` write the supply-rejection and mismatch-margin records, and `make extraction-record` sets the extracted and schematic figures side by side. Each drawn block's own bench runs with `signoff sim signoff/pga_sk.toml sk_loop --corner tt` (or pga_stage1 and stage1_loop, pga_vcm and vcm_loop), and `signoff run signoff/BLOCK.toml --only drc,lvs,pex,lef` checks a block's layout alone in under a minute. `make flow` takes gain_ctrl through the OpenROAD flow alone into build/flow (116 s in one run), and `make model-record` fits the model at each corner and records a GFSK-like baseband with a 2 MHz interferer through it (565 s in one run that shared the machine with other records, doc/model_record.md).
 
 ## Pins
 
@@ -270,6 +302,7 @@ A new gain or trim code reaches the switches on the fourth rising clock edge aft
 | gain_ctrl | rtl/gain_ctrl.sv | synchroniser on gain and trim, agreement check, thermometer decode, registered leg and trim enables |
 | pga_top | cells/pga_top.spice | the chain |
 | pga_iq | cells/pga_iq.spice | I and Q paths (pga_stage1 and pga_sk each) with one pga_bias, pga_vcm and gain_ctrl |
+| pga_det | cells/pga_det.spice | level detector for the gain-control loop, four clocked comparators with lvt PMOS pairs and SR latches on pga_vcm's threshold taps, 20 pF of MIM on each threshold; not yet placed in pga_iq |
 
 Every resistor is res_high_po and every capacitor is cap_mim_m3_1. res_high_po gives 200 kohm to 3 Mohm in a small area with a temperature coefficient of only +0.5e-3/K, and cap_mim_m3_1 is linear and matches well, so the filter's shape depends on unit ratios. The op-amps run their input pairs in weak inversion, where gm per unit current is highest, which holds the power near 81 uW.
 

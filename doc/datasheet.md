@@ -329,6 +329,38 @@ pga_vcm holds the divider as 72 units in one row between two dummies, ordered so
 
 The extracted figures are those of the sign-off run to the last printed digit. The capacitors of stage 1 and of pga_sk were sized on the extracted blocks, whose wiring adds to every low-pass time constant, so the schematic alone reads the upper corner 17 to 21 % higher and peaks by 0.9 to 1.2 dB above its 100 kHz gain, against 0.2 dB extracted (gain_peak in the ac logs of the same two runs). The ac bench takes both -3 dB corners from the peak gain, so that peaking also moves the schematic's lower corner up by about a third. On the schematic alone both corners miss their limits at fast_hot and fast_low, and only the extracted chain is signed off. The schematic's stage-1 margin reads 10 to 16 deg higher, because the drawn block adds capacitance at the summing node and the output. opamp_sk's bias sources are named in the schematic as the fingers that are drawn, so its current is the same in both, and power moves by 0.4 % or less, noise by 2 % or less and THD by under 2 dB.
 
+## Level detector
+
+pga_det (cells/pga_det.spice) is the level detector of the gain-control loop, one for each path. It holds four clocked comparators, each comparing the path's output with one of pga_vcm's threshold taps (vcm plus or minus vtrip at 32 and 20 of 72, vcm plus or minus vlow at 27 and 25 of 72), each with an SR latch behind it whose output sits at a rail. The comparators decide on the falling edge of clk and hold their outputs to the next one, so the logic can read them on the rising edge with no synchroniser. The thresholds follow the supply:
+
+| threshold | divider tap | 1.62 V | 1.8 V | 1.98 V |
+| --- | --- | --- | --- | --- |
+| vcm + vtrip (trip_hi) | 32 of 72 | 0.720 | 0.800 | 0.880 |
+| vcm + vlow (low_hi) | 27 of 72 | 0.608 | 0.675 | 0.743 |
+| vcm - vlow (low_lo) | 25 of 72 | 0.563 | 0.625 | 0.688 |
+| vcm - vtrip (trip_lo) | 20 of 72 | 0.450 | 0.500 | 0.550 |
+
+Each input pair is pfet_01v8_lvt of w=80 l=4 (320 um2 a device, 0.86 mV of offset at 1 sigma for the pair), because at ss, 1.62 V, -40 C an NMOS pair at the lowest threshold cannot decide within half a period. The pair runs from a tail of four long PMOS in series that never switches, with cascodes between the pair and a regenerative latch that is held in reset while clk is high. A StrongARM latch with a clocked tail was tried first and left out, because its switching tail drew the pair's channel charge at every edge, which doubled the offset and moved a threshold behind 20 pF by 2 mV (doc/design_notes.md, pga_det). Each threshold is decoupled by 17 MIM units of 30 by 30 um (31 pF) inside pga_det, because a tap's own resistance is hundreds of kohm.
+
+The det bench (benches/det.sp) feeds pga_vcm's taps, with pga_vcm extracted, into four pga_det on their schematic and ramps each input by 0.5 mV a clock period over 25 mV either side of its threshold. A trip point is the ramp's level at the falling edge whose decision first changes the output, and its error is taken against the tap's ideal fraction of the bench's own vdd. These rows are the project's own (signoff/knitpga.toml):
+
+| row | limit | tt | slow_cold | fast_hot | fast_low |
+| --- | --- | --- | --- | --- | --- |
+| trip point of the trip_hi comparator against 32/72 vdd (mV) | -5 to 5 | 0.0 | 0.0 | -0.5 | 0.0 |
+| trip point of the trip_lo comparator against 20/72 vdd (mV) | -5 to 5 | 0.0 | 0.0 | -0.5 | 0.0 |
+| trip point of the low_hi comparator against 27/72 vdd (mV) | -5 to 5 | 0.0 | 0.0 | -0.5 | 0.0 |
+| trip point of the low_lo comparator against 25/72 vdd (mV) | -5 to 5 | 0.0 | 0.0 | -0.5 | 0.0 |
+| trip_hi, mean and 3 sigma of 30 mismatch samples (mV) | -5 to 5 | -2.96 to +3.16 | | | |
+| trip_lo, mean and 3 sigma of 30 mismatch samples (mV) | -5 to 5 | -4.12 to +3.95 | | | |
+| low_hi, mean and 3 sigma of 30 mismatch samples (mV) | -5 to 5 | -4.22 to +3.31 | | | |
+| low_lo, mean and 3 sigma of 30 mismatch samples (mV) | -5 to 5 | -4.31 to +3.27 | | | |
+
+Every row is met. The trip points at the corners sit on the ramp's 0.5 mV steps. The mismatch samples include the divider's own mismatch, about 0.7 mV at 1 sigma, and three of the four sit within 0.7 mV of the limit. These figures come from `signoff sim signoff/knitpga.toml det` on a fresh clone, at the four corners with four cores (200 s in all, about 3 min a corner beside the other runs) and with 30 samples at tt with four cores (976 s, 58.5 core-minutes). The CI time that the README gives was measured before the det bench was added, which adds about that much work to each run.
+
+An output changes 102 to 309 ns after the falling edge of clk (fast_hot to slow_cold, inputs within 0.5 mV of a threshold, det bench), well inside the half period before the rising edge on which the loop is to read it. Each comparator draws a steady tail current of about 140 nA, so one pga_det takes about 0.8 uA at tt and 1.5 uA at fast_hot (scratch deck), more than the 0.3 uA of switching current budgeted for it. In a scratch deck with two pga_det on pga_vcm's taps as in pga_iq, the thresholds at the falling edges sat within 0.4 mV of their ideal taps and moved by at most 0.82 mV in the 300 ns after an edge (fast_hot).
+
+pga_det is not yet placed in pga_iq, and the gain-control loop in gain_ctrl, the agc bench and the I/Q model of the loop are not built (doc/design_notes.md, Gain-control loop, first netlist). Two findings hold the detector back. Its four input pairs load a path's output with 1.8 to 2.5 pF, about as much as the 2 pF load again, which took the Sallen-Key margin from 64.9 to 55.6 deg at fast_low in a scratch copy of the stability bench, and with both detectors in pga_iq the function bench ran past its 30-minute time-out at tt (doc/design_notes.md, pga_det).
+
 ## Large signals
 
 ### Full scale with a 2 MHz interferer

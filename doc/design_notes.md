@@ -279,3 +279,9 @@ Figures in this section come from the schematic of pga_det. Those that name a be
 **Load on out.** The four input devices load out with 1.8 to 2.5 pF at vcm (ac in a scratch deck at tt, fast_hot and slow_cold, with clk held high or low), about as much as the 2 pF output load again. A scratch copy of the stability bench with one pga_det on out, clk held low, read the Sallen-Key margin at 59.7, 62.1, 56.2 and 55.6 deg at tt, slow_cold, fast_hot and fast_low, against 70.0, 70.6, 64.9 and 65.1 deg without it. With both pga_det in pga_iq, iq_ac at tt read 17.990 dB, 17.90 and 462.81 kHz, 38.21 dB at 2 MHz and -124.6 dB of crosstalk, against 17.988 dB, 17.83 and 460.81 kHz, 38.56 dB and -125.9 dB for a scratch copy of pga_iq without them.
 
 **Function bench slower.** With both pga_det in pga_iq, the function bench took 29 min 56 s at tt on one core, with other runs sharing the machine, where the README gives 821 s. The clock edges and decisions of eight comparators hold the time step down through the whole transient.
+
+## Gain-control loop, first netlist
+
+**Enables at a wrong level at two corners.** A first gain_ctrl with the loop (windows of four clock periods, agc_en and agc_hold in the pins' synchroniser) mapped to 100 cells with 37 flops, against 37 cells with 21 flops for the pins alone. In the function bench of a full `signoff run`, with its flag inputs held low, agc_en low and the later gain codes held for 30 us each in a shortened copy of the bench, tt passed with the figures of the old logic, but the enable check voided slow_cold and fast_hot: at slow_cold trim_on2 read high for about 2 us after the gain pins changed at 60.2 and 120.2 us, and at fast_hot leg_on2 rose two edges early after the change at 120.2 us. The pins' code is never meant to reach trim_on2, so this is a race inside the mapped cells, of the kind met before with slow clock edges (Logic as simulated), and its cause was not found. That gain_ctrl was not taken into the design, and the loop stays unbuilt until the mapped netlist passes the function bench at every corner.
+
+**Transients twice as long.** The same gain_ctrl doubled the transistors that every transient of pga_top and pga_iq simulates (1554 against 789), and the function bench at tt took 1443 s on one core against 638 s, with the power bench at 262 against 109 s. Every bench that runs the logic in transient slows by about as much.
